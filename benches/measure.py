@@ -1,0 +1,416 @@
+#!/usr/bin/env python3
+# Oscillator bench measurements
+
+import argparse
+import itertools
+import os
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+# Hold numpy to one thread, because the benches run beside each other
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
+
+MIN_CYCLES = 2
+
+
+class MeasureError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"measure: {message}", file=sys.stderr)
+
+
+@contextmanager
+def context(label):
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{label}: {error}") from None
+
+
+# Waveform file
+
+def load(path, names):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or not lines[0].split():
+        raise MeasureError(f"{path} has no header line")
+
+    header = lines[0].split()
+    names = list(dict.fromkeys(["time", *names]))
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path} has no column {name} (header: {' '.join(header)})")
+        if header.count(name) > 1:
+            raise MeasureError(f"{path} has column {name} more than once")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, "
+                               f"header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric: {line.strip()[:80]}") from None
+        if not all(np.isfinite(values)):
+            raise MeasureError(f"{path} line {number} holds a value that is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds {len(rows)} data rows")
+
+    data = np.array(rows)
+    table = {name: data[:, header.index(name)] for name in names}
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{path} has time running backwards")
+    progress(f"read {path.name}, {len(rows)} rows from {table['time'][0]:.4g} "
+             f"to {table['time'][-1]:.4g} s")
+    return table
+
+
+def check_window(t, t0, t1):
+    if not t0 < t1:
+        raise MeasureError(f"window {t0:.6g} to {t1:.6g} s is empty")
+    slack = 1e-9 * (t[-1] - t[0])
+    if t0 < t[0] - slack or t1 > t[-1] + slack:
+        raise MeasureError(f"window {t0:.6g} to {t1:.6g} s lies outside the data "
+                           f"({t[0]:.6g} to {t[-1]:.6g} s)")
+
+
+def inside(times, t0, t1):
+    return times[(times >= t0) & (times <= t1)]
+
+
+# Crossings and frequency
+
+def crossings(t, v, level, edge="rise"):
+    below = v < level
+    if edge == "rise":
+        hits = np.flatnonzero(below[:-1] & ~below[1:])
+    elif edge == "fall":
+        hits = np.flatnonzero(~below[:-1] & below[1:])
+    else:
+        hits = np.flatnonzero(below[:-1] != below[1:])
+    v0, v1 = v[hits], v[hits + 1]
+    return t[hits] + (level - v0) * (t[hits + 1] - t[hits]) / (v1 - v0)
+
+
+def edges_in(t, v, level, t0, t1, cycles=MIN_CYCLES):
+    check_window(t, t0, t1)
+    edges = inside(crossings(t, v, level), t0, t1)
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} whole cycles between {t0:.6g} "
+                           f"and {t1:.6g} s, {cycles} needed")
+    return edges
+
+
+def frequency(t, v, t0, t1, level=0.0):
+    edges = edges_in(t, v, level, t0, t1)
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+# Clock swing
+
+def cycle_extremes(t, v, level, t0, t1):
+    bounds = np.searchsorted(t, edges_in(t, v, level, t0, t1))
+    cycles = [v[a:b] for a, b in zip(bounds[:-1], bounds[1:])]
+    return np.array([c.max() for c in cycles]), np.array([c.min() for c in cycles])
+
+
+def swing_pct(maxima, minima, vdd):
+    # Count overshoot past a rail as reaching that rail, not as extra swing
+    return (min(maxima.min(), vdd) - max(minima.max(), 0.0)) / vdd * 100
+
+
+# Supply current
+
+def average(t, v, t0, t1):
+    check_window(t, t0, t1)
+    keep = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[keep], [t1]])
+    vv = np.interp(tt, t, v)
+    return np.sum(np.diff(tt) * (vv[1:] + vv[:-1]) / 2) / (t1 - t0)
+
+
+# Divider ratios
+
+def edge_counts(t, fast, fast_level, slow, slow_level, t0, t1):
+    periods = edges_in(t, slow, slow_level, t0, t1, cycles=1)
+    return np.diff(np.searchsorted(crossings(t, fast, fast_level), periods))
+
+
+def farthest(counts, target):
+    counts = np.asarray(counts)
+    return int(counts[np.argmax(np.abs(counts - target))])
+
+
+# Start-up envelope
+
+def envelope(t, v):
+    edges = crossings(t, v, 0.0, "both")
+    if len(edges) < 2:
+        raise MeasureError("the signal never crosses zero, so it does not oscillate")
+    bounds = np.searchsorted(t, edges)
+    times, peaks = [], []
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        k = a + np.argmax(np.abs(v[a:b]))
+        times.append(t[k])
+        peaks.append(abs(v[k]))
+    return np.array(times), np.array(peaks)
+
+
+def final_amplitude(times, peaks, t0, t1):
+    chosen = peaks[(times >= t0) & (times <= t1)]
+    if len(chosen) < 2 * MIN_CYCLES:
+        raise MeasureError(f"{len(chosen)} half-cycle peaks between {t0:.6g} and {t1:.6g} s, "
+                           f"{2 * MIN_CYCLES} needed")
+    return chosen.mean()
+
+
+def settle_time(times, peaks, final, fraction=0.9):
+    reached = np.flatnonzero(peaks >= fraction * final)
+    if not reached.size:
+        raise MeasureError(f"the envelope never reaches {fraction:.0%} of {final:.4g} V")
+    return times[reached[0]]
+
+
+# Tuning step and switch stress
+
+def sorted_step_pct(freqs):
+    if len(freqs) < 2:
+        raise MeasureError("a step needs two frequencies or more")
+    ordered = np.sort(freqs)
+    return np.max(np.diff(ordered) / ordered[:-1]) * 100
+
+
+def stress(terminals):
+    worst = max(np.abs(v).max() for v in terminals)
+    for a, b in itertools.combinations(terminals, 2):
+        worst = max(worst, np.abs(a - b).max())
+    return worst
+
+
+# Sub-commands
+
+def differential(table, tank):
+    return table[tank[0]] - table[tank[1]]
+
+
+def measure_whole(table, windows, tank, vdd, clocks=(), div=None, flops=(), supply=None):
+    t = table["time"]
+    vd = differential(table, tank)
+    if flops and len(flops) != len(clocks):
+        raise MeasureError(f"{len(flops)} flip-flop outputs for {len(clocks)} clocks")
+
+    freqs, swings, currents, prescaler, flipflop = [], [], [], [], []
+    stuck = 0
+    for index, (t0, t1) in enumerate(windows):
+        with context(f"window {index}"):
+            with context("tank"):
+                freqs.append(frequency(t, vd, t0, t1))
+            for clock in clocks:
+                with context(clock):
+                    swings.append(swing_pct(*cycle_extremes(t, table[clock], vdd / 2, t0, t1), vdd))
+            if supply:
+                currents.append(abs(average(t, table[supply], t0, t1)))
+            if div:
+                with context(div):
+                    prescaler.extend(edge_counts(t, vd, 0.0, table[div], vdd / 2, t0, t1))
+            for clock, flop in zip(clocks, flops):
+                # A flip-flop that cannot follow its clock is a finding, not a
+                # failed measurement, so count it apart from the ratio
+                if len(inside(crossings(t, table[flop], vdd / 2), t0, t1)) < 2:
+                    stuck += 1
+                    progress(f"window {index}: {flop} completes no period")
+                    continue
+                with context(flop):
+                    flipflop.extend(edge_counts(t, table[clock], vdd / 2,
+                                                table[flop], vdd / 2, t0, t1))
+        progress(f"window {index}: {freqs[-1] / 1e9:.4f} GHz")
+
+    figures = {}
+    if swings:
+        figures["clock_swing_pct"] = min(swings)
+    if currents:
+        figures["idd_ma"] = max(currents) * 1e3
+    figures["freq_ghz"] = freqs[0] / 1e9
+    for index, f in enumerate(freqs):
+        figures[f"freq_w{index}_ghz"] = f / 1e9
+    if div:
+        figures["prescaler_ratio"] = farthest(prescaler, 16)
+    if flipflop:
+        figures["flipflop_ratio"] = farthest(flipflop, 2)
+    if flops:
+        figures["flipflop_stuck"] = stuck
+    return figures
+
+
+def measure_startup(tables, tank, final):
+    settles, swings = [], []
+    for index, table in enumerate(tables):
+        with context(f"file {index}"):
+            check_window(table["time"], *final)
+            times, peaks = envelope(table["time"], differential(table, tank))
+            amplitude = final_amplitude(times, peaks, *final)
+            settles.append(settle_time(times, peaks, amplitude))
+            swings.append(2 * amplitude)
+        progress(f"file {index}: t90 {settles[-1] * 1e9:.4g} ns, swing {swings[-1]:.4g} V")
+
+    figures = {"t90_ns": max(settles) * 1e9}
+    for index, (settle, swing) in enumerate(zip(settles, swings)):
+        figures[f"t90_f{index}_ns"] = settle * 1e9
+        figures[f"swing_f{index}_v"] = swing
+    return figures
+
+
+def measure_tuning(table, tank, first, step, codes, settle, order, switches=()):
+    if len(order) != codes:
+        raise MeasureError(f"--order lists {len(order)} codes, --codes is {codes}")
+    if len(set(order)) != len(order):
+        raise MeasureError("--order lists a code more than once")
+    if not 0 <= settle < step:
+        raise MeasureError("--settle must lie within the step")
+    t = table["time"]
+    vd = differential(table, tank)
+
+    figures = {}
+    freqs = []
+    for slot, code in enumerate(order):
+        start = first + slot * step
+        with context(f"code {code}"):
+            freqs.append(frequency(t, vd, start + settle, start + step))
+        figures[f"f_code{code}_ghz"] = freqs[-1] / 1e9
+        progress(f"code {code}: {freqs[-1] / 1e9:.4f} GHz")
+
+    figures["f_low_ghz"] = min(freqs) / 1e9
+    figures["f_high_ghz"] = max(freqs) / 1e9
+    figures["step_max_pct"] = sorted_step_pct(freqs)
+    if switches:
+        figures["switch_stress_v"] = max(stress([table[name] for name in group])
+                                         for group in switches)
+    return figures
+
+
+def measure_pushing(table, tank, windows, rail):
+    if len(windows) != 2:
+        raise MeasureError("pushing needs two windows")
+    t = table["time"]
+    vd = differential(table, tank)
+    freqs, levels = [], []
+    for index, (t0, t1) in enumerate(windows):
+        with context(f"window {index}"):
+            freqs.append(frequency(t, vd, t0, t1))
+            levels.append(average(t, table[rail], t0, t1))
+        progress(f"window {index} at {levels[index]:.4f} V: {freqs[-1] / 1e9:.5f} GHz")
+    if abs(levels[1] - levels[0]) < 0.01:
+        raise MeasureError("the supply does not step between the windows")
+    return {
+        "mhz_per_v": abs(freqs[1] - freqs[0]) / abs(levels[1] - levels[0]) / 1e6,
+        "f_w0_ghz": freqs[0] / 1e9,
+        "f_w1_ghz": freqs[1] / 1e9,
+    }
+
+
+# Command line
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="measure.py", description="Oscillator bench measurements")
+    commands = parser.add_subparsers(dest="command", required=True)
+    window = dict(nargs=2, type=float, action="append", metavar=("T0", "T1"))
+    tank = dict(nargs=2, required=True, metavar=("P", "N"))
+
+    whole = commands.add_parser("whole")
+    whole.add_argument("--file", required=True)
+    whole.add_argument("--window", required=True, **window)
+    whole.add_argument("--tank", **tank)
+    whole.add_argument("--clock", action="append", default=[])
+    whole.add_argument("--div")
+    whole.add_argument("--flop", action="append", default=[])
+    whole.add_argument("--supply")
+    whole.add_argument("--vdd", type=float)
+
+    startup = commands.add_parser("startup")
+    startup.add_argument("--file", required=True, action="extend", nargs="+")
+    startup.add_argument("--tank", **tank)
+    startup.add_argument("--final", required=True, nargs=2, type=float, metavar=("T0", "T1"))
+
+    tuning = commands.add_parser("tuning")
+    tuning.add_argument("--file", required=True)
+    tuning.add_argument("--tank", **tank)
+    tuning.add_argument("--first", required=True, type=float)
+    tuning.add_argument("--step", required=True, type=float)
+    tuning.add_argument("--codes", required=True, type=int)
+    tuning.add_argument("--settle", required=True, type=float)
+    tuning.add_argument("--order", required=True, type=int, nargs="+")
+    tuning.add_argument("--switch", action="extend", nargs="+", default=[])
+
+    pushing = commands.add_parser("pushing")
+    pushing.add_argument("--file", required=True)
+    pushing.add_argument("--tank", **tank)
+    pushing.add_argument("--window", required=True, **window)
+    pushing.add_argument("--rail", required=True)
+    return parser.parse_args(argv)
+
+
+def supply_voltage(option):
+    if option is not None:
+        return option
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set and --vdd is not given")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text}") from None
+
+
+def run(args):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    tank = list(args.tank)
+
+    if args.command == "whole":
+        columns = tank + args.clock + args.flop + [n for n in (args.div, args.supply) if n]
+        table = load(folder / args.file, columns)
+        return measure_whole(table, args.window, tank, supply_voltage(args.vdd),
+                             args.clock, args.div, args.flop, args.supply)
+
+    if args.command == "startup":
+        tables = [load(folder / name, tank) for name in args.file]
+        return measure_startup(tables, tank, args.final)
+
+    if args.command == "tuning":
+        switches = [group.split(":") for group in args.switch]
+        names = tank + [name for group in switches for name in group]
+        table = load(folder / args.file, names)
+        return measure_tuning(table, tank, args.first, args.step, args.codes,
+                              args.settle, args.order, switches)
+
+    table = load(folder / args.file, tank + [args.rail])
+    return measure_pushing(table, tank, args.window, args.rail)
+
+
+def main(argv=None):
+    args = parse(argv)
+    try:
+        figures = run(args)
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,487 @@
+# Bench measurement tests
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+# Hold numpy to one thread on the shared machine
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "measure.py"
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("measure", SCRIPT)
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+MeasureError = measure.MeasureError
+
+VDD = 1.8
+F0 = 2.44e9
+DT = 1.37e-12
+
+
+def report(message):
+    print(f"test_measure: {message}", flush=True)
+
+
+def timeline(stop, dt=DT):
+    return np.linspace(0.0, stop, int(round(stop / dt)) + 1)
+
+
+def tank_pair(t, f=F0, amplitude=0.4, phase=0.3):
+    wave = amplitude * np.sin(2 * np.pi * f * t + phase)
+    return 0.9 + wave / 2, 0.9 - wave / 2
+
+
+def square(t, f, low=0.0, high=VDD, phase=0.0, edge=5e-12):
+    # Build a trapezoid so that crossings are interpolated rather than stepped
+    cycle = (t * f + phase) % 1.0
+    period = 1 / f
+    rise = np.clip(cycle * period / edge, 0, 1)
+    fall = np.clip((cycle - 0.5) * period / edge, 0, 1)
+    return low + (high - low) * (rise - fall)
+
+
+def toggle_at(t, times, low=0.0, high=VDD):
+    # Flip the level at each listed time, starting low
+    state = np.searchsorted(np.sort(times), t, side="right") % 2
+    return np.where(state == 1, high, low)
+
+
+def write_table(path, columns):
+    header = " ".join(f"{name:<15}" for name in columns)
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="% .8e", header=header,
+               comments="")
+
+
+def run_cli(args, folder, vdd=VDD):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    result = subprocess.run([sys.executable, str(SCRIPT), *args], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+# Crossings and frequency
+
+def test_crossings_pick_the_right_edge():
+    report("rising and falling crossings of a 1 GHz sine")
+    t = timeline(5e-9, 3.1e-12)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    rise = measure.crossings(t, v, 0.0, "rise")
+    fall = measure.crossings(t, v, 0.0, "fall")
+    assert np.allclose(rise, np.arange(1, 5) * 1e-9, atol=2e-14)
+    assert np.allclose(fall, (np.arange(5) + 0.5) * 1e-9, atol=2e-14)
+    assert len(measure.crossings(t, v, 0.0, "both")) == 9
+
+
+def test_frequency_of_differential_sine():
+    report("2.44 GHz differential sine")
+    t = timeline(20e-9)
+    p, n = tank_pair(t)
+    f = measure.frequency(t, p - n, 2e-9, 20e-9)
+    assert f == pytest.approx(F0, rel=1e-3)
+
+
+def test_frequency_too_few_cycles():
+    report("one whole cycle in the window must fail")
+    t = timeline(20e-9)
+    p, n = tank_pair(t)
+    start = measure.crossings(t, p - n, 0.0)[3] - 0.1 / F0
+    assert measure.frequency(t, p - n, start, start + 2.2 / F0) == pytest.approx(F0, rel=1e-3)
+    with pytest.raises(MeasureError, match="whole cycles"):
+        measure.frequency(t, p - n, start, start + 1.8 / F0)
+
+
+def test_window_outside_data():
+    report("window past the end must fail")
+    t = timeline(20e-9)
+    p, n = tank_pair(t)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.frequency(t, p - n, 10e-9, 30e-9)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.frequency(t, p - n, 10e-9, 5e-9)
+
+
+# Clock swing
+
+@pytest.mark.parametrize("low, high, expected", [(0.0, VDD, 100.0), (0.0, 0.8 * VDD, 80.0),
+                                                 (0.2 * VDD, VDD, 80.0),
+                                                 (-0.1, VDD + 0.1, 100.0),
+                                                 (-0.1, 0.8 * VDD, 80.0),
+                                                 (0.2 * VDD, VDD + 0.1, 80.0)])
+def test_swing_of_clock(low, high, expected):
+    report(f"clock from {low:.2f} to {high:.2f} V")
+    t = timeline(10e-9)
+    v = square(t, 1.2e9, low, high)
+    swing = measure.swing_pct(*measure.cycle_extremes(t, v, VDD / 2, 1e-9, 10e-9), VDD)
+    assert swing == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("rail", ["upper", "lower"])
+@pytest.mark.parametrize("weak", ["first", "last"])
+def test_swing_takes_worst_cycle(weak, rail):
+    report(f"one cycle short of the {rail} rail, {weak}")
+    t = timeline(10e-9)
+    v = square(t, 1e9)
+    start = (0.9e-9 if rail == "upper" else 1.45e-9) + (0 if weak == "first" else 7e-9)
+    cycle = slice(*np.searchsorted(t, [start, start + 0.7e-9]))
+    if rail == "upper":
+        v[cycle] = np.minimum(v[cycle], 0.8 * VDD)
+    else:
+        v[cycle] = np.maximum(v[cycle], 0.2 * VDD)
+    swing = measure.swing_pct(*measure.cycle_extremes(t, v, VDD / 2, 0.9e-9, 9.9e-9), VDD)
+    assert swing == pytest.approx(80.0, abs=0.01)
+
+
+# Supply current
+
+def test_average_current():
+    report("mean of a rippled supply current on uneven steps")
+    t = np.sort(np.concatenate([timeline(10e-9), timeline(10e-9, 0.77e-12)]))
+    t = np.unique(t)
+    i = -4e-3 + 1e-3 * np.sin(2 * np.pi * 1e9 * t)
+    assert measure.average(t, i, 1e-9, 9e-9) == pytest.approx(-4e-3, rel=1e-4)
+
+
+# Divider ratios
+
+def prescaler_case(t, periods):
+    # Toggle div at tank crossing counts that give the listed periods
+    p, n = tank_pair(t, phase=0.0)
+    rises = measure.crossings(t, p - n, 0.0)
+    assert len(rises) > sum(periods) + 3
+    marks, position = [], 3
+    for count in periods:
+        marks += [rises[position] - 10e-12, rises[position + count // 2] - 10e-12]
+        position += count
+    marks.append(rises[position] - 10e-12)
+    return p - n, toggle_at(t, marks)
+
+
+@pytest.mark.parametrize("periods, expected", [
+    ([16] * 6, 16),
+    ([15] + [16] * 5, 15),
+    ([16] * 5 + [15], 15),
+    ([16] * 5 + [17], 17),
+    ([17, 16, 16, 14, 16], 14),
+    ([14, 16, 16, 17, 16], 14),
+])
+def test_prescaler_counts(periods, expected):
+    report(f"prescaler periods {periods}")
+    t = timeline(sum(periods) / F0 + 4e-9)
+    vd, div = prescaler_case(t, periods)
+    counts = measure.edge_counts(t, vd, 0.0, div, VDD / 2, 0.0, t[-1])
+    assert measure.farthest(counts, 16) == expected
+
+
+def test_flipflop_counts():
+    report("flip-flop toggling on every clock and every other clock")
+    t = timeline(20e-9)
+    clock = square(t, 1e9, phase=0.25)
+    rises = measure.crossings(t, clock, VDD / 2)
+    half = measure.edge_counts(t, clock, VDD / 2, toggle_at(t, rises + 50e-12), VDD / 2, 0, t[-1])
+    quarter = measure.edge_counts(t, clock, VDD / 2, toggle_at(t, rises[::2] + 50e-12),
+                                  VDD / 2, 0, t[-1])
+    assert set(half) == {2}
+    assert set(quarter) == {4}
+
+
+def test_farthest_in_both_orders():
+    report("farthest count from target")
+    assert measure.farthest([16, 16, 15], 16) == 15
+    assert measure.farthest([15, 16, 16], 16) == 15
+    assert measure.farthest([3, 2, 2], 2) == 3
+    assert measure.farthest([2, 2, 1], 2) == 1
+
+
+# Start-up envelope
+
+def growing(t, tau=20e-9, amplitude=0.8, f=F0, delay=2e-9):
+    envelope = amplitude * np.clip(1 - np.exp(-(t - delay) / tau), 0, None)
+    return envelope * np.sin(2 * np.pi * f * t)
+
+
+def test_envelope_and_t90():
+    report("growing sine with a known envelope")
+    tau, delay = 20e-9, 2e-9
+    t = timeline(200e-9)
+    vd = growing(t, tau, delay=delay)
+    times, peaks = measure.envelope(t, vd)
+    final = measure.final_amplitude(times, peaks, 180e-9, 200e-9)
+    expected = delay + tau * np.log(0.8 / (0.8 - 0.9 * final))
+    assert final == pytest.approx(0.8, rel=0.01)
+    assert measure.settle_time(times, peaks, final) == pytest.approx(expected, abs=1 / F0)
+    assert measure.settle_time(times, peaks, final) == pytest.approx(delay + tau * np.log(10),
+                                                                      abs=2 / F0)
+
+
+def test_startup_without_oscillation():
+    report("flat signal and an unreached level must fail")
+    t = timeline(50e-9)
+    with pytest.raises(MeasureError, match="oscillate"):
+        measure.envelope(t, np.full_like(t, 0.01))
+    times, peaks = measure.envelope(t, growing(t))
+    with pytest.raises(MeasureError, match="never reaches"):
+        measure.settle_time(times, peaks, 10.0)
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_startup_takes_slowest_file(slow):
+    report(f"slow start in file {slow}")
+    t = timeline(200e-9)
+    tables = []
+    for index in range(2):
+        p, n = 0.9 + growing(t, 30e-9 if index == slow else 10e-9) / 2, 0.9 - growing(t) / 2
+        tables.append({"time": t, "p": p, "n": n})
+    figures = measure.measure_startup(tables, ["p", "n"], [180e-9, 200e-9])
+    assert figures["t90_ns"] == pytest.approx(figures[f"t90_f{slow}_ns"])
+    assert figures[f"t90_f{slow}_ns"] > figures[f"t90_f{1 - slow}_ns"] + 10
+
+
+# Tuning step and switch stress
+
+@pytest.mark.parametrize("freqs, expected", [([2.0, 2.2, 2.1], 5.0), ([2.2, 2.0, 2.1], 5.0),
+                                             ([2.0, 2.1, 2.3], 100 * 0.2 / 2.1),
+                                             ([2.3, 2.1, 2.0], 100 * 0.2 / 2.1)])
+def test_sorted_step(freqs, expected):
+    report(f"step over {freqs}")
+    assert measure.sorted_step_pct(freqs) == pytest.approx(expected)
+
+
+def test_stress_pairs_and_ground():
+    report("switch stress against ground and between terminals")
+    t = timeline(5e-9)
+    wave = np.sin(2 * np.pi * 1e9 * t)
+    assert measure.stress([0.9 + 0.5 * wave, 0.9 - 0.5 * wave]) == pytest.approx(1.4, abs=1e-3)
+    assert measure.stress([0.2 * wave, -1.5 * wave]) == pytest.approx(1.7, abs=1e-3)
+    assert measure.stress([-1.6 * wave, 0 * wave, 0.1 * wave]) == pytest.approx(1.7, abs=1e-3)
+
+
+def tuning_table(order, freqs, first=2e-9, step=10e-9):
+    t = timeline(first + len(order) * step)
+    rate = np.full_like(t, freqs[order[0]])
+    for slot, code in enumerate(order):
+        rate[t >= first + slot * step] = freqs[code]
+    phase = 2 * np.pi * np.cumsum(rate) * DT
+    wave = 0.5 * np.sin(phase)
+    return {"time": t, "p": 0.9 + wave / 2, "n": 0.9 - wave / 2,
+            "a": 0.9 + wave / 2, "b": 0.9 - wave / 2}
+
+
+def test_tuning_maps_codes():
+    report("eight codes applied out of order")
+    freqs = {code: 2.1e9 + 0.1e9 * code for code in range(8)}
+    freqs[5] = freqs[4] * 1.06
+    order = [3, 0, 7, 1, 6, 2, 5, 4]
+    table = tuning_table(order, freqs)
+    figures = measure.measure_tuning(table, ["p", "n"], 2e-9, 10e-9, 8, 1e-9, order, [["a", "b"]])
+    for code in range(8):
+        assert figures[f"f_code{code}_ghz"] == pytest.approx(freqs[code] / 1e9, rel=1e-3)
+    ordered = sorted(freqs.values())
+    assert figures["f_low_ghz"] == pytest.approx(ordered[0] / 1e9, rel=1e-3)
+    assert figures["f_high_ghz"] == pytest.approx(ordered[-1] / 1e9, rel=1e-3)
+    assert figures["step_max_pct"] == pytest.approx(6.0, abs=0.1)
+    assert figures["switch_stress_v"] == pytest.approx(1.15, abs=1e-3)
+
+
+# Pushing
+
+@pytest.mark.parametrize("shift", [+1, -1])
+def test_pushing(shift):
+    report(f"pushing with the frequency moving {'up' if shift > 0 else 'down'}")
+    freqs = {0: 2.44e9, 1: 2.44e9 + shift * 3e6}
+    table = tuning_table([0, 1], freqs, first=0.0, step=100e-9)
+    table["rail"] = np.where(table["time"] < 100e-9, 1.75, 1.85)
+    figures = measure.measure_pushing(table, ["p", "n"], [[5e-9, 100e-9], [105e-9, 200e-9]],
+                                      "rail")
+    assert figures["mhz_per_v"] == pytest.approx(30.0, rel=0.05)
+    assert figures["f_w1_ghz"] - figures["f_w0_ghz"] == pytest.approx(shift * 3e-3, rel=0.05)
+
+
+def test_pushing_without_supply_step():
+    report("pushing fails when the supply does not step")
+    table = tuning_table([0, 1], {0: 2.44e9, 1: 2.45e9}, first=0.0, step=100e-9)
+    table["rail"] = np.full_like(table["time"], 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_pushing(table, ["p", "n"], [[5e-9, 100e-9], [105e-9, 200e-9]], "rail")
+
+
+# Whole bench
+
+def whole_table(t, current_first, current_second, clock_low_first, periods=(16,) * 5):
+    p, n = tank_pair(t, phase=0.0)
+    div = prescaler_case(t, periods)[1]
+    clkp = square(t, F0, phase=0.25)
+    clkn = square(t, F0, phase=0.75)
+    weak = t < 20e-9 if clock_low_first else t >= 20e-9
+    clkn[weak] = np.minimum(clkn[weak], 0.85 * VDD)
+    qp = toggle_at(t, measure.crossings(t, clkp, VDD / 2) + 30e-12)
+    qn = toggle_at(t, measure.crossings(t, clkn, VDD / 2) + 30e-12)
+    supply = np.where(t < 20e-9, -current_first, -current_second)
+    return {"time": t, "v(tankp)": p, "v(tankn)": n, "v(clkp)": clkp, "v(clkn)": clkn,
+            "v(div)": div, "v(qp)": qp, "v(qn)": qn, "i(vdd)": supply}
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_whole_picks_worst(order):
+    report(f"whole bench with the worse window {order}")
+    t = timeline(40e-9)
+    larger_first = order == "first"
+    periods = [15, 16, 16, 16, 16] if larger_first else [16, 16, 16, 15, 16]
+    table = whole_table(t, 6e-3 if larger_first else 5e-3, 5e-3 if larger_first else 6e-3,
+                        larger_first, periods)
+    figures = measure.measure_whole(table, [[1e-9, 19.5e-9], [21e-9, 39.5e-9]],
+                                    ["v(tankp)", "v(tankn)"], VDD, ["v(clkp)", "v(clkn)"],
+                                    "v(div)", ["v(qp)", "v(qn)"], "i(vdd)")
+    assert figures["clock_swing_pct"] == pytest.approx(85.0, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["freq_ghz"] == pytest.approx(2.44, rel=1e-3)
+    assert figures["freq_w1_ghz"] == pytest.approx(2.44, rel=1e-3)
+    assert figures["prescaler_ratio"] == 15
+    assert figures["flipflop_ratio"] == 2
+    assert figures["flipflop_stuck"] == 0
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_whole_counts_stuck_flop(order):
+    report(f"whole bench with a flip-flop stuck in the {order} window")
+    t = timeline(40e-9)
+    table = whole_table(t, 5e-3, 5e-3, True)
+    stuck = t < 20e-9 if order == "first" else t >= 20e-9
+    table["v(qn)"] = np.where(stuck, 0.0, table["v(qn)"])
+    figures = measure.measure_whole(table, [[1e-9, 19.5e-9], [21e-9, 39.5e-9]],
+                                    ["v(tankp)", "v(tankn)"], VDD, ["v(clkp)", "v(clkn)"],
+                                    "v(div)", ["v(qp)", "v(qn)"], "i(vdd)")
+    assert figures["flipflop_stuck"] == 1
+    assert figures["flipflop_ratio"] == 2
+    assert figures["prescaler_ratio"] == 16
+
+
+# Waveform file errors
+
+def test_ngspice_case_file():
+    report("header and rows of an ngspice wrdata file")
+    table = measure.load(CASES / "wrdata_sine.txt",
+                         ["v(tankp)", "v(tankn)", "v(xdut.xmatrix.a0p)", "i(vsupply)"])
+    t = table["time"]
+    assert measure.frequency(t, table["v(tankp)"] - table["v(tankn)"], 0, 5e-9) == \
+        pytest.approx(2e9, rel=1e-4)
+    assert measure.average(t, table["i(vsupply)"], 0, 5e-9) == pytest.approx(-0.9e-3, rel=1e-6)
+    assert np.allclose(table["v(xdut.xmatrix.a0p)"], table["v(tankp)"] / 2, atol=1e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time v(a)\n0 1\n1e-9 2 3\n", "fields"),
+    ("time v(a)\n0 1\n1e-9 abc\n", "not numeric"),
+    ("time v(a)\n0 1\n1e-9 nan\n", "not finite"),
+    ("time v(a)\n0 1\n", "data rows"),
+    ("", "header"),
+    ("time v(b)\n0 1\n1e-9 2\n", "no column v\\(a\\)"),
+    ("time v(a)\n1e-9 1\n0 2\n", "backwards"),
+])
+def test_load_rejects(tmp_path, text, message):
+    report(f"bad file: {message}")
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.load(path, ["v(a)"])
+
+
+def test_load_missing_file(tmp_path):
+    report("missing file")
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.load(tmp_path / "absent.txt", ["v(a)"])
+
+
+# Command line
+
+def test_cli_whole(tmp_path):
+    report("whole through the command line")
+    t = timeline(40e-9, 2.3e-12)
+    write_table(tmp_path / "whole.txt", whole_table(t, 5e-3, 6e-3, False))
+    result, figures = run_cli(["whole", "--file", "whole.txt", "--window", "1e-9", "19.5e-9",
+                               "--window", "21e-9", "39.5e-9", "--tank", "v(tankp)", "v(tankn)",
+                               "--clock", "v(clkp)", "--clock", "v(clkn)", "--div", "v(div)",
+                               "--flop", "v(qp)", "--flop", "v(qn)", "--supply", "i(vdd)"],
+                              tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "window 1" in result.stderr
+    assert figures["freq_ghz"] == pytest.approx(2.44, rel=1e-3)
+    assert figures["clock_swing_pct"] == pytest.approx(85.0, abs=0.1)
+    assert figures["idd_ma"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["prescaler_ratio"] == 16
+    assert figures["flipflop_ratio"] == 2
+
+
+def test_cli_startup_tuning_pushing(tmp_path):
+    report("startup, tuning and pushing through the command line")
+    t = timeline(200e-9, 3e-12)
+    wave = growing(t)
+    write_table(tmp_path / "start.txt", {"time": t, "v(tankp)": 0.9 + wave / 2,
+                                         "v(tankn)": 0.9 - wave / 2})
+    result, figures = run_cli(["startup", "--file", "start.txt", "--file", "start.txt",
+                               "--tank", "v(tankp)", "v(tankn)", "--final", "180e-9", "200e-9"],
+                              tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["t90_ns"] == pytest.approx(2 + 20 * np.log(10), abs=1e9 / F0)
+    assert figures["swing_f1_v"] == pytest.approx(1.6, rel=0.01)
+
+    freqs = {0: 2.2e9, 1: 2.3e9}
+    table = tuning_table([1, 0], freqs, first=0.0, step=20e-9)
+    write_table(tmp_path / "tune.txt", {"time": table["time"], "v(tankp)": table["p"],
+                                        "v(tankn)": table["n"],
+                                        "v(vdd)": np.where(table["time"] < 20e-9, 1.75, 1.85)})
+    result, figures = run_cli(["tuning", "--file", "tune.txt", "--tank", "v(tankp)", "v(tankn)",
+                               "--first", "0", "--step", "20e-9", "--codes", "2",
+                               "--settle", "2e-9", "--order", "1", "0",
+                               "--switch", "v(tankp):v(tankn)"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["f_code1_ghz"] == pytest.approx(2.3, rel=1e-3)
+    assert figures["step_max_pct"] == pytest.approx(100 / 22, rel=0.01)
+    assert figures["switch_stress_v"] == pytest.approx(1.15, abs=1e-3)
+
+    result, figures = run_cli(["pushing", "--file", "tune.txt", "--tank", "v(tankp)", "v(tankn)",
+                               "--window", "2e-9", "20e-9", "--window", "22e-9", "40e-9",
+                               "--rail", "v(vdd)"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["mhz_per_v"] == pytest.approx(1000, rel=0.02)
+
+
+FAILURES = {
+    "missing file": ["--file", "absent.txt", "--window", "1e-9", "4e-9"],
+    "missing column": ["--file", "push.txt", "--window", "1e-9", "4e-9", "--tank", "v(tankp)",
+                       "v(tank_n)"],
+    "garbled": ["--file", "garbled.txt", "--window", "1e-9", "4e-9"],
+    "few cycles": ["--file", "push.txt", "--window", "1e-9", "1.5e-9"],
+    "outside": ["--file", "push.txt", "--window", "8e-9", "12e-9"],
+}
+
+
+@pytest.mark.parametrize("case", FAILURES)
+def test_cli_failures(tmp_path, case):
+    report(f"command line failure: {case}")
+    t = timeline(10e-9)
+    p, n = tank_pair(t)
+    write_table(tmp_path / "push.txt", {"time": t, "v(tankp)": p, "v(tankn)": n,
+                                        "v(vdd)": np.where(t < 5e-9, 1.75, 1.85)})
+    text = (tmp_path / "push.txt").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(text) + "\n")
+    command = ["pushing", "--tank", "v(tankp)", "v(tankn)", *FAILURES[case],
+               "--window", "5e-9", "9e-9", "--rail", "v(vdd)"]
+    result, _ = run_cli(command, tmp_path)
+    report(result.stderr.strip().splitlines()[-1])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr

@@ -1,0 +1,19 @@
+# vco_matrix failures
+
+## Search and schematic disagreed at the b2 boundary
+
+The first cut of the sizing search placed the parallel switch's off capacitance at the mean of a drain at half the supply and a source at zero bias. Both ends of that switch sit at half the supply when it is off, so the search overstated the off branch by about 16 fF a side. The search also counted met3 bottom plates, which the kit's MIM model does not hold. In the schematic the codes with b2 low read 0.5% below the search, and the step across the b2 boundary grew to 3.90% at ss_cold.
+
+The parallel switch now uses the half-supply figure for both ends, the series switch uses the zero-bias figure, and the search evaluates every corner with and without bottom plates and minimizes the worse of the two. The schematic now agrees with the search within 0.4% of capacitance and its worst step is 3.70% at ss_cold.
+
+## On-switch stress above 1.95 V at ff_hot
+
+The stress bench (benches/matrix_stress.sp, 1.2 V peak differential) gives 2.06 V at ff_hot between the gate and the shared node of an on bit-0 or bit-1 switch. The gate sits at vdd (1.98 V) and the shared node xp swings about 80 mV below vss when b2 is low. Off switches reach 1.50 V at most. The gate is at vdd by construction, so the gate-to-body voltage of every on switch is 1.98 V at ff_hot before any swing.
+
+The gate drivers now run from a rail at 0.93 vdd, made by a poly divider (1 kohm over 13 kohm) and decoupled by 3 pF of MIM. The worst terminal pair in the stress bench is 1.92 V at ff_hot. The on-resistance rises by about 10% at ss_cold, where the rail is 1.51 V, and the lowest matrix Q there falls from 38.9 to 35.7.
+
+## Branch nodes settled slowly after a code change
+
+In the tuning bench at ss_cold the step between codes 4 and 5 read 4.63%, against 3.7% from the AC bench. Code 4 is the first code after bit 2 turns on, and the parallel branch nodes were still at 0.55 V 30 ns later. They discharge from half the supply only through the 10 kohm bias resistor and the 20 kohm divider output, about 40 ns with their 1.5 pF, and until then the parallel switch has little overdrive.
+
+Each branch node now has a 1 um nfet to vss, gated with its own switch, so it reaches vss within a few nanoseconds of the gate.
