@@ -1,4 +1,5 @@
 matrix differential capacitance and Q at 2.4 GHz
+* Typed out by tools/matrix_benches.py, so change the script and run it again
 
 * supplies
 vdd vdd 0 {vdd}

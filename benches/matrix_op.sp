@@ -1,4 +1,5 @@
 matrix bias at every code
+* Typed out by tools/matrix_benches.py, so change the script and run it again
 
 * supplies
 vdd vdd 0 {vdd}

@@ -8,9 +8,9 @@ vref vddref 0 pwl(0 0 10n {vdd})
 * reference current from a pfet mirror on its own supply
 iset refgate 0 pwl(0 0 10n 100u)
 xrefdiode refgate refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
-+ ad=1.16 as=2.32 pd=0.58 ps=9.16
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrefout iref refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
-+ ad=1.16 as=2.32 pd=0.58 ps=9.16
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * code 7 first, through 1 kohm, rising with the supply
 vb0 b0drive 0 pwl(0 0 10n {vdd})

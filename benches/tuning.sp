@@ -8,9 +8,9 @@ vref vddref 0 pwl(0 0 10n {vdd})
 * reference current from a pfet mirror on its own supply
 iset refgate 0 pwl(0 0 10n 100u)
 xrefdiode refgate refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
-+ ad=1.16 as=2.32 pd=0.58 ps=9.16
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrefout iref refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
-+ ad=1.16 as=2.32 pd=0.58 ps=9.16
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * code 0 for 100 ns, then codes 1 to 7 for 30 ns each, through 1 kohm with 50 ps edges
 vb0 b0drive 0 pwl(0 0 100n 0 100.05n {vdd} 130n {vdd} 130.05n 0 160n 0 160.05n {vdd}

@@ -5,6 +5,7 @@ import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODE_OHM = "1k"
+GENERATED = "* Typed out by tools/matrix_benches.py, so change the script and run it again"
 
 # Switches of vco_matrix as (name, drain, gate, source, on condition)
 SWITCHES = [
@@ -41,7 +42,7 @@ def matrix(code, tankp, tankn):
 
 
 def ac_deck():
-    lines = ["matrix differential capacitance and Q at 2.4 GHz", ""] + supplies()
+    lines = ["matrix differential capacitance and Q at 2.4 GHz", GENERATED, ""] + supplies()
     lines += ["* tank drive, 1 V differential about 0.9 V",
               "vtp tp 0 dc 0.9 ac 0.5", "vtn tn 0 dc 0.9 ac 0.5 180", ""]
     for code in range(8):
@@ -63,7 +64,7 @@ def ac_deck():
 
 
 def op_deck():
-    lines = ["matrix bias at every code", ""] + supplies()
+    lines = ["matrix bias at every code", GENERATED, ""] + supplies()
     lines += ["* tank nodes at a typical common mode", "vtp tp 0 {vdd/2}", "vtn tn 0 {vdd/2}", ""]
     for code in range(8):
         lines.append(f"* code {code}")
@@ -95,7 +96,7 @@ def op_deck():
 
 
 def stress_deck():
-    lines = ["matrix switch stress under a 2.4 GHz tank swing", ""] + supplies()
+    lines = ["matrix switch stress under a 2.4 GHz tank swing", GENERATED, ""] + supplies()
     lines += ["* 1.2 V peak differential, above the largest tank swing of any corner",
               ".param amp=0.6", ""]
     nodes = []
