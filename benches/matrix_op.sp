@@ -111,18 +111,24 @@ end
 if v(xm0.cpn) < off_node_min_v
   let off_node_min_v = v(xm0.cpn)
 end
+let shared = v(xm0.xp)
+echo "v_xp_code0 = $&shared"
 if v(xm0.xp) > shared_max_v
   let shared_max_v = v(xm0.xp)
 end
+let shared = v(xm0.xn)
+echo "v_xn_code0 = $&shared"
 if v(xm0.xn) > shared_max_v
   let shared_max_v = v(xm0.xn)
 end
 let vgs_code1 = 10
 let vgs = v(xm1.g0) - max(v(xm1.a0p), v(xm1.xp))
+echo "vgs_sw_0p_code1 = $&vgs"
 if vgs < vgs_code1
   let vgs_code1 = vgs
 end
 let vgs = v(xm1.g0) - max(v(xm1.a0n), v(xm1.xn))
+echo "vgs_sw_0n_code1 = $&vgs"
 if vgs < vgs_code1
   let vgs_code1 = vgs
 end
@@ -148,9 +154,13 @@ echo "vgs_code1 = $&vgs_code1"
 if vgs_code1 < vgs_on_min
   let vgs_on_min = vgs_code1
 end
+let shared = v(xm1.xp)
+echo "v_xp_code1 = $&shared"
 if v(xm1.xp) > shared_max_v
   let shared_max_v = v(xm1.xp)
 end
+let shared = v(xm1.xn)
+echo "v_xn_code1 = $&shared"
 if v(xm1.xn) > shared_max_v
   let shared_max_v = v(xm1.xn)
 end
@@ -162,10 +172,12 @@ if v(xm2.a0n) < off_node_min_v
   let off_node_min_v = v(xm2.a0n)
 end
 let vgs = v(xm2.g1) - max(v(xm2.a1p), v(xm2.xp))
+echo "vgs_sw_1p_code2 = $&vgs"
 if vgs < vgs_code2
   let vgs_code2 = vgs
 end
 let vgs = v(xm2.g1) - max(v(xm2.a1n), v(xm2.xn))
+echo "vgs_sw_1n_code2 = $&vgs"
 if vgs < vgs_code2
   let vgs_code2 = vgs
 end
@@ -185,34 +197,44 @@ echo "vgs_code2 = $&vgs_code2"
 if vgs_code2 < vgs_on_min
   let vgs_on_min = vgs_code2
 end
+let shared = v(xm2.xp)
+echo "v_xp_code2 = $&shared"
 if v(xm2.xp) > shared_max_v
   let shared_max_v = v(xm2.xp)
 end
+let shared = v(xm2.xn)
+echo "v_xn_code2 = $&shared"
 if v(xm2.xn) > shared_max_v
   let shared_max_v = v(xm2.xn)
 end
 let vgs_code3 = 10
 let vgs = v(xm3.g0) - max(v(xm3.a0p), v(xm3.xp))
+echo "vgs_sw_0p_code3 = $&vgs"
 if vgs < vgs_code3
   let vgs_code3 = vgs
 end
 let vgs = v(xm3.g0) - max(v(xm3.a0n), v(xm3.xn))
+echo "vgs_sw_0n_code3 = $&vgs"
 if vgs < vgs_code3
   let vgs_code3 = vgs
 end
 let vgs = v(xm3.g1) - max(v(xm3.a1p), v(xm3.xp))
+echo "vgs_sw_1p_code3 = $&vgs"
 if vgs < vgs_code3
   let vgs_code3 = vgs
 end
 let vgs = v(xm3.g1) - max(v(xm3.a1n), v(xm3.xn))
+echo "vgs_sw_1n_code3 = $&vgs"
 if vgs < vgs_code3
   let vgs_code3 = vgs
 end
 let vgs = v(xm3.ge) - max(v(xm3.aep), v(xm3.xp))
+echo "vgs_sw_ep_code3 = $&vgs"
 if vgs < vgs_code3
   let vgs_code3 = vgs
 end
 let vgs = v(xm3.ge) - max(v(xm3.aen), v(xm3.xn))
+echo "vgs_sw_en_code3 = $&vgs"
 if vgs < vgs_code3
   let vgs_code3 = vgs
 end
@@ -226,9 +248,13 @@ echo "vgs_code3 = $&vgs_code3"
 if vgs_code3 < vgs_on_min
   let vgs_on_min = vgs_code3
 end
+let shared = v(xm3.xp)
+echo "v_xp_code3 = $&shared"
 if v(xm3.xp) > shared_max_v
   let shared_max_v = v(xm3.xp)
 end
+let shared = v(xm3.xn)
+echo "v_xn_code3 = $&shared"
 if v(xm3.xn) > shared_max_v
   let shared_max_v = v(xm3.xn)
 end
@@ -252,10 +278,12 @@ if v(xm4.aen) < off_node_min_v
   let off_node_min_v = v(xm4.aen)
 end
 let vgs = v(xm4.g2) - max(v(xm4.xp), v(xm4.xn))
+echo "vgs_sw_s_code4 = $&vgs"
 if vgs < vgs_code4
   let vgs_code4 = vgs
 end
 let vgs = v(xm4.g2) - max(v(xm4.cpp), v(xm4.cpn))
+echo "vgs_sw_p_code4 = $&vgs"
 if vgs < vgs_code4
   let vgs_code4 = vgs
 end
@@ -263,18 +291,24 @@ echo "vgs_code4 = $&vgs_code4"
 if vgs_code4 < vgs_on_min
   let vgs_on_min = vgs_code4
 end
+let shared = v(xm4.xp)
+echo "v_xp_code4 = $&shared"
 if v(xm4.xp) > shared_max_v
   let shared_max_v = v(xm4.xp)
 end
+let shared = v(xm4.xn)
+echo "v_xn_code4 = $&shared"
 if v(xm4.xn) > shared_max_v
   let shared_max_v = v(xm4.xn)
 end
 let vgs_code5 = 10
 let vgs = v(xm5.g0) - max(v(xm5.a0p), v(xm5.xp))
+echo "vgs_sw_0p_code5 = $&vgs"
 if vgs < vgs_code5
   let vgs_code5 = vgs
 end
 let vgs = v(xm5.g0) - max(v(xm5.a0n), v(xm5.xn))
+echo "vgs_sw_0n_code5 = $&vgs"
 if vgs < vgs_code5
   let vgs_code5 = vgs
 end
@@ -291,10 +325,12 @@ if v(xm5.aen) < off_node_min_v
   let off_node_min_v = v(xm5.aen)
 end
 let vgs = v(xm5.g2) - max(v(xm5.xp), v(xm5.xn))
+echo "vgs_sw_s_code5 = $&vgs"
 if vgs < vgs_code5
   let vgs_code5 = vgs
 end
 let vgs = v(xm5.g2) - max(v(xm5.cpp), v(xm5.cpn))
+echo "vgs_sw_p_code5 = $&vgs"
 if vgs < vgs_code5
   let vgs_code5 = vgs
 end
@@ -302,9 +338,13 @@ echo "vgs_code5 = $&vgs_code5"
 if vgs_code5 < vgs_on_min
   let vgs_on_min = vgs_code5
 end
+let shared = v(xm5.xp)
+echo "v_xp_code5 = $&shared"
 if v(xm5.xp) > shared_max_v
   let shared_max_v = v(xm5.xp)
 end
+let shared = v(xm5.xn)
+echo "v_xn_code5 = $&shared"
 if v(xm5.xn) > shared_max_v
   let shared_max_v = v(xm5.xn)
 end
@@ -316,10 +356,12 @@ if v(xm6.a0n) < off_node_min_v
   let off_node_min_v = v(xm6.a0n)
 end
 let vgs = v(xm6.g1) - max(v(xm6.a1p), v(xm6.xp))
+echo "vgs_sw_1p_code6 = $&vgs"
 if vgs < vgs_code6
   let vgs_code6 = vgs
 end
 let vgs = v(xm6.g1) - max(v(xm6.a1n), v(xm6.xn))
+echo "vgs_sw_1n_code6 = $&vgs"
 if vgs < vgs_code6
   let vgs_code6 = vgs
 end
@@ -330,10 +372,12 @@ if v(xm6.aen) < off_node_min_v
   let off_node_min_v = v(xm6.aen)
 end
 let vgs = v(xm6.g2) - max(v(xm6.xp), v(xm6.xn))
+echo "vgs_sw_s_code6 = $&vgs"
 if vgs < vgs_code6
   let vgs_code6 = vgs
 end
 let vgs = v(xm6.g2) - max(v(xm6.cpp), v(xm6.cpn))
+echo "vgs_sw_p_code6 = $&vgs"
 if vgs < vgs_code6
   let vgs_code6 = vgs
 end
@@ -341,42 +385,54 @@ echo "vgs_code6 = $&vgs_code6"
 if vgs_code6 < vgs_on_min
   let vgs_on_min = vgs_code6
 end
+let shared = v(xm6.xp)
+echo "v_xp_code6 = $&shared"
 if v(xm6.xp) > shared_max_v
   let shared_max_v = v(xm6.xp)
 end
+let shared = v(xm6.xn)
+echo "v_xn_code6 = $&shared"
 if v(xm6.xn) > shared_max_v
   let shared_max_v = v(xm6.xn)
 end
 let vgs_code7 = 10
 let vgs = v(xm7.g0) - max(v(xm7.a0p), v(xm7.xp))
+echo "vgs_sw_0p_code7 = $&vgs"
 if vgs < vgs_code7
   let vgs_code7 = vgs
 end
 let vgs = v(xm7.g0) - max(v(xm7.a0n), v(xm7.xn))
+echo "vgs_sw_0n_code7 = $&vgs"
 if vgs < vgs_code7
   let vgs_code7 = vgs
 end
 let vgs = v(xm7.g1) - max(v(xm7.a1p), v(xm7.xp))
+echo "vgs_sw_1p_code7 = $&vgs"
 if vgs < vgs_code7
   let vgs_code7 = vgs
 end
 let vgs = v(xm7.g1) - max(v(xm7.a1n), v(xm7.xn))
+echo "vgs_sw_1n_code7 = $&vgs"
 if vgs < vgs_code7
   let vgs_code7 = vgs
 end
 let vgs = v(xm7.ge) - max(v(xm7.aep), v(xm7.xp))
+echo "vgs_sw_ep_code7 = $&vgs"
 if vgs < vgs_code7
   let vgs_code7 = vgs
 end
 let vgs = v(xm7.ge) - max(v(xm7.aen), v(xm7.xn))
+echo "vgs_sw_en_code7 = $&vgs"
 if vgs < vgs_code7
   let vgs_code7 = vgs
 end
 let vgs = v(xm7.g2) - max(v(xm7.xp), v(xm7.xn))
+echo "vgs_sw_s_code7 = $&vgs"
 if vgs < vgs_code7
   let vgs_code7 = vgs
 end
 let vgs = v(xm7.g2) - max(v(xm7.cpp), v(xm7.cpn))
+echo "vgs_sw_p_code7 = $&vgs"
 if vgs < vgs_code7
   let vgs_code7 = vgs
 end
@@ -384,9 +440,13 @@ echo "vgs_code7 = $&vgs_code7"
 if vgs_code7 < vgs_on_min
   let vgs_on_min = vgs_code7
 end
+let shared = v(xm7.xp)
+echo "v_xp_code7 = $&shared"
 if v(xm7.xp) > shared_max_v
   let shared_max_v = v(xm7.xp)
 end
+let shared = v(xm7.xn)
+echo "v_xn_code7 = $&shared"
 if v(xm7.xn) > shared_max_v
   let shared_max_v = v(xm7.xn)
 end

@@ -78,6 +78,7 @@ def op_deck():
             d, g, s = (f"v(xm{code}.{n})" for n in (drain, gate, source))
             if on(*bits(code)):
                 lines += [f"let vgs = {g} - max({d}, {s})",
+                          f"echo \"vgs_{name}_code{code} = $&vgs\"",
                           f"if vgs < vgs_code{code}", f"  let vgs_code{code} = vgs", "end"]
             else:
                 for node in (drain, source):
@@ -88,7 +89,9 @@ def op_deck():
             lines += [f"echo \"vgs_code{code} = $&vgs_code{code}\"",
                       f"if vgs_code{code} < vgs_on_min", f"  let vgs_on_min = vgs_code{code}", "end"]
         for node in SHARED:
-            lines += [f"if v(xm{code}.{node}) > shared_max_v",
+            lines += [f"let shared = v(xm{code}.{node})",
+                      f"echo \"v_{node}_code{code} = $&shared\"",
+                      f"if v(xm{code}.{node}) > shared_max_v",
                       f"  let shared_max_v = v(xm{code}.{node})", "end"]
     lines += ["echo \"vgs_on_min = $&vgs_on_min\"", "echo \"shared_max_v = $&shared_max_v\"",
               "echo \"off_node_min_v = $&off_node_min_v\"", ".endc", ".end", ""]
