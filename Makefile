@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := whole startup tuning pushing matrix_op matrix_ac
 BLOCK_BENCHES := buffer prescaler matrix_stress tanknoise pair_rest
 
-.PHONY: all setup test unit signoff $(BENCHES) $(BLOCK_BENCHES) search crossings clean
+.PHONY: all setup test unit signoff $(BENCHES) $(BLOCK_BENCHES) search crossings plots clean
 
 all: whole
 
@@ -42,6 +42,11 @@ search:
 crossings: setup
 	signoff sim signoff/vco.toml whole --corner ff_hot --at vdd=1.62 --samples 0
 	signoff sim signoff/vco.toml whole --corner ss_cold --at vdd=1.98 --samples 0
+
+# Draw the tuning curves from the last sign-off run
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plot_tuning.py
 
 clean:
 	rm -rf build

@@ -30,25 +30,27 @@ Every figure below comes from `signoff run signoff/vco.toml` on the schematic (t
 | function | at least 90% | 100% | worst of three | schematic | whole bench |
 | supply_current | at most 6 mA | 3.81 mA | tt | schematic | whole bench |
 | startup | at most 200 ns | 18.4 ns | tt (worst) | schematic | startup bench |
-| f_low | at most 2.30 GHz | 2.286 GHz | ff_hot (worst) | schematic | tuning bench |
-| f_high | at least 2.60 GHz | 2.617 GHz | ss_cold (worst) | schematic | tuning bench |
-| step | at most 4% | 3.47% | ss_cold (worst) | schematic | tuning bench |
-| step_mismatch | at most 4% | 3.25% | tt, 8 samples | schematic | tuning bench |
-| pushing (stretch) | at most 30 MHz/V | 12.1 MHz/V | tt (worst) | schematic | pushing bench |
+| f_low | at most 2.30 GHz | 2.285 GHz | ff_hot (worst) | schematic | tuning bench |
+| f_high | at least 2.60 GHz | 2.614 GHz | ss_cold (worst) | schematic | tuning bench |
+| step | at most 4% | 3.46% | ss_cold (worst) | schematic | tuning bench |
+| step_mismatch | at most 4% | 3.24% | tt, 8 samples | schematic | tuning bench |
+| pushing (stretch) | at most 30 MHz/V | 13.2 MHz/V | tt (worst) | schematic | pushing bench |
 | prescaler_ratio (own) | exactly 16 | 16 | every corner | schematic | whole bench |
-| switch_stress_v (own) | at most 1.95 V | 1.91 V | ff_hot (worst) | schematic | tuning bench |
+| switch_stress_v (own) | at most 1.95 V | 1.92 V | ff_hot (worst) | schematic | tuning bench |
 | matrix_on_vgs (own) | at least 1.45 V | 1.51 V | ss_cold (worst) | schematic | matrix_op bench |
-| matrix_shared_v (own) | at most 0.05 V | below 1 uV | every corner | schematic | matrix_op bench |
+| matrix_shared_v (own) | at most 0.05 V | 0.11 mV | ff_hot (worst) | schematic | matrix_op bench |
 | matrix_q (own) | at least 30 | 37.7 | ss_cold (worst) | schematic | matrix_ac bench |
 | model_agreement, phase_noise, trim, logic and flow rows | | not built | | | |
 
-Code frequencies from the tuning bench (GHz, schematic):
+Code frequencies from the tuning bench (GHz, schematic), also drawn in `doc/tuning.png` by `tools/plot_tuning.py` (`make plots` after a sign-off run):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.699 | 2.622 | 2.544 | 2.469 | 2.392 | 2.326 | 2.255 | 2.185 |
-| ss_cold | 2.617 | 2.537 | 2.457 | 2.380 | 2.302 | 2.233 | 2.160 | 2.088 |
-| ff_hot | 2.791 | 2.716 | 2.640 | 2.567 | 2.489 | 2.425 | 2.355 | 2.286 |
+| tt | 2.697 | 2.620 | 2.541 | 2.467 | 2.390 | 2.324 | 2.254 | 2.184 |
+| ss_cold | 2.614 | 2.535 | 2.454 | 2.378 | 2.300 | 2.232 | 2.159 | 2.087 |
+| ff_hot | 2.788 | 2.714 | 2.637 | 2.564 | 2.487 | 2.423 | 2.353 | 2.285 |
+
+The whole bench also passes at the two supply crossings outside the corners (`make crossings`, schematic). Fast and hot at 1.62 V it gives a clock swing of 100%, 3.75 mA, 2.290 and 2.787 GHz at the extreme codes and a prescaler ratio of 16. Slow and cold at 1.98 V it gives 100%, 3.88 mA, 2.086 and 2.604 GHz and 16.
 
 The flip-flop at each CLK pin divides by 2 at tt and ff_hot. At ss_cold it drops edges at the code of lowest frequency (3 clock edges in one output period) and stops at the code of highest frequency, because an hd flip-flop needs CLK pulses of about 0.42 ns high and 0.54 ns low there. The whole bench prints this as flipflop_ratio and flipflop_stuck. The IP's duty ends at the CLK pin, and the calibration counts the prescaler instead.
 
@@ -72,7 +74,7 @@ Run the tests, the unit tests of the measurements and then `signoff run` on ever
 make test
 ```
 
-Any bench runs alone at any corner, for example `make tuning CORNER=ss_cold`. The block benches (`make buffer`, `make prescaler`, `make matrix_stress`, `make tanknoise`) use `benches/blocks.toml` and are not part of the sign-off. `make crossings` runs the whole bench at the two supply crossings, and `make search` reruns the matrix sizing search.
+Any bench runs alone at any corner, for example `make tuning CORNER=ss_cold`. The block benches (`make buffer`, `make prescaler`, `make matrix_stress`, `make tanknoise`) use `benches/blocks.toml` and are not part of the sign-off. `make crossings` runs the whole bench at the two supply crossings (fast and hot at 1.62 V, slow and cold at 1.98 V), and `make search` reruns the matrix sizing search.
 
 ## Blocks
 
