@@ -113,13 +113,13 @@ if v(xm0.cpn) < off_node_min_v
 end
 let shared = v(xm0.xp)
 echo "v_xp_code0 = $&shared"
-if v(xm0.xp) > shared_max_v
-  let shared_max_v = v(xm0.xp)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let shared = v(xm0.xn)
 echo "v_xn_code0 = $&shared"
-if v(xm0.xn) > shared_max_v
-  let shared_max_v = v(xm0.xn)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let vgs_code1 = 10
 let vgs = v(xm1.g0) - max(v(xm1.a0p), v(xm1.xp))
@@ -156,13 +156,13 @@ if vgs_code1 < vgs_on_min
 end
 let shared = v(xm1.xp)
 echo "v_xp_code1 = $&shared"
-if v(xm1.xp) > shared_max_v
-  let shared_max_v = v(xm1.xp)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let shared = v(xm1.xn)
 echo "v_xn_code1 = $&shared"
-if v(xm1.xn) > shared_max_v
-  let shared_max_v = v(xm1.xn)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let vgs_code2 = 10
 if v(xm2.a0p) < off_node_min_v
@@ -199,13 +199,13 @@ if vgs_code2 < vgs_on_min
 end
 let shared = v(xm2.xp)
 echo "v_xp_code2 = $&shared"
-if v(xm2.xp) > shared_max_v
-  let shared_max_v = v(xm2.xp)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let shared = v(xm2.xn)
 echo "v_xn_code2 = $&shared"
-if v(xm2.xn) > shared_max_v
-  let shared_max_v = v(xm2.xn)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let vgs_code3 = 10
 let vgs = v(xm3.g0) - max(v(xm3.a0p), v(xm3.xp))
@@ -250,13 +250,13 @@ if vgs_code3 < vgs_on_min
 end
 let shared = v(xm3.xp)
 echo "v_xp_code3 = $&shared"
-if v(xm3.xp) > shared_max_v
-  let shared_max_v = v(xm3.xp)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let shared = v(xm3.xn)
 echo "v_xn_code3 = $&shared"
-if v(xm3.xn) > shared_max_v
-  let shared_max_v = v(xm3.xn)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let vgs_code4 = 10
 if v(xm4.a0p) < off_node_min_v
@@ -293,13 +293,13 @@ if vgs_code4 < vgs_on_min
 end
 let shared = v(xm4.xp)
 echo "v_xp_code4 = $&shared"
-if v(xm4.xp) > shared_max_v
-  let shared_max_v = v(xm4.xp)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let shared = v(xm4.xn)
 echo "v_xn_code4 = $&shared"
-if v(xm4.xn) > shared_max_v
-  let shared_max_v = v(xm4.xn)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let vgs_code5 = 10
 let vgs = v(xm5.g0) - max(v(xm5.a0p), v(xm5.xp))
@@ -340,13 +340,13 @@ if vgs_code5 < vgs_on_min
 end
 let shared = v(xm5.xp)
 echo "v_xp_code5 = $&shared"
-if v(xm5.xp) > shared_max_v
-  let shared_max_v = v(xm5.xp)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let shared = v(xm5.xn)
 echo "v_xn_code5 = $&shared"
-if v(xm5.xn) > shared_max_v
-  let shared_max_v = v(xm5.xn)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let vgs_code6 = 10
 if v(xm6.a0p) < off_node_min_v
@@ -387,13 +387,13 @@ if vgs_code6 < vgs_on_min
 end
 let shared = v(xm6.xp)
 echo "v_xp_code6 = $&shared"
-if v(xm6.xp) > shared_max_v
-  let shared_max_v = v(xm6.xp)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let shared = v(xm6.xn)
 echo "v_xn_code6 = $&shared"
-if v(xm6.xn) > shared_max_v
-  let shared_max_v = v(xm6.xn)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let vgs_code7 = 10
 let vgs = v(xm7.g0) - max(v(xm7.a0p), v(xm7.xp))
@@ -442,13 +442,13 @@ if vgs_code7 < vgs_on_min
 end
 let shared = v(xm7.xp)
 echo "v_xp_code7 = $&shared"
-if v(xm7.xp) > shared_max_v
-  let shared_max_v = v(xm7.xp)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 let shared = v(xm7.xn)
 echo "v_xn_code7 = $&shared"
-if v(xm7.xn) > shared_max_v
-  let shared_max_v = v(xm7.xn)
+if shared > shared_max_v
+  let shared_max_v = shared
 end
 echo "vgs_on_min = $&vgs_on_min"
 echo "shared_max_v = $&shared_max_v"

@@ -91,8 +91,7 @@ def op_deck():
         for node in SHARED:
             lines += [f"let shared = v(xm{code}.{node})",
                       f"echo \"v_{node}_code{code} = $&shared\"",
-                      f"if v(xm{code}.{node}) > shared_max_v",
-                      f"  let shared_max_v = v(xm{code}.{node})", "end"]
+                      "if shared > shared_max_v", "  let shared_max_v = shared", "end"]
     lines += ["echo \"vgs_on_min = $&vgs_on_min\"", "echo \"shared_max_v = $&shared_max_v\"",
               "echo \"off_node_min_v = $&off_node_min_v\"", ".endc", ".end", ""]
     return lines
