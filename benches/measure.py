@@ -150,6 +150,24 @@ def edge_counts(t, fast, fast_level, slow, slow_level, t0, t1):
     return np.diff(np.searchsorted(crossings(t, fast, fast_level), periods))
 
 
+def clock_counts(t, tank, clock, clock_level, t0, t1):
+    """Clock edges in each tank period, with the period boundaries placed
+    half a cycle away from the clock's mean phase so that jitter and the
+    buffer delay cannot move an edge across a boundary."""
+    periods = edges_in(t, tank, 0.0, t0, t1)
+    edges = crossings(t, clock, clock_level)
+    held = inside(edges, periods[0], periods[-1])
+    if held.size:
+        slot = np.clip(np.searchsorted(periods, held, side="right") - 1, 0, len(periods) - 2)
+        phase = (held - periods[slot]) / (periods[slot + 1] - periods[slot])
+        mean = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
+        offset = (mean + 0.5) % 1.0
+    else:
+        offset = 0.5
+    bounds = periods[:-1] + offset * np.diff(periods)
+    return np.diff(np.searchsorted(edges, bounds))
+
+
 def farthest(counts, target):
     counts = np.asarray(counts)
     return int(counts[np.argmax(np.abs(counts - target))])
@@ -161,7 +179,9 @@ def envelope(t, v):
     edges = crossings(t, v, 0.0, "both")
     if len(edges) < 2:
         raise MeasureError("the signal never crosses zero, so it does not oscillate")
-    bounds = np.searchsorted(t, edges)
+    # Two crossings can land on one sample, where a sample touches zero or
+    # the printed time repeats, and would leave an empty half-cycle
+    bounds = np.unique(np.searchsorted(t, edges))
     times, peaks = [], []
     for a, b in zip(bounds[:-1], bounds[1:]):
         k = a + np.argmax(np.abs(v[a:b]))
@@ -213,7 +233,7 @@ def measure_whole(table, windows, tank, vdd, clocks=(), div=None, flops=(), supp
     if flops and len(flops) != len(clocks):
         raise MeasureError(f"{len(flops)} flip-flop outputs for {len(clocks)} clocks")
 
-    freqs, swings, currents, prescaler, flipflop = [], [], [], [], []
+    freqs, swings, currents, prescaler, flipflop, ratios = [], [], [], [], [], []
     stuck = 0
     for index, (t0, t1) in enumerate(windows):
         with context(f"window {index}"):
@@ -222,6 +242,7 @@ def measure_whole(table, windows, tank, vdd, clocks=(), div=None, flops=(), supp
             for clock in clocks:
                 with context(clock):
                     swings.append(swing_pct(*cycle_extremes(t, table[clock], vdd / 2, t0, t1), vdd))
+                    ratios.extend(clock_counts(t, vd, table[clock], vdd / 2, t0, t1))
             if supply:
                 currents.append(abs(average(t, table[supply], t0, t1)))
             if div:
@@ -242,6 +263,7 @@ def measure_whole(table, windows, tank, vdd, clocks=(), div=None, flops=(), supp
     figures = {}
     if swings:
         figures["clock_swing_pct"] = min(swings)
+        figures["clock_ratio"] = farthest(ratios, 1)
     if currents:
         figures["idd_ma"] = max(currents) * 1e3
     figures["freq_ghz"] = freqs[0] / 1e9

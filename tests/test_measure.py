@@ -249,6 +249,73 @@ def test_startup_takes_slowest_file(slow):
     assert figures[f"t90_f{slow}_ns"] > figures[f"t90_f{1 - slow}_ns"] + 10
 
 
+def test_envelope_survives_a_sample_on_zero():
+    report("start-up trace that touches zero on one sample between two negative ones")
+    t = timeline(200e-9)
+    vd = growing(t)
+    # Place one sample exactly on zero between two negative samples, as a
+    # rounded waveform file gives early in a cold start
+    k = int(np.flatnonzero((t > 3e-9) & (vd < 0))[1])
+    vd[k - 1], vd[k], vd[k + 1] = -1e-6, 0.0, -1e-6
+    times, peaks = measure.envelope(t, vd)
+    final = measure.final_amplitude(times, peaks, 180e-9, 200e-9)
+    assert final == pytest.approx(0.8, rel=0.01)
+    assert measure.settle_time(times, peaks, final) == pytest.approx(2e-9 + 20e-9 * np.log(10),
+                                                                      abs=2 / F0)
+    table = {"time": t, "p": 0.9 + vd / 2, "n": 0.9 - vd / 2}
+    figures = measure.measure_startup([table], ["p", "n"], [180e-9, 200e-9])
+    assert figures["t90_ns"] == pytest.approx(1e9 * (2e-9 + 20e-9 * np.log(10)), abs=1)
+
+
+# Clock cycles per tank cycle
+
+def clock_case(t, keep, delay_cycles=0.3, jitter=0.0, seed=3):
+    # Tank at F0 and a clock edge after each kept tank cycle
+    p, n = tank_pair(t, phase=0.0)
+    cycles = np.arange(int(t[-1] * F0))
+    cycles = cycles[keep(cycles)]
+    spread = np.random.default_rng(seed).uniform(-jitter, jitter, len(cycles))
+    rises = (cycles + delay_cycles + spread) / F0
+    clock = np.zeros_like(t)
+    for rise in rises:
+        clock = np.where((t >= rise) & (t < rise + 0.5 / F0), VDD, clock)
+    return p - n, clock
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.3, 0.5, 0.98])
+def test_clock_counts_follow_tank(delay):
+    report(f"clock at the tank rate, delayed {delay} cycle with jitter")
+    t = timeline(20e-9)
+    vd, clock = clock_case(t, lambda i: np.ones_like(i, dtype=bool), delay, jitter=0.1)
+    counts = measure.clock_counts(t, vd, clock, VDD / 2, 1e-9, 19e-9)
+    assert len(counts) > 40
+    assert measure.farthest(counts, 1) == 1
+
+
+@pytest.mark.parametrize("name, keep, expected", [
+    ("half rate", lambda i: i % 2 == 0, 0),
+    ("one pulse in eight dropped", lambda i: i % 8 != 5, 0),
+    ("one pulse in eight dropped, first", lambda i: i % 8 != 0, 0),
+    ("stopped", lambda i: i < 0, 0),
+])
+def test_clock_counts_catch_missing_pulses(name, keep, expected):
+    report(f"clock {name}")
+    t = timeline(20e-9)
+    vd, clock = clock_case(t, keep)
+    counts = measure.clock_counts(t, vd, clock, VDD / 2, 1e-9, 19e-9)
+    assert measure.farthest(counts, 1) == expected
+
+
+def test_clock_counts_catch_double_rate():
+    report("clock at twice the tank rate")
+    t = timeline(20e-9)
+    vd = tank_pair(t, phase=0.0)
+    vd = vd[0] - vd[1]
+    clock = square(t, 2 * F0, phase=0.1)
+    counts = measure.clock_counts(t, vd, clock, VDD / 2, 1e-9, 19e-9)
+    assert measure.farthest(counts, 1) == 2
+
+
 # Tuning step and switch stress
 
 @pytest.mark.parametrize("freqs, expected", [([2.0, 2.2, 2.1], 5.0), ([2.2, 2.0, 2.1], 5.0),
@@ -351,6 +418,7 @@ def test_whole_picks_worst(order):
     assert figures["prescaler_ratio"] == 15
     assert figures["flipflop_ratio"] == 2
     assert figures["flipflop_stuck"] == 0
+    assert figures["clock_ratio"] == 1
 
 
 @pytest.mark.parametrize("order", ["first", "last"])
@@ -366,6 +434,20 @@ def test_whole_counts_stuck_flop(order):
     assert figures["flipflop_stuck"] == 1
     assert figures["flipflop_ratio"] == 2
     assert figures["prescaler_ratio"] == 16
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_whole_catches_half_rate_clock(order):
+    report(f"whole bench with clkn at half rate in the {order} window")
+    t = timeline(40e-9)
+    table = whole_table(t, 5e-3, 5e-3, True)
+    half = square(t, F0 / 2, phase=0.75 / 2)
+    window = t < 20e-9 if order == "first" else t >= 20e-9
+    table["v(clkn)"] = np.where(window, half, table["v(clkn)"])
+    figures = measure.measure_whole(table, [[1e-9, 19.5e-9], [21e-9, 39.5e-9]],
+                                    ["v(tankp)", "v(tankn)"], VDD, ["v(clkp)", "v(clkn)"],
+                                    "v(div)", ["v(qp)", "v(qn)"], "i(vdd)")
+    assert figures["clock_ratio"] == 0
 
 
 # Waveform file errors
