@@ -103,7 +103,7 @@ Each block is one SPICE subcircuit in `ip/`. A hierarchy file holds only its own
 
 The pair's pfet n-well is held 0.35 of (vdd less the tail) below vdd by a poly divider. At ss and -40 C the pfet_01v8 and lvt thresholds add up to about 1.55 V, and without this forward bias the pair does not start at 1.62 V. The self-biased inverters of the buffer and prescaler use nfet_01v8_lvt and pfet_01v8_lvt for the same reason. The matrix gate drivers run from a rail at 0.93 vdd, which keeps every switch terminal pair within 1.95 V at the top of the supply range.
 
-The MIM sizes of the matrix come from `tools/matrix_search.py`, a three-corner search in which each branch has its own drawable size and its own kit spread, with switch off capacitance, an estimate of the met3 bottom plates, and the fixed tank capacitance measured from the tuning bench (0.40 pF at tt and ss_cold, 0.41 pF at ff_hot). `tools/matrix_benches.py` types out the two matrix benches and the stress bench.
+The MIM sizes of the matrix come from `tools/matrix_search.py`, a three-corner search in which each branch has its own drawable size and its own kit spread, with switch off capacitance, an estimate of the met3 bottom plates, and the fixed tank capacitance measured from the tuning bench (0.40 pF at tt and ss_cold, 0.41 pF at ff_hot).
 
 ## Benches
 
