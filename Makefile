@@ -5,8 +5,11 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := whole startup tuning pushing matrix_op matrix_ac
 BLOCK_BENCHES := buffer prescaler matrix_stress tanknoise pair_rest
+DRAWN := vco_tail
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup test unit signoff $(BENCHES) $(BLOCK_BENCHES) search crossings plots clean
+.PHONY: all setup test unit signoff layout $(BENCHES) $(BLOCK_BENCHES) search crossings plots clean
 
 all: whole
 
@@ -14,8 +17,16 @@ all: whole
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# Draw the layouts. Magic exits with 0 after a Tcl error, so each script
+# deletes its old GDS first and the rule checks that a new one exists.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $< </dev/null
+	test -f $@
+
 # Run one bench at one corner, for example: make tuning CORNER=ss_cold
-$(BENCHES): setup
+$(BENCHES): setup layout
 	signoff sim signoff/vco.toml $@ --corner $(CORNER) --samples 0
 
 # Run one block bench at one corner, for example: make buffer CORNER=ff_hot
@@ -28,7 +39,7 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -43,10 +54,11 @@ crossings: setup
 	signoff sim signoff/vco.toml whole --corner ff_hot --at vdd=1.62 --samples 0
 	signoff sim signoff/vco.toml whole --corner ss_cold --at vdd=1.98 --samples 0
 
-# Draw the tuning curves from the last sign-off run
-plots: setup
+# Draw the tuning curves from the last sign-off run, and the layouts
+plots: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plot_tuning.py
+	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 clean:
 	rm -rf build
