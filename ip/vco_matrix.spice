@@ -1,29 +1,32 @@
 * vco_matrix
 .subckt vco_matrix tankp tankn b0 b1 b2 vdd vss
 
-* MIM sides come from tools/matrix_search.py (three-corner search with
-* each branch's own spread, switch off capacitance and met3 bottom plate).
+* MIM sides come from tools/matrix_search.py, a search over the corners and
+* their crossings with each branch's own spread, switch off capacitance and
+* met3 bottom plate.
+
+* MIM branches, written by tools/matrix_search.py --write
 * The tank node is on the top plate (c0) of every MIM.
 
-* fixed part of Y, 2 x 1.24 pF a side
+* fixed part of Y, 2.486 pF a side at nominal MIM
 xcap_ap1 tankp xp sky130_fd_pr__cap_mim_m3_1 w=24.78 l=24.78
 xcap_ap2 tankp xp sky130_fd_pr__cap_mim_m3_1 w=24.78 l=24.78
 xcap_an1 tankn xn sky130_fd_pr__cap_mim_m3_1 w=24.78 l=24.78
 xcap_an2 tankn xn sky130_fd_pr__cap_mim_m3_1 w=24.78 l=24.78
 
-* bit 0 branch, 0.338 pF a side
+* bit 0 branch, 0.337 pF a side at nominal MIM
 xcap_0p tankp a0p sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
 xcap_0n tankn a0n sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
 
-* bit 1 branch, 0.718 pF a side
+* bit 1 branch, 0.718 pF a side at nominal MIM
 xcap_1p tankp a1p sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80
 xcap_1n tankn a1n sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80
 
-* product branch (b0 and b1), 0.068 pF a side
+* product branch (b0 and b1), 0.068 pF a side at nominal MIM
 xcap_ep tankp aep sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
 xcap_en tankn aen sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
 
-* series capacitor, 12.4 pF as two antiparallel groups so xp and xn carry equal bottom plates
+* series capacitor as two antiparallel groups, so xp and xn carry equal bottom plates, 12.44 pF at nominal MIM
 xcap_sp1 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
 xcap_sp2 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
 xcap_sp3 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
@@ -33,9 +36,11 @@ xcap_sn2 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
 xcap_sn3 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
 xcap_sn4 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
 
-* parallel branch (b2), 0.893 pF a side
+* parallel branch (b2), 0.893 pF a side at nominal MIM
 xcap_pp tankp cpp sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
 xcap_pn tankn cpn sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
+
+* end of MIM branches
 
 * Switches are 5 um fingers with the branch node on the drain, which has the
 * fewer diffusion strips.

@@ -3,7 +3,9 @@
 
 import argparse
 import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -19,26 +21,26 @@ MET3_ENCLOSURE = 0.14
 BIAS_OHM = 10e3
 SHARED_OHM = 10e3
 
-# Kit MIM corners (fF/um2, um), met3 to substrate from the Magic ngspice
-# extraction styles (aF/um2, aF/um), and switch figures from the
-# build/work/matrix switch bench (ohm um, fF/um for 5 um fingers).
-CORNERS = {
-    "tt": dict(ca=2.00, dw=0.150, m3_area=12.37, m3_perim=40.99,
-               ron_w=758.0, c_drain_off=0.526, c_source_off=0.749, c_zero=0.715,
-               c_on=2.66, cfix=0.400),
-    "ss_cold": dict(ca=2.23, dw=0.245, m3_area=16.30, m3_perim=47.38,
-                    ron_w=754.0, c_drain_off=0.564, c_source_off=0.792, c_zero=0.731,
-                    c_on=2.76, cfix=0.400),
-    "ff_hot": dict(ca=1.78, dw=0.055, m3_area=10.20, m3_perim=36.05,
-                   ron_w=919.0, c_drain_off=0.484, c_source_off=0.700, c_zero=0.608,
-                   c_on=2.53, cfix=0.410),
+# Kit MIM corners (fF/um2, um) and met3 to substrate from the Magic ngspice
+# extraction styles (aF/um2, aF/um)
+MIM = {
+    "nominal": dict(ca=2.00, dw=0.150, m3_area=12.37, m3_perim=40.99),
+    "high": dict(ca=2.23, dw=0.245, m3_area=16.30, m3_perim=47.38),
+    "low": dict(ca=1.78, dw=0.055, m3_area=10.20, m3_perim=36.05),
+}
+
+# Switch figures for 5 um fingers (ohm um, fF/um), measured at tt 27 C,
+# ss -40 C and ff 85 C. Temperature moves the junction capacitance by a few
+# percent of a small share of the tank, so each process keeps one set.
+SWITCH = {
+    "tt": dict(ron_w=758.0, c_drain_off=0.526, c_source_off=0.749, c_zero=0.715, c_on=2.66),
+    "ss": dict(ron_w=754.0, c_drain_off=0.564, c_source_off=0.792, c_zero=0.731, c_on=2.76),
+    "ff": dict(ron_w=919.0, c_drain_off=0.484, c_source_off=0.700, c_zero=0.608, c_on=2.53),
 }
 
 # Switch widths (um), chosen for matrix Q against off capacitance
 SWITCH_WIDTH = dict(c0=130.0, c1=280.0, ce=20.0, series=1600.0, cp=200.0)
 
-# Differential values (pF) of the architecture, the starting point
-START = dict(ca=1.50, c0=0.157, c1=0.332, ce=0.032, cs=11.9, cp=0.38)
 NAMES = ["ca", "c0", "c1", "ce", "cs", "cp"]
 
 # Half-circuit capacitance per branch, relative to the differential value.
@@ -46,32 +48,33 @@ NAMES = ["ca", "c0", "c1", "ce", "cs", "cp"]
 HALF_FACTOR = dict(ca=2.0, c0=2.0, c1=2.0, ce=2.0, cs=0.5, cp=2.0)
 
 
-def mim_ff(side, corner):
+def mim_ff(side, cap):
     """Capacitance of one square kit MIM of the given side (fF)."""
-    c = CORNERS[corner]
+    c = MIM[cap]
     return c["ca"] * (side + c["dw"]) ** 2
 
 
-def bottom_plate_ff(side, corner):
+def bottom_plate_ff(side, cap):
     """Met3 bottom plate to substrate of one square MIM (fF)."""
-    c = CORNERS[corner]
+    c = MIM[cap]
     plate = side + 2 * MET3_ENCLOSURE
     return (c["m3_area"] * plate ** 2 + c["m3_perim"] * 4 * plate) * 1e-3
 
 
 def layout_branch(value_pf, factor, snap):
-    """Instance count and side that draw one half of a branch at tt."""
+    """Instance count and side that draw one half of a branch at nominal MIM."""
     target = value_pf * factor * 1e3
-    count = max(1, math.ceil(target / mim_ff(MIM_SIDE_MAX, "tt")))
-    side = math.sqrt(target / count / CORNERS["tt"]["ca"]) - CORNERS["tt"]["dw"]
+    count = max(1, math.ceil(target / mim_ff(MIM_SIDE_MAX, "nominal")))
+    side = math.sqrt(target / count / MIM["nominal"]["ca"]) - MIM["nominal"]["dw"]
     if snap:
         side = round(side / GRID) * GRID
     return count, side
 
 
-def half_admittance(layout, code, corner, plates=True):
+def half_admittance(layout, code, case, plates=True):
     """Admittance of one half at the tank node, to virtual ground (S)."""
-    c = CORNERS[corner]
+    c = SWITCH[case["process"]]
+    cap_corner = case["cap"]
     nodes = ["tank", "x", "a0", "a1", "ae", "p"]
     index = {name: i for i, name in enumerate(nodes)}
     y = np.zeros((len(nodes), len(nodes)), dtype=complex)
@@ -90,18 +93,18 @@ def half_admittance(layout, code, corner, plates=True):
 
     def mim(branch, top, bottom):
         count, side = layout[branch]
-        cap(top, bottom, count * mim_ff(side, corner) * 1e-15)
+        cap(top, bottom, count * mim_ff(side, cap_corner) * 1e-15)
         if plates:
-            cap(bottom, None, count * bottom_plate_ff(side, corner) * 1e-15)
+            cap(bottom, None, count * bottom_plate_ff(side, cap_corner) * 1e-15)
 
     b0, b1, b2 = code & 1, (code >> 1) & 1, (code >> 2) & 1
 
     # place the fixed capacitors
     mim("ca", "tank", "x")
     count, side = layout["cs"]
-    cap("x", None, 4 * count * mim_ff(side, corner) * 1e-15)
+    cap("x", None, 4 * count * mim_ff(side, cap_corner) * 1e-15)
     if plates:
-        cap("x", None, count * bottom_plate_ff(side, corner) * 1e-15)
+        cap("x", None, count * bottom_plate_ff(side, cap_corner) * 1e-15)
     admit("x", None, 1 / SHARED_OHM)
 
     # place the series switch, which is across xp and xn
@@ -141,16 +144,15 @@ def half_admittance(layout, code, corner, plates=True):
     return y[0, 0] + y[0, 1:] @ v_inner
 
 
-def evaluate(layout, corner, cfix=None, plates=True):
-    """Differential C (pF), Q and frequency (Hz) of every code."""
-    cfix_pf = CORNERS[corner]["cfix"] if cfix is None else cfix
+def evaluate(layout, case, plates=True):
+    """Differential C (pF), Q and frequency (Hz) of every code in one case."""
     c_diff, q, freq = [], [], []
     for code in range(8):
-        y_diff = half_admittance(layout, code, corner, plates) / 2
+        y_diff = half_admittance(layout, code, case, plates) / 2
         c = y_diff.imag / OMEGA
         c_diff.append(c * 1e12)
         q.append(y_diff.imag / y_diff.real)
-        total = c + cfix_pf * 1e-12
+        total = c + case["cfix"] * 1e-12
         freq.append(math.sqrt(1 / (L_COIL * total) - (R_COIL / L_COIL) ** 2)
                     / (2 * math.pi))
     return np.array(c_diff), np.array(q), np.array(freq)
@@ -166,22 +168,22 @@ def layout_of(values, snap):
             for name in NAMES}
 
 
-def worst_step(layout, cfix):
-    """Worst step over corners, with and without bottom plates, plus band penalties."""
+def worst_step(layout, cases):
+    """Worst step over the cases, with and without bottom plates, plus band penalties."""
     worst = 0.0
-    for corner in CORNERS:
+    for case in cases.values():
         for plates in (True, False):
-            _, _, freq = evaluate(layout, corner, cfix.get(corner), plates)
+            _, _, freq = evaluate(layout, case, plates)
             worst = max(worst, steps(freq).max())
             worst += 10 * max(0.0, freq.min() / F_LOW_MAX - 1)
             worst += 10 * max(0.0, 1 - freq.max() / F_HIGH_MIN)
     return worst
 
 
-def cost(vector, snap, cfix):
+def cost(vector, snap, cases):
     if np.any(vector <= 0):
         return 1.0
-    return worst_step(layout_of(dict(zip(NAMES, vector)), snap), cfix)
+    return worst_step(layout_of(dict(zip(NAMES, vector)), snap), cases)
 
 
 def nelder_mead(function, start, scale, iterations):
@@ -222,11 +224,9 @@ def nelder_mead(function, start, scale, iterations):
     return simplex[best], values[best]
 
 
-def polish_snapped(values, cfix, passes):
+def polish_snapped(layout, cases, passes):
     """Coordinate search on the drawn sides, one grid step at a time."""
-    layout = layout_of(values, snap=True)
-
-    best = worst_step(layout, cfix)
+    best = worst_step(layout, cases)
     for _ in range(passes):
         improved = False
         for name in NAMES:
@@ -234,7 +234,7 @@ def polish_snapped(values, cfix, passes):
                 count, side = layout[name]
                 trial = dict(layout)
                 trial[name] = (count, round((side + delta) / GRID) * GRID)
-                value = worst_step(trial, cfix)
+                value = worst_step(trial, cases)
                 if value < best - 1e-12:
                     layout, best, improved = trial, value, True
         if not improved:
@@ -242,44 +242,141 @@ def polish_snapped(values, cfix, passes):
     return layout, best
 
 
-def report(layout, cfix):
-    print("\nbranch  count  side_um  half_tt_pF")
+def report(layout, cases):
+    print("\nbranch  count  side_um  half_nominal_pF")
     for name in NAMES:
         count, side = layout[name]
-        print(f"{name:6s} {count:5d}  {side:7.2f}  {count * mim_ff(side, 'tt') / 1e3:9.4f}")
-    for corner in CORNERS:
+        print(f"{name:6s} {count:5d}  {side:7.2f}  {count * mim_ff(side, 'nominal') / 1e3:9.4f}")
+    worst = {}
+    for label, case in cases.items():
         for plates in (True, False):
-            c_diff, q, freq = evaluate(layout, corner, cfix.get(corner), plates)
-            label = "with bottom plates" if plates else "kit model alone"
-            print(f"\n{corner}, {label}: f_low {freq.min() / 1e9:.4f} GHz, "
-                  f"f_high {freq.max() / 1e9:.4f} GHz, "
+            c_diff, q, freq = evaluate(layout, case, plates)
+            kind = "with bottom plates" if plates else "kit model alone"
+            print(f"\n{label} ({case['process']}, MIM {case['cap']}, fixed {case['cfix']:.3f} pF), "
+                  f"{kind}: f_low {freq.min() / 1e9:.4f} GHz, f_high {freq.max() / 1e9:.4f} GHz, "
                   f"step_max {100 * steps(freq).max():.3f} %, q_min {q.min():.1f}")
-            for code in range(8):
-                print(f"  code {code}  C {c_diff[code]:.4f} pF  Q {q[code]:6.1f}"
-                      f"  f {freq[code] / 1e9:.4f} GHz")
+            print("  " + "  ".join(f"{f / 1e9:.4f}" for f in freq))
+            worst["f_low"] = max(worst.get("f_low", 0), freq.min())
+            worst["f_high"] = min(worst.get("f_high", 1e12), freq.max())
+            worst["step"] = max(worst.get("step", 0), steps(freq).max())
+    print(f"\nworst over the cases: f_low {worst['f_low'] / 1e9:.4f} GHz, "
+          f"f_high {worst['f_high'] / 1e9:.4f} GHz, step {100 * worst['step']:.3f} %")
+
+
+# Schematic
+
+COMMENT = dict(ca="fixed part of Y", c0="bit 0 branch", c1="bit 1 branch",
+               ce="product branch (b0 and b1)",
+               cs="series capacitor as two antiparallel groups, so xp and xn carry equal bottom plates",
+               cp="parallel branch (b2)")
+NODES = dict(ca=("tank{s}", "x{s}"), c0=("tank{s}", "a0{s}"), c1=("tank{s}", "a1{s}"),
+             ce=("tank{s}", "ae{s}"), cp=("tank{s}", "cp{s}"))
+PREFIX = dict(ca="ap", c0="0p", c1="1p", ce="ep", cs="sp", cp="pp")
+BEGIN = "* MIM branches, written by tools/matrix_search.py --write"
+END = "* end of MIM branches"
+
+
+def read_layout(path):
+    """Instance count and side of each branch from the schematic."""
+    layout = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"xcap_(ap|0p|1p|ep|sp|pp)\d*\s.*\sw=([\d.]+)\s+l=([\d.]+)", line)
+        if match:
+            name = next(n for n, p in PREFIX.items() if p == match.group(1))
+            count, _ = layout.get(name, (0, 0.0))
+            layout[name] = (count + 1, float(match.group(2)))
+    missing = [name for name in NAMES if name not in layout]
+    if missing:
+        raise SystemExit(f"{path} has no MIM lines for {', '.join(missing)}")
+    return layout
+
+
+def mim_lines(layout):
+    lines = [BEGIN, "* The tank node is on the top plate (c0) of every MIM."]
+    for name in NAMES:
+        count, side = layout[name]
+        half = count * mim_ff(side, "nominal") / 1e3
+        size = f"w={side:.2f} l={side:.2f}"
+        lines.append("")
+        if name == "cs":
+            lines.append(f"* {COMMENT[name]}, {2 * half:.2f} pF at nominal MIM")
+            groups = (("sp", "xp", "xn"), ("sn", "xn", "xp"))
+        else:
+            lines.append(f"* {COMMENT[name]}, {half:.3f} pF a side at nominal MIM")
+            tag = PREFIX[name][0]
+            groups = [(tag + s, *(node.format(s=s) for node in NODES[name])) for s in "pn"]
+        for tag, top, bottom in groups:
+            for index in range(1, count + 1):
+                suffix = str(index) if count > 1 else ""
+                lines.append(f"xcap_{tag}{suffix} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 {size}")
+    lines += ["", END]
+    return lines
+
+
+def write_schematic(path, layout):
+    text = Path(path).read_text().splitlines()
+    if BEGIN not in text or END not in text:
+        raise SystemExit(f"{path} has no block between '{BEGIN}' and '{END}'")
+    first, last = text.index(BEGIN), text.index(END)
+    text[first:last + 1] = mim_lines(layout)
+    Path(path).write_text("\n".join(text) + "\n")
+    print(f"wrote the MIM lines of {path}")
+
+
+# Cases
+
+def read_cases(path, wiring_pf):
+    """Cases of process, MIM corner and fixed tank capacitance (pF)."""
+    cases = {}
+    lines = [line for line in Path(path).read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    header = lines[0].split(",")
+    if header[:4] != ["case", "process", "cap", "cfix_pf"]:
+        raise SystemExit(f"{path}: header must start with case,process,cap,cfix_pf")
+    for line in lines[1:]:
+        fields = line.split(",")
+        name, process, cap, cfix = fields[:4]
+        if process not in SWITCH or cap not in MIM:
+            raise SystemExit(f"{path}: unknown process or MIM corner in: {line}")
+        cases[name] = dict(process=process, cap=cap, cfix=float(cfix) + wiring_pf)
+    if not cases:
+        raise SystemExit(f"{path} holds no case")
+    return cases
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cfix", nargs=3, type=float, metavar=("TT", "SS", "FF"),
-                        help="fixed differential tank capacitance per corner (pF)")
+    parser.add_argument("--cases", default="tools/matrix_cases.csv",
+                        help="case,process,cap,cfix_pf table from tools/fixed_capacitance.py")
+    parser.add_argument("--wiring", type=float, default=0.0,
+                        help="allowance added to every fixed capacitance for wiring not yet extracted (pF)")
+    parser.add_argument("--schematic", default="ip/vco_matrix.spice")
     parser.add_argument("--restarts", type=int, default=24)
     parser.add_argument("--iterations", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--check", action="store_true", help="report the schematic's sizes only")
+    parser.add_argument("--write", action="store_true", help="write the result into the schematic")
     args = parser.parse_args()
 
-    cfix = {}
-    if args.cfix:
-        cfix = dict(zip(CORNERS, args.cfix))
+    cases = read_cases(args.cases, args.wiring)
+    current = read_layout(args.schematic)
+    print(f"{len(cases)} cases from {args.cases}, wiring allowance {args.wiring:.3f} pF")
+    if args.check:
+        print(f"schematic objective {100 * worst_step(current, cases):.4f} %")
+        report(current, cases)
+        return 0
+
+    # start from the schematic's values
+    start = np.array([current[n][0] * mim_ff(current[n][1], "nominal") / 1e3 / HALF_FACTOR[n]
+                      for n in NAMES])
     rng = np.random.default_rng(args.seed)
-    start = np.array([START[name] for name in NAMES])
 
     # search the continuous values from the start and from random points
-    best_vector, best_cost = start, cost(start, False, cfix)
-    print(f"start: worst step {100 * best_cost:.3f} %", flush=True)
+    best_vector, best_cost = start, cost(start, False, cases)
+    print(f"start: objective {100 * best_cost:.3f} %", flush=True)
     for restart in range(args.restarts):
         origin = start if restart == 0 else start * rng.uniform(0.8, 1.25, len(start))
-        vector, value = nelder_mead(lambda v: cost(v, False, cfix), origin,
+        vector, value = nelder_mead(lambda v: cost(v, False, cases), origin,
                                     0.05, args.iterations)
         print(f"restart {restart}: {100 * value:.4f} %", flush=True)
         if value < best_cost:
@@ -289,9 +386,11 @@ def main():
     values = dict(zip(NAMES, best_vector))
     print("\ncontinuous values (pF differential): "
           + ", ".join(f"{n} {values[n]:.4f}" for n in NAMES))
-    layout, snapped = polish_snapped(values, cfix, passes=50)
-    print(f"snapped: worst-corner objective {100 * snapped:.4f} %")
-    report(layout, cfix)
+    layout, snapped = polish_snapped(layout_of(values, snap=True), cases, passes=50)
+    print(f"snapped: objective {100 * snapped:.4f} %")
+    report(layout, cases)
+    if args.write:
+        write_schematic(args.schematic, layout)
     return 0
 
 
