@@ -4,8 +4,8 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := whole startup tuning pushing matrix_op matrix_ac
-BLOCK_BENCHES := buffer prescaler matrix_stress tanknoise pair_rest
-DRAWN := vco_tail
+BLOCK_BENCHES := buffer prescaler matrix_stress tanknoise pair_rest bias_noise
+DRAWN := vco_tail vco_matrix
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -24,6 +24,9 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null
 	test -f $@
+
+# The matrix script reads its MIM sizes from the schematic
+build/layout/vco_matrix.gds: ip/vco_matrix.spice
 
 # Run one bench at one corner, for example: make tuning CORNER=ss_cold
 $(BENCHES): setup layout

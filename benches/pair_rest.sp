@@ -1,7 +1,8 @@
 pair at rest, start-up margin
 
 * pair and tail at rest, the coil's dc path holding both tank nodes together
-xpair vdd tankp tankn tail vco_pair
+xpair vdd tankp tankn tail nbias 0 vco_pair
+xbias vdd nbias 0 vco_bias
 xtail iref tail 0 vco_tail
 lcoil tankp tankn 2n
 vdd vdd 0 {vdd}
