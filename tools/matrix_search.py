@@ -152,7 +152,7 @@ def evaluate(layout, case, plates=True):
         c = y_diff.imag / OMEGA
         c_diff.append(c * 1e12)
         q.append(y_diff.imag / y_diff.real)
-        total = c + case["cfix"] * 1e-12
+        total = c * (1 + case["slope"]) + case["cfix"] * 1e-12
         freq.append(math.sqrt(1 / (L_COIL * total) - (R_COIL / L_COIL) ** 2)
                     / (2 * math.pi))
     return np.array(c_diff), np.array(q), np.array(freq)
@@ -326,19 +326,23 @@ def write_schematic(path, layout):
 # Cases
 
 def read_cases(path, wiring_pf):
-    """Cases of process, MIM corner and fixed tank capacitance (pF)."""
+    """Cases of process, MIM corner and fixed tank capacitance (pF), the
+    latter a line in the matrix's own capacitance."""
     cases = {}
     lines = [line for line in Path(path).read_text().splitlines()
              if line.strip() and not line.startswith("#")]
     header = lines[0].split(",")
-    if header[:4] != ["case", "process", "cap", "cfix_pf"]:
-        raise SystemExit(f"{path}: header must start with case,process,cap,cfix_pf")
+    if header[:5] != ["case", "process", "cap", "cfix_pf", "cfix_slope"]:
+        raise SystemExit(f"{path}: header must start with case,process,cap,cfix_pf,cfix_slope")
     for line in lines[1:]:
         fields = line.split(",")
-        name, process, cap, cfix = fields[:4]
+        if len(fields) != len(header):
+            raise SystemExit(f"{path}: {len(fields)} fields in: {line}")
+        name, process, cap, cfix, slope = fields[:5]
         if process not in SWITCH or cap not in MIM:
             raise SystemExit(f"{path}: unknown process or MIM corner in: {line}")
-        cases[name] = dict(process=process, cap=cap, cfix=float(cfix) + wiring_pf)
+        cases[name] = dict(process=process, cap=cap, cfix=float(cfix) + wiring_pf,
+                           slope=float(slope))
     if not cases:
         raise SystemExit(f"{path} holds no case")
     return cases
@@ -347,7 +351,7 @@ def read_cases(path, wiring_pf):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cases", default="tools/matrix_cases.csv",
-                        help="case,process,cap,cfix_pf table from tools/fixed_capacitance.py")
+                        help="case table from tools/fixed_capacitance.py")
     parser.add_argument("--wiring", type=float, default=0.0,
                         help="allowance added to every fixed capacitance for wiring not yet extracted (pF)")
     parser.add_argument("--schematic", default="ip/vco_matrix.spice")
