@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := whole startup tuning pushing matrix_op matrix_ac
 BLOCK_BENCHES := buffer prescaler matrix_stress tanknoise pair_rest bias_noise
-DRAWN := vco_tail vco_matrix
+DRAWN := vco_pair vco_tail vco_matrix
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -1,11 +1,13 @@
 * vco_wires
 .subckt vco_wires tankp tankn tail vdd vss
-* tank routing, pair to matrix and coil pads, 0.07 pF differential
-cwirep tankp vss 100f
-cwiren tankn vss 100f
-cwirepn tankp tankn 20f
-* tail node, pair sources to mirror drain
-cwiretail tail vss 40f
-* supply rail
-cwirevdd vdd vss 100f
+* Only the wires between the drawn pair, tail and matrix and out to the coil
+* pads are estimated here. Each drawn block brings its own from extraction.
+* tank routing, pair to matrix and coil pads
+cwirep tankp vss 50f
+cwiren tankn vss 50f
+cwirepn tankp tankn 10f
+* tail node, pair to mirror
+cwiretail tail vss 20f
+* supply rail between the blocks
+cwirevdd vdd vss 50f
 .ends vco_wires

@@ -82,6 +82,9 @@ def main():
                         help="configurations that name the corners")
     parser.add_argument("--output", default="tools/matrix_cases.csv")
     parser.add_argument("--netlist", required=True, choices=["schematic", "extracted"])
+    parser.add_argument("--matrix", action="append", default=[],
+                        help="signoff sim output folders whose matrix_ac runs give each case's "
+                             "matrix capacitance for the search (default: the runs above)")
     args = parser.parse_args()
 
     known = corners(args.config)
@@ -99,13 +102,25 @@ def main():
             offset, slope, residual = fit(*fixed_capacitance(tuning, matrix))
             print(f"{corner}: fixed {offset:.4f} pF {slope:+.4f} of the matrix, "
                   f"largest residual {1e3 * residual:.1f} fF")
+            recorded = matrix
+            for other in map(Path, args.matrix):
+                folder = other / "spec" / "matrix_ac" / corner
+                if folder.is_dir():
+                    recorded = figures(folder)
+                    break
+            else:
+                if args.matrix:
+                    raise SystemExit(f"no matrix_ac run of {corner} in {' '.join(args.matrix)}")
+            codes = [recorded[f"c_code{code}_pf"] for code in range(8)]
             rows.append((corner, known[corner]["process"], known[corner]["cap"],
-                         offset, slope, residual))
+                         offset, slope, residual, codes))
 
     lines = [f"# Written by tools/fixed_capacitance.py from the tuning and matrix_ac runs "
              f"({args.netlist}), so run it again rather than edit this file",
-             "case,process,cap,cfix_pf,cfix_slope,residual_pf"]
-    lines += [f"{c},{p},{m},{o:.4f},{k:.4f},{r:.4f}" for c, p, m, o, k, r in rows]
+             "case,process,cap,cfix_pf,cfix_slope,residual_pf,"
+             + ",".join(f"c{code}_pf" for code in range(8))]
+    lines += [f"{c},{p},{m},{o:.4f},{k:.4f},{r:.4f}," + ",".join(f"{v:.4f}" for v in codes)
+              for c, p, m, o, k, r, codes in rows]
     Path(args.output).write_text("\n".join(lines) + "\n")
     print(f"wrote {len(rows)} cases to {args.output}")
     return 0

@@ -149,7 +149,7 @@ def evaluate(layout, case, plates=True):
     c_diff, q, freq = [], [], []
     for code in range(8):
         y_diff = half_admittance(layout, code, case, plates) / 2
-        c = y_diff.imag / OMEGA
+        c = y_diff.imag / OMEGA + case["offset"][code] * 1e-12
         c_diff.append(c * 1e12)
         q.append(y_diff.imag / y_diff.real)
         total = c * (1 + case["slope"]) + case["cfix"] * 1e-12
@@ -168,15 +168,26 @@ def layout_of(values, snap):
             for name in NAMES}
 
 
+def calibrate(layout, cases):
+    """Hold each case's model to the matrix capacitance measured with this
+    layout. The offsets carry what the model leaves out (wiring, the
+    extraction's own terms, bottom plates), and stay with the case while
+    the search moves the sizes."""
+    for case in cases.values():
+        case["offset"] = np.zeros(8)
+        c_model, _, _ = evaluate(layout, case)
+        case["offset"] = case["measured"] - c_model
+        print(f"  offsets {' '.join(f'{1e3 * v:+.0f}' for v in case['offset'])} fF")
+
+
 def worst_step(layout, cases):
-    """Worst step over the cases, with and without bottom plates, plus band penalties."""
+    """Worst step over the cases, plus band penalties."""
     worst = 0.0
     for case in cases.values():
-        for plates in (True, False):
-            _, _, freq = evaluate(layout, case, plates)
-            worst = max(worst, steps(freq).max())
-            worst += 10 * max(0.0, freq.min() / F_LOW_MAX - 1)
-            worst += 10 * max(0.0, 1 - freq.max() / F_HIGH_MIN)
+        _, _, freq = evaluate(layout, case)
+        worst = max(worst, steps(freq).max())
+        worst += 10 * max(0.0, freq.min() / F_LOW_MAX - 1)
+        worst += 10 * max(0.0, 1 - freq.max() / F_HIGH_MIN)
     return worst
 
 
@@ -249,16 +260,14 @@ def report(layout, cases):
         print(f"{name:6s} {count:5d}  {side:7.2f}  {count * mim_ff(side, 'nominal') / 1e3:9.4f}")
     worst = {}
     for label, case in cases.items():
-        for plates in (True, False):
-            c_diff, q, freq = evaluate(layout, case, plates)
-            kind = "with bottom plates" if plates else "kit model alone"
-            print(f"\n{label} ({case['process']}, MIM {case['cap']}, fixed {case['cfix']:.3f} pF), "
-                  f"{kind}: f_low {freq.min() / 1e9:.4f} GHz, f_high {freq.max() / 1e9:.4f} GHz, "
-                  f"step_max {100 * steps(freq).max():.3f} %, q_min {q.min():.1f}")
-            print("  " + "  ".join(f"{f / 1e9:.4f}" for f in freq))
-            worst["f_low"] = max(worst.get("f_low", 0), freq.min())
-            worst["f_high"] = min(worst.get("f_high", 1e12), freq.max())
-            worst["step"] = max(worst.get("step", 0), steps(freq).max())
+        c_diff, q, freq = evaluate(layout, case)
+        print(f"\n{label} ({case['process']}, MIM {case['cap']}, fixed {case['cfix']:.3f} pF): "
+              f"f_low {freq.min() / 1e9:.4f} GHz, f_high {freq.max() / 1e9:.4f} GHz, "
+              f"step_max {100 * steps(freq).max():.3f} %, q_min {q.min():.1f}")
+        print("  " + "  ".join(f"{f / 1e9:.4f}" for f in freq))
+        worst["f_low"] = max(worst.get("f_low", 0), freq.min())
+        worst["f_high"] = min(worst.get("f_high", 1e12), freq.max())
+        worst["step"] = max(worst.get("step", 0), steps(freq).max())
     print(f"\nworst over the cases: f_low {worst['f_low'] / 1e9:.4f} GHz, "
           f"f_high {worst['f_high'] / 1e9:.4f} GHz, step {100 * worst['step']:.3f} %")
 
@@ -332,8 +341,10 @@ def read_cases(path, wiring_pf):
     lines = [line for line in Path(path).read_text().splitlines()
              if line.strip() and not line.startswith("#")]
     header = lines[0].split(",")
-    if header[:5] != ["case", "process", "cap", "cfix_pf", "cfix_slope"]:
-        raise SystemExit(f"{path}: header must start with case,process,cap,cfix_pf,cfix_slope")
+    required = ["case", "process", "cap", "cfix_pf", "cfix_slope"] + [f"c{code}_pf" for code in range(8)]
+    missing = [name for name in required if name not in header]
+    if header[:5] != required[:5] or missing:
+        raise SystemExit(f"{path}: header must hold {','.join(required)}")
     for line in lines[1:]:
         fields = line.split(",")
         if len(fields) != len(header):
@@ -341,8 +352,9 @@ def read_cases(path, wiring_pf):
         name, process, cap, cfix, slope = fields[:5]
         if process not in SWITCH or cap not in MIM:
             raise SystemExit(f"{path}: unknown process or MIM corner in: {line}")
+        measured = [float(fields[header.index(f"c{code}_pf")]) for code in range(8)]
         cases[name] = dict(process=process, cap=cap, cfix=float(cfix) + wiring_pf,
-                           slope=float(slope))
+                           slope=float(slope), measured=np.array(measured), offset=np.zeros(8))
     if not cases:
         raise SystemExit(f"{path} holds no case")
     return cases
@@ -365,6 +377,7 @@ def main():
     cases = read_cases(args.cases, args.wiring)
     current = read_layout(args.schematic)
     print(f"{len(cases)} cases from {args.cases}, wiring allowance {args.wiring:.3f} pF")
+    calibrate(current, cases)
     if args.check:
         print(f"schematic objective {100 * worst_step(current, cases):.4f} %")
         report(current, cases)
