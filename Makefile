@@ -7,9 +7,10 @@ BENCHES := whole startup tuning pushing matrix_op matrix_ac
 BLOCK_BENCHES := buffer prescaler matrix_stress tanknoise pair_rest bias_noise
 DRAWN := vco_pair vco_tail vco_matrix
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup test unit signoff layout $(BENCHES) $(BLOCK_BENCHES) search crossings plots clean
+.PHONY: all setup test unit signoff layout $(BENCHES) $(BLOCK_BENCHES) search crossings cases plots clean
 
 all: whole
 
@@ -19,7 +20,7 @@ setup:
 
 # Draw the layouts. Magic exits with 0 after a Tcl error, so each script
 # deletes its old GDS first and the rule checks that a new one exists.
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MERGED)
 
 build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null
@@ -27,6 +28,12 @@ build/layout/%.gds: layout/%.tcl
 
 # The matrix script reads its MIM sizes from the schematic
 build/layout/vco_matrix.gds: ip/vco_matrix.spice
+
+# Extract each drawn block and fold its parallel fingers, which the oscillator
+# benches simulate about five times faster with the same capacitance
+build/merged/%.spice: build/layout/%.gds ip/%.spice tools/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # Run one bench at one corner, for example: make tuning CORNER=ss_cold
 $(BENCHES): setup layout
@@ -48,14 +55,21 @@ signoff: setup layout
 	  signoff run $$config || exit 1; \
 	done
 
-# Size the matrix by the three-corner search (about 2 minutes)
+# Size the matrix over the cases of tools/matrix_cases.csv (about 2 minutes)
 search:
-	$(PYTHON) tools/matrix_search.py --cfix 0.40 0.40 0.41
+	$(PYTHON) tools/matrix_search.py --write
 
-# Run the crossing cases outside the corners (not part of CI)
-crossings: setup
-	signoff sim signoff/vco.toml whole --corner ff_hot --at vdd=1.62 --samples 0
-	signoff sim signoff/vco.toml whole --corner ss_cold --at vdd=1.98 --samples 0
+# Run the main benches at every crossing of benches/crossings.toml (not part
+# of CI, about 2 CPU-hours), and the tuning and matrix runs that the sizing
+# search reads at the sign-off corners and crossings
+CROSSING_BENCHES := rest whole startup tuning matrix_ac
+crossings: setup layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(shell nproc) --out build/crossings
+	signoff sim signoff/vco.toml tuning matrix_ac --samples 0 -j 3 --out build/corners
+
+# Measure the fixed tank capacitance from those runs and size the matrix
+cases: crossings
+	$(PYTHON) tools/fixed_capacitance.py build/corners build/crossings --config signoff/vco.toml --config benches/crossings.toml --netlist extracted
 
 # Draw the tuning curves from the last sign-off run, and the layouts
 plots: setup layout
