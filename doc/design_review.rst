@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
+The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,63 @@ The plan was reviewed before design work by reading the specification, the plan 
      - serious
      - No single unit size. Each branch has its own drawable size (at most about 28 um a side, repeated for large values), and the search evaluates each with its own kit spread and an estimate of its met3 bottom plate.
      - tuning bench at every corner. The layout of vco_matrix, not drawn yet, must use these sizes.
+   * - C1
+     - The band missed where the MIM corner crosses the transistor corner and temperature: f_high 2.585 GHz at ff, 85 C, 1.98 V with MIM high, 2.588 GHz at ss, 85 C, 1.62 V with MIM high, and f_low 2.314 GHz at ss, -40 C, 1.62 V with MIM low. The search had paired MIM high only with ss_cold and MIM low only with ff_hot.
+     - serious
+     - ``tools/matrix_search.py`` sizes the matrix over 15 cases (every transistor corner with MIM high and low at -40 C and 85 C, the three sign-off corners and two supply crossings). Each case's fixed capacitance is fitted by ``tools/fixed_capacitance.py`` from tuning and matrix_ac runs of the extracted core, as a line in the matrix's own capacitance, and each case's model is held to the extracted matrix_ac. Band edges keep 0.5% of margin.
+     - rows f_low, f_high and step at every corner, extracted. The crossing cases that failed are rows of ``signoff/crossings.toml``.
+   * - C2
+     - The tail was not a current source at ss_cold. At rest it sat at 51 mV and the pair drew 1.56 mA instead of 3.2 mA, and the forward-biased pfet n-well was held through 36 kohm with nothing measuring its junction.
+     - serious
+     - The nfet pair's gates are AC-coupled from the opposite tank node and biased from vco_bias, so one threshold leaves the stack and the pfet n-well returns to vdd. No forward body bias remains. See V1 to V6.
+     - project row rest_current (pair current at rest within 10% of 32 times iref) at every corner, and in ``signoff/crossings.toml``
+   * - C3
+     - The function row could not see a divided or pulse-dropping clock, because clock cycles were cut at the clock's own crossings.
+     - serious
+     - The whole bench counts clock edges in each tank cycle, with the cycle boundaries half a period from the clock's mean phase.
+     - project row clock_ratio (exactly 1, both sides, both extreme codes, every corner). Unit tests fail a half-rate clock, one dropped pulse in eight and a doubled clock.
+   * - C4
+     - The startup post script crashed with the oscillator running at ss, 85 C, 1.62 V, MIM high, because two zero crossings fell on one sample and left an empty half-cycle.
+     - serious
+     - Half-cycle bounds are made unique before the peaks are taken.
+     - unit test with one sample on zero between two negative samples (fails on the old code), startup bench at the crossings
+   * - C5
+     - matrix_q read 27.3 at ss, 85 C, 1.62 V, MIM high, against the project's own 30.
+     - minor
+     - MATRIX_Q_FIX
+     - matrix_ac in ``signoff/crossings.toml``
+   * - C6
+     - matrix_stress.sp (3,400 typed-out lines) and matrix_op.sp repeated the matrix once a code.
+     - minor
+     - Each matrix deck instantiates the matrix once and loops over the codes in .control. Their figures were compared with the typed-out decks at ff_hot and agree. ``tools/matrix_benches.py`` is gone.
+     - the decks themselves
+   * - V1
+     - With the new pair f_low read 2.3143 GHz at ff_hot on the old matrix sizes, because the pair's large-signal capacitance is about 60 fF lower than before, and its rest AC admittance shows only half of that.
+     - serious
+     - The matrix was sized again from the tuning bench (large signal) at every case, as in C1.
+     - rows f_low and f_high at every corner and crossing, extracted
+   * - V2
+     - nbias moves the frequency by about -70 MHz/V, and the first vco_bias (a mirror of iref into a replica over 14 kohm) put 199 nV/rtHz on it at 1 MHz, about -100 dBc/Hz. The pair's differential .noise cannot see it.
+     - serious
+     - The replica is fed from vdd through a poly resistor, which keeps the flicker noise of the tail diode and of a mirror off nbias. nbias carries 8.0 to 9.2 nV/rtHz at 1 MHz (bias_noise block bench), about -127 dBc/Hz through -70 MHz/V. The cost is that the tail's rest voltage follows the supply.
+     - bias_noise block bench. The model's phase-noise estimate must add this term when it is built.
+   * - V3
+     - vco_pair had no vss port, so the bias resistors' bodies floated and every operating point of the pair fell back to a transient one.
+     - serious
+     - vss is a port of vco_pair and ties the resistor bodies.
+     - rest bench, LVS of vco_pair
+   * - V4
+     - The replica current was 16.9 uA at ss_cold instead of 25 uA, because the 4/1 pfet mirror left the nfet mirror with 0.19 V.
+     - minor
+     - Gone with the mirror (V2). The feed resistor sets 50 to 100 uA over the corners.
+     - rest bench (tail_v), bias_noise block bench
+   * - V5
+     - nbias settled with a 45 to 67 ns time constant, so start-up at ss_cold took 49.7 ns and the pushing bench read the bias still moving.
+     - minor
+     - nbias now sees 3.8 to 4.5 kohm and settles with 9 to 14 ns (bias_noise block bench). Start-up at ss_cold is 18 ns on the schematic.
+     - startup and pushing benches
+   * - V6
+     - The start-up margin at rest, taken from the measured differential conductance, is 1.70 at ff_hot against the plan's 2.5.
+     - minor
+     - None. The margin is a budget of the plan, not a specification row, and start-up is measured directly at every corner and crossing in well under the 200 ns limit.
+     - startup row at every corner and in ``signoff/crossings.toml``

@@ -8,37 +8,35 @@
 * MIM branches, written by tools/matrix_search.py --write
 * The tank node is on the top plate (c0) of every MIM.
 
-* fixed part of Y, 2.486 pF a side at nominal MIM
-xcap_ap1 tankp xp sky130_fd_pr__cap_mim_m3_1 w=24.78 l=24.78
-xcap_ap2 tankp xp sky130_fd_pr__cap_mim_m3_1 w=24.78 l=24.78
-xcap_an1 tankn xn sky130_fd_pr__cap_mim_m3_1 w=24.78 l=24.78
-xcap_an2 tankn xn sky130_fd_pr__cap_mim_m3_1 w=24.78 l=24.78
+* fixed part of Y, 2.007 pF a side at nominal MIM
+xcap_ap1 tankp xp sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xcap_ap2 tankp xp sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xcap_an1 tankn xn sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+xcap_an2 tankn xn sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
 
-* bit 0 branch, 0.337 pF a side at nominal MIM
-xcap_0p tankp a0p sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
-xcap_0n tankn a0n sky130_fd_pr__cap_mim_m3_1 w=12.84 l=12.84
+* bit 0 branch, 0.353 pF a side at nominal MIM
+xcap_0p tankp a0p sky130_fd_pr__cap_mim_m3_1 w=13.13 l=13.13
+xcap_0n tankn a0n sky130_fd_pr__cap_mim_m3_1 w=13.13 l=13.13
 
-* bit 1 branch, 0.718 pF a side at nominal MIM
-xcap_1p tankp a1p sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80
-xcap_1n tankn a1n sky130_fd_pr__cap_mim_m3_1 w=18.80 l=18.80
+* bit 1 branch, 0.766 pF a side at nominal MIM
+xcap_1p tankp a1p sky130_fd_pr__cap_mim_m3_1 w=19.42 l=19.42
+xcap_1n tankn a1n sky130_fd_pr__cap_mim_m3_1 w=19.42 l=19.42
 
-* product branch (b0 and b1), 0.068 pF a side at nominal MIM
-xcap_ep tankp aep sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
-xcap_en tankn aen sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
+* product branch (b0 and b1), 0.097 pF a side at nominal MIM
+xcap_ep tankp aep sky130_fd_pr__cap_mim_m3_1 w=6.80 l=6.80
+xcap_en tankn aen sky130_fd_pr__cap_mim_m3_1 w=6.80 l=6.80
 
-* series capacitor as two antiparallel groups, so xp and xn carry equal bottom plates, 12.44 pF at nominal MIM
-xcap_sp1 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
-xcap_sp2 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
-xcap_sp3 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
-xcap_sp4 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
-xcap_sn1 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
-xcap_sn2 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
-xcap_sn3 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
-xcap_sn4 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.73 l=27.73
+* series capacitor as two antiparallel groups, so xp and xn carry equal bottom plates, 8.90 pF at nominal MIM
+xcap_sp1 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
+xcap_sp2 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
+xcap_sp3 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
+xcap_sn1 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
+xcap_sn2 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
+xcap_sn3 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
 
-* parallel branch (b2), 0.893 pF a side at nominal MIM
-xcap_pp tankp cpp sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
-xcap_pn tankn cpn sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
+* parallel branch (b2), 0.965 pF a side at nominal MIM
+xcap_pp tankp cpp sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
+xcap_pn tankn cpn sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
 
 * end of MIM branches
 
