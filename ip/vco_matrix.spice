@@ -8,35 +8,35 @@
 * MIM branches, written by tools/matrix_search.py --write
 * The tank node is on the top plate (c0) of every MIM.
 
-* fixed part of Y, 2.007 pF a side at nominal MIM
-xcap_ap1 tankp xp sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
-xcap_ap2 tankp xp sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
-xcap_an1 tankn xn sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
-xcap_an2 tankn xn sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
+* fixed part of Y, 2.020 pF a side at nominal MIM
+xcap_ap1 tankp xp sky130_fd_pr__cap_mim_m3_1 w=22.32 l=22.32
+xcap_ap2 tankp xp sky130_fd_pr__cap_mim_m3_1 w=22.32 l=22.32
+xcap_an1 tankn xn sky130_fd_pr__cap_mim_m3_1 w=22.32 l=22.32
+xcap_an2 tankn xn sky130_fd_pr__cap_mim_m3_1 w=22.32 l=22.32
 
-* bit 0 branch, 0.353 pF a side at nominal MIM
-xcap_0p tankp a0p sky130_fd_pr__cap_mim_m3_1 w=13.13 l=13.13
-xcap_0n tankn a0n sky130_fd_pr__cap_mim_m3_1 w=13.13 l=13.13
+* bit 0 branch, 0.372 pF a side at nominal MIM
+xcap_0p tankp a0p sky130_fd_pr__cap_mim_m3_1 w=13.48 l=13.48
+xcap_0n tankn a0n sky130_fd_pr__cap_mim_m3_1 w=13.48 l=13.48
 
-* bit 1 branch, 0.766 pF a side at nominal MIM
-xcap_1p tankp a1p sky130_fd_pr__cap_mim_m3_1 w=19.42 l=19.42
-xcap_1n tankn a1n sky130_fd_pr__cap_mim_m3_1 w=19.42 l=19.42
+* bit 1 branch, 0.787 pF a side at nominal MIM
+xcap_1p tankp a1p sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
+xcap_1n tankn a1n sky130_fd_pr__cap_mim_m3_1 w=19.69 l=19.69
 
-* product branch (b0 and b1), 0.097 pF a side at nominal MIM
-xcap_ep tankp aep sky130_fd_pr__cap_mim_m3_1 w=6.80 l=6.80
-xcap_en tankn aen sky130_fd_pr__cap_mim_m3_1 w=6.80 l=6.80
+* product branch (b0 and b1), 0.078 pF a side at nominal MIM
+xcap_ep tankp aep sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
+xcap_en tankn aen sky130_fd_pr__cap_mim_m3_1 w=6.09 l=6.09
 
-* series capacitor as two antiparallel groups, so xp and xn carry equal bottom plates, 8.90 pF at nominal MIM
-xcap_sp1 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
-xcap_sp2 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
-xcap_sp3 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
-xcap_sn1 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
-xcap_sn2 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
-xcap_sn3 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.09 l=27.09
+* series capacitor as two antiparallel groups, so xp and xn carry equal bottom plates, 8.52 pF at nominal MIM
+xcap_sp1 xp xn sky130_fd_pr__cap_mim_m3_1 w=26.50 l=26.50
+xcap_sp2 xp xn sky130_fd_pr__cap_mim_m3_1 w=26.50 l=26.50
+xcap_sp3 xp xn sky130_fd_pr__cap_mim_m3_1 w=26.50 l=26.50
+xcap_sn1 xn xp sky130_fd_pr__cap_mim_m3_1 w=26.50 l=26.50
+xcap_sn2 xn xp sky130_fd_pr__cap_mim_m3_1 w=26.50 l=26.50
+xcap_sn3 xn xp sky130_fd_pr__cap_mim_m3_1 w=26.50 l=26.50
 
-* parallel branch (b2), 0.965 pF a side at nominal MIM
-xcap_pp tankp cpp sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
-xcap_pn tankn cpn sky130_fd_pr__cap_mim_m3_1 w=21.82 l=21.82
+* parallel branch (b2), 0.964 pF a side at nominal MIM
+xcap_pp tankp cpp sky130_fd_pr__cap_mim_m3_1 w=21.81 l=21.81
+xcap_pn tankn cpn sky130_fd_pr__cap_mim_m3_1 w=21.81 l=21.81
 
 * end of MIM branches
 
@@ -68,7 +68,7 @@ xsw_p cpp g2 cpn vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 p
 xres_xp xp vss vss sky130_fd_pr__res_high_po_0p69 l=20
 xres_xn xn vss vss sky130_fd_pr__res_high_po_0p69 l=20
 
-* Branch nodes go to half the supply when their switch is off, and to vss
+* Branch nodes go to 0.41 of the supply when their switch is off, and to vss
 * when it is on, through a divider fed from the inverted gate drive.
 
 * branch node bias, 10 kohm
@@ -94,15 +94,18 @@ xpd_en aen ge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xpd_pp cpp g2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd_pn cpn g2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* half-supply dividers, 41 kohm each for 22 uA when high
+* Off branch nodes rest at 0.41 of the supply, not half, because they carry
+* nearly all of the tank swing and must stay within 1.95 V of the grounded gate
+* at 1.98 V. Their lowest point stays above vss less a junction's forward drop.
+* dividers, 41 kohm over 29 kohm for 26 uA when high
 xres_d0h nb0 mid0 vss sky130_fd_pr__res_high_po_0p35 l=40
-xres_d0l mid0 vss vss sky130_fd_pr__res_high_po_0p35 l=40
+xres_d0l mid0 vss vss sky130_fd_pr__res_high_po_0p35 l=28
 xres_d1h nb1 mid1 vss sky130_fd_pr__res_high_po_0p35 l=40
-xres_d1l mid1 vss vss sky130_fd_pr__res_high_po_0p35 l=40
+xres_d1l mid1 vss vss sky130_fd_pr__res_high_po_0p35 l=28
 xres_deh nge mide vss sky130_fd_pr__res_high_po_0p35 l=40
-xres_del mide vss vss sky130_fd_pr__res_high_po_0p35 l=40
+xres_del mide vss vss sky130_fd_pr__res_high_po_0p35 l=28
 xres_d2h nb2 mid2 vss sky130_fd_pr__res_high_po_0p35 l=40
-xres_d2l mid2 vss vss sky130_fd_pr__res_high_po_0p35 l=40
+xres_d2l mid2 vss vss sky130_fd_pr__res_high_po_0p35 l=28
 
 * input inverters, minimum load on the code pins
 xin_0p nb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -651,10 +651,10 @@ foreach net {b0 b1 b2} offset {1.0 1.8 2.6} {
 # The kit has no generator for the unsized res_high_po, so the rail resistors
 # are drawn by the 0p69 one at w 1. Magic extracts them as res_high_po.
 set pairs {
-    xres_d0h xres_d0l 0p35 40 0p35 40 nb0 mid0
-    xres_d1h xres_d1l 0p35 40 0p35 40 nb1 mid1
-    xres_deh xres_del 0p35 40 0p35 40 nge mide
-    xres_d2h xres_d2l 0p35 40 0p35 40 nb2 mid2
+    xres_d0h xres_d0l 0p35 40 0p35 28 nb0 mid0
+    xres_d1h xres_d1l 0p35 40 0p35 28 nb1 mid1
+    xres_deh xres_del 0p35 40 0p35 28 nge mide
+    xres_d2h xres_d2l 0p35 40 0p35 28 nb2 mid2
     xres_railtop xres_railbot 1 1.9 1 39.8 vdd gaterail
 }
 set pair_bottom [expr {$bus_bottom - 45.5}]
