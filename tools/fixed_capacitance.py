@@ -61,18 +61,20 @@ def fixed_capacitance(tuning, matrix):
 
 
 def fit(c_matrix, c_fixed):
-    """Straight line through the fixed capacitance against the matrix's.
+    """Straight line through the fixed capacitance against the matrix's, and
+    each code's residual from it.
 
     The rest of the tank falls as the matrix grows, because the swing and so
     the pair's and the inverter inputs' share of the tank change with the
-    code. A line holds each code within a few fF where a mean does not."""
+    code. The line follows that as the search moves the sizes, and the
+    residuals, a few fF, stay with their codes."""
     n = len(c_matrix)
     mean_m, mean_f = sum(c_matrix) / n, sum(c_fixed) / n
     slope = (sum((m - mean_m) * (f - mean_f) for m, f in zip(c_matrix, c_fixed))
              / sum((m - mean_m) ** 2 for m in c_matrix))
     offset = mean_f - slope * mean_m
-    residual = max(abs(f - offset - slope * m) for m, f in zip(c_matrix, c_fixed))
-    return offset, slope, residual
+    residuals = [f - offset - slope * m for m, f in zip(c_matrix, c_fixed)]
+    return offset, slope, residuals
 
 
 def main():
@@ -99,9 +101,9 @@ def main():
                 raise SystemExit(f"corner {corner} is not in the configurations given")
             tuning = figures(folder)
             matrix = figures(run / "spec" / "matrix_ac" / corner)
-            offset, slope, residual = fit(*fixed_capacitance(tuning, matrix))
+            offset, slope, residuals = fit(*fixed_capacitance(tuning, matrix))
             print(f"{corner}: fixed {offset:.4f} pF {slope:+.4f} of the matrix, "
-                  f"largest residual {1e3 * residual:.1f} fF")
+                  f"largest residual {1e3 * max(map(abs, residuals)):.1f} fF")
             recorded = matrix
             for other in map(Path, args.matrix):
                 folder = other / "spec" / "matrix_ac" / corner
@@ -113,13 +115,15 @@ def main():
                     raise SystemExit(f"no matrix_ac run of {corner} in {' '.join(args.matrix)}")
             codes = [recorded[f"c_code{code}_pf"] for code in range(8)]
             rows.append((corner, known[corner]["process"], known[corner]["cap"],
-                         offset, slope, residual, codes))
+                         offset, slope, residuals, codes))
 
     lines = [f"# Written by tools/fixed_capacitance.py from the tuning and matrix_ac runs "
              f"({args.netlist}), so run it again rather than edit this file",
-             "case,process,cap,cfix_pf,cfix_slope,residual_pf,"
+             "case,process,cap,cfix_pf,cfix_slope,"
+             + ",".join(f"r{code}_pf" for code in range(8)) + ","
              + ",".join(f"c{code}_pf" for code in range(8))]
-    lines += [f"{c},{p},{m},{o:.4f},{k:.4f},{r:.4f}," + ",".join(f"{v:.4f}" for v in codes)
+    lines += [f"{c},{p},{m},{o:.4f},{k:.4f}," + ",".join(f"{v:.4f}" for v in r) + ","
+              + ",".join(f"{v:.4f}" for v in codes)
               for c, p, m, o, k, r, codes in rows]
     Path(args.output).write_text("\n".join(lines) + "\n")
     print(f"wrote {len(rows)} cases to {args.output}")

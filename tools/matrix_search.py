@@ -152,7 +152,7 @@ def evaluate(layout, case, plates=True):
         c = y_diff.imag / OMEGA + case["offset"][code] * 1e-12
         c_diff.append(c * 1e12)
         q.append(y_diff.imag / y_diff.real)
-        total = c * (1 + case["slope"]) + case["cfix"] * 1e-12
+        total = c * (1 + case["slope"]) + (case["cfix"] + case["residual"][code]) * 1e-12
         freq.append(math.sqrt(1 / (L_COIL * total) - (R_COIL / L_COIL) ** 2)
                     / (2 * math.pi))
     return np.array(c_diff), np.array(q), np.array(freq)
@@ -341,7 +341,8 @@ def read_cases(path, wiring_pf):
     lines = [line for line in Path(path).read_text().splitlines()
              if line.strip() and not line.startswith("#")]
     header = lines[0].split(",")
-    required = ["case", "process", "cap", "cfix_pf", "cfix_slope"] + [f"c{code}_pf" for code in range(8)]
+    required = (["case", "process", "cap", "cfix_pf", "cfix_slope"]
+                + [f"r{code}_pf" for code in range(8)] + [f"c{code}_pf" for code in range(8)])
     missing = [name for name in required if name not in header]
     if header[:5] != required[:5] or missing:
         raise SystemExit(f"{path}: header must hold {','.join(required)}")
@@ -353,8 +354,10 @@ def read_cases(path, wiring_pf):
         if process not in SWITCH or cap not in MIM:
             raise SystemExit(f"{path}: unknown process or MIM corner in: {line}")
         measured = [float(fields[header.index(f"c{code}_pf")]) for code in range(8)]
+        residual = [float(fields[header.index(f"r{code}_pf")]) for code in range(8)]
         cases[name] = dict(process=process, cap=cap, cfix=float(cfix) + wiring_pf,
-                           slope=float(slope), measured=np.array(measured), offset=np.zeros(8))
+                           slope=float(slope), residual=np.array(residual),
+                           measured=np.array(measured), offset=np.zeros(8))
     if not cases:
         raise SystemExit(f"{path} holds no case")
     return cases

@@ -74,7 +74,7 @@ Run the tests, the unit tests of the measurements and then `signoff run` on ever
 make test
 ```
 
-Any bench runs alone at any corner, for example `make tuning CORNER=ss_cold`. The block benches (`make buffer`, `make prescaler`, `make matrix_stress`, `make tanknoise`) use `benches/blocks.toml` and are not part of the sign-off. `make crossings` runs the whole bench at the two supply crossings (fast and hot at 1.62 V, slow and cold at 1.98 V), and `make search` reruns the matrix sizing search.
+`make layout` draws vco_pair, vco_tail and vco_matrix with Magic (`layout/*.tcl`), extracts each with `signoff extract` and folds its parallel fingers into `build/merged/` (`tools/merge_fingers.py`), which the oscillator benches simulate. `make test` does this first. Any bench runs alone at any corner, for example `make tuning CORNER=ss_cold`. The block benches (`make buffer`, `make prescaler`, `make matrix_stress`, `make tanknoise`, `make pair_rest`, `make bias_noise`) use `benches/blocks.toml` and are not part of the sign-off. `make crossings` runs the main benches at every crossing of `benches/crossings.toml` and the tuning and matrix runs at the sign-off corners, about two CPU-hours. `make cases` turns those runs into `tools/matrix_cases.csv`, and `make search` sizes the matrix from it and writes the MIM lines of `ip/vco_matrix.spice`, which the matrix layout reads.
 
 ## Blocks
 
@@ -83,13 +83,14 @@ Each block is one SPICE subcircuit in `ip/`. A hierarchy file holds only its own
 | Block | Ports | Content |
 |---|---|---|
 | coil_2n | p n | 2 nH with 3.02 ohm in series and 40 fF from each end to substrate, the only ideal element |
-| vco_pair | vdd tankp tankn tail | lvt nfet pair (96 um) in deep n-well, pfet pair (240 um) in its own forward-biased n-well |
-| vco_tail | iref tail vss | nfet_01v8 mirror 1:32 at l = 0.5 um, with dummies |
-| vco_matrix | tankp tankn b0 b1 b2 vdd vss | MIM branches, nfet_01v8 switches, bias network and gate drivers |
+| vco_pair | vdd tankp tankn tail nbias vss | lvt nfet pair (96 um) in deep n-well with AC-coupled gates, pfet pair (240 um), drawn |
+| vco_bias | vdd nbias vss | gate bias of the nfet pair, a replica finger fed from vdd through poly |
+| vco_tail | iref tail vss | nfet_01v8 mirror 1:32 at l = 0.5 um, with dummies, drawn |
+| vco_matrix | tankp tankn b0 b1 b2 vdd vss | MIM branches, nfet_01v8 switches, bias network and gate drivers, drawn |
 | vco_buffer | in out vdd vss | AC-coupled self-biased inverter, second inverter and CLK driver |
 | vco_prescaler | inp inn div vdd vss | self-biased input stage with a dummy on inn, four TSPC divide-by-2 stages |
-| vco_wires | tankp tankn tail vdd vss | estimated wire loads of the core |
-| vco_core | vdd vss iref tankp tankn b0 b1 b2 | pair, tail, matrix and wire loads |
+| vco_wires | tankp tankn tail vdd vss | estimated wire loads between the drawn blocks |
+| vco_core | vdd vss iref tankp tankn b0 b1 b2 | pair, bias, tail, matrix and wire loads |
 | vco_top | vdd vss iref tankp tankn b0 b1 b2 clkp clkn div | core, both buffers and the prescaler |
 
 | Pin | Direction | Description |
@@ -101,28 +102,50 @@ Each block is one SPICE subcircuit in `ip/`. A hierarchy file holds only its own
 | clkp, clkn | out | buffered clocks to the divider flip-flops |
 | div | out | oscillator divided by 16 |
 
-The pair's pfet n-well is held 0.35 of (vdd less the tail) below vdd by a poly divider. At ss and -40 C the pfet_01v8 and lvt thresholds add up to about 1.55 V, and without this forward bias the pair does not start at 1.62 V. The self-biased inverters of the buffer and prescaler use nfet_01v8_lvt and pfet_01v8_lvt for the same reason. The matrix gate drivers run from a rail at 0.93 vdd, which keeps every switch terminal pair within 1.95 V at the top of the supply range.
+The pfet pair sets the tank common mode at vdd less its own VSG, and the nfet pair's gates are AC-coupled from the opposite tank node through 1 pF MIM capacitors and biased from nbias through 10 kohm. The nfet pair then follows nbias onto the tail node, so the tail mirror stays in saturation at 1.62 V and -40 C on slow transistors, where a pair cross-coupled in DC stacks both thresholds (about 1.55 V) above the tail. vco_bias places nbias one replica VGS above a poly divider's share of the supply, which rests the tail between about 0.29 V (ss_cold) and 0.53 V (ff_hot). A mirror of iref would carry the tail diode's flicker noise onto nbias, which moves the frequency by about -70 MHz/V, so the replica is fed through poly instead. The self-biased inverters of the buffer and prescaler use nfet_01v8_lvt and pfet_01v8_lvt, because standard devices have no gain at ss_cold. The matrix gate drivers run from a rail at 0.93 vdd, and off branch nodes rest at 0.41 of the supply, which keeps every switch terminal pair within 1.95 V at the top of the supply range.
 
-The MIM sizes of the matrix come from `tools/matrix_search.py`, a three-corner search in which each branch has its own drawable size and its own kit spread, with switch off capacitance, an estimate of the met3 bottom plates, and the fixed tank capacitance measured from the tuning bench (0.40 pF at tt and ss_cold, 0.41 pF at ff_hot).
+The MIM sizes of the matrix come from `tools/matrix_search.py`. It models each branch with its own drawable size, kit spread, switch off capacitance and met3 bottom plate, and evaluates 15 cases: the three sign-off corners, every transistor corner with MIM high and low at -40 C and 85 C, and two supply crossings. For each case `tools/fixed_capacitance.py` fits the rest of the tank as a line in the matrix's own capacitance from the tuning and matrix_ac runs of the extracted core (it falls by 3 to 8% of the matrix's capacitance, because the swing and so the pair's and inverter inputs' share change with the code), and the model is held to the extracted matrix's capacitance at every code. The search keeps 0.5% of margin on each band edge and minimizes the worst step.
+
+## Layout
+
+| Block | Script | Size | Wiring (Magic, fF) | Picture |
+|---|---|---|---|---|
+| vco_pair | layout/vco_pair.tcl | 3752 um2 | 650 | doc/vco_pair.png |
+| vco_tail | layout/vco_tail.tcl | 470 um2 | 94 | doc/vco_tail.png |
+| vco_matrix | layout/vco_matrix.tcl | MATRIX_AREA um2 | MATRIX_WIRING | doc/vco_matrix.png |
+
+Each script places the kit's device generators, draws the wires by hand, labels the ports on metal and writes `build/layout/CELL.gds`. The pair rows are in A B B A order with mirrored halves and end dummies, the lvt pair sits in deep n-well with its p-well ringed on tail, and tankp and tankn run as mirror images. The tail has its diode among the output fingers and a dummy at each end. The matrix halves mirror each other about the differential axis, the antiparallel series groups put equal bottom plates on xp and xn, each switch sits beside its branch, and the gate drive sits below a bus away from the tank spines. Each block has its own analog configuration (`signoff/vco_pair.toml`, `vco_tail.toml`, `vco_matrix.toml`) with DRC, LVS and one row on the extracted block.
+
+Magic extracts every finger as its own device, and the oscillator benches took about 25 minutes of CPU a tuning run with 770 devices. `tools/merge_fingers.py` folds fingers that share all four nets and w and l into one instance with m, and `signoff/parts/oscillator.toml` gives that netlist as each drawn block's `extracted` view. On the tuning bench at tt, ss_cold and ff_hot the two netlists gave the same code frequencies within 0.002% (build runs of the first drawn pass), in about a sixth of the time.
+
+Magic also adds met4-over-met3 plate capacitance (84 aF/um2) across the area of every MIM, in parallel with the kit's MIM model, about 4.2% of each MIM. The sign-off simulates the netlist as extracted, so the matrix sizes absorb it.
 
 ## Benches
 
 | Bench | What it does | Figures |
 |---|---|---|
-| whole | cold start at code 7, then code 0 at 100 ns, toggling flip-flops on clkp, clkn and div | clock_swing_pct, idd_ma, freq_ghz, prescaler_ratio, flipflop_ratio, flipflop_stuck |
+| whole | cold start at code 7, then code 0 at 100 ns, toggling flip-flops on clkp, clkn and div | clock_swing_pct, clock_ratio, idd_ma, freq_ghz, prescaler_ratio, flipflop_ratio, flipflop_stuck |
 | startup | two cold starts, at code 7 and code 0 | t90_ns, final swing |
 | tuning | code 0 for 100 ns, then codes 1 to 7 for 30 ns each | f_code*_ghz, f_low_ghz, f_high_ghz, step_max_pct, switch_stress_v |
 | pushing | code 3, supply stepped 0.1 V toward 1.8 V | mhz_per_v |
+| rest | pair, bias and tail at rest with the coil | pair_ma, tail_v, common_v, nbias_v |
 | matrix_op | operating point of the matrix at all eight codes | vgs_on_min, shared_max_v |
 | matrix_ac | differential C and Q of the matrix at 2.4 GHz | c_code*_pf, q_code*, q_min |
+
+clock_ratio counts the clock edges at each CLK pin in every tank cycle, with the cycle boundaries half a period away from the clock's mean phase, so a divided clock or a dropped pulse reads other than 1.
 
 A cold start ramps vdd and iref from zero over 10 ns. A seeded trrandom current of 1.7 uA rms at 10 ps steps across the tank (7.7 pA/rtHz, the tank noise that `make tanknoise` prints at tt) starts the oscillation, because a symmetric circuit has no noise of its own in a transient. The reference current comes from a pfet mirror on its own supply, the code inputs come through 1 kohm with 50 ps edges, and the flip-flops have their own supply, so `idd_ma` counts the vdd pin alone. `benches/measure.py` reads the waveforms that each deck writes and prints the figures, and `tests/test_measure.py` tests it.
 
 ## Open items
 
-`signoff/pending` lists every figure not met and every part not built yet: the model, the calibration logic and its flow, the layouts of vco_pair, vco_tail and vco_matrix, the rows that must hold extracted, the planted faults and the datasheet. CI prints it before the sign-off.
+`signoff/pending` lists every figure not met and every part not built yet: the model, the calibration logic and its flow, the planted faults that belong to them, and the datasheet. CI prints it before the sign-off.
 
-The plan asked for a start-up margin (gmn + gmp) Rp / 2 of 2.5 at rest at ss_cold. The pair reaches 1.64 there for a 140 ohm tank (`make pair_rest CORNER=ss_cold`, schematic, outside CI), and the startup bench meets its row at every corner.
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| the tail diode's drain left unconnected in the layout | tests/faults/tail_diode_open.patch | LVS of signoff/vco_tail.toml |
+| vco_bias's feed resistor returned to vss | tests/faults/bias_feed_rail.patch | rest_current in signoff/vco.toml |
 
 ## Documents
 
