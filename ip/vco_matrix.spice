@@ -115,7 +115,7 @@ xin_1n nb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xin_2p nb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin_2n nb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Feed the gate drivers from a rail at 0.93 vdd. An on switch's gate then stays
+* Feed the gate drivers from a rail at 0.92 vdd. An on switch's gate then stays
 * within 1.95 V of its body and of the shared node, which swings about 80 mV
 * below vss, at the 1.98 V end of the supply range.
 xres_railtop vdd gaterail vss sky130_fd_pr__res_high_po w=1 l=2.4

@@ -17,3 +17,9 @@ The gate drivers now run from a rail at 0.93 vdd, made by a poly divider (1 kohm
 In the tuning bench at ss_cold the step between codes 4 and 5 read 4.63%, against 3.7% from the AC bench. Code 4 is the first code after bit 2 turns on, and the parallel branch nodes were still at 0.55 V 30 ns later. They discharge from half the supply only through the 10 kohm bias resistor and the 20 kohm divider output, about 40 ns with their 1.5 pF, and until then the parallel switch has little overdrive.
 
 Each branch node now has a 1 um nfet to vss, gated with its own switch, so it reaches vss within a few nanoseconds of the gate.
+
+## Switch stress above 1.95 V with the AC-coupled pair
+
+With the AC-coupled pair the tank swings nearly from rail to rail at 1.98 V, and the tuning bench read switch_stress_v of 1.952 V at ff_hot, 1.953 V at ss, -40 C, 1.98 V and 1.957 V at ff, -40 C, 1.98 V with MIM low (extracted core). An off branch node rested at half the supply and carried most of the swing, which put its steady peak at 1.926 V against the grounded gate. The largest figure came at the change from code 3 to code 4, where the product gate was still at the rail (1.84 V) while the shared node xn dipped 0.11 V below vss.
+
+The off branch nodes now rest at 0.41 of the supply (dividers of 41 over 29 kohm), and the gate rail is 0.92 vdd instead of 0.93. The same three cases read 1.934, 1.931 and 1.936 V. The lower rail costs about 2% of on-resistance, and the matrix Q at ss_cold is 30.0 against the project's own 30 (matrix_ac, extracted).
