@@ -120,7 +120,7 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - C5
      - matrix_q read 27.3 at ss, 85 C, 1.62 V, MIM high, against the project's own 30.
      - minor
-     - MATRIX_Q_FIX
+     - Not met. The drawn matrix reads 21.5 at ss, 85 C, 1.62 V with MIM high, and 26 to 28 at the other hot crossings (matrix_ac, extracted, third sizing pass), where the switches' on-resistance is highest and the gate rail lowest. Wider switches would add off capacitance that the step margin at ss_cold (3.6% against 4%) cannot spare. The oscillator's own rows hold there (start-up 16.6 ns, clock swing 100%, f_high 2.613 GHz), and the row stays in ``signoff/crossings.toml`` as an open item of ``signoff/pending``.
      - matrix_ac in ``signoff/crossings.toml``
    * - C6
      - matrix_stress.sp (3,400 typed-out lines) and matrix_op.sp repeated the matrix once a code.

@@ -8,35 +8,35 @@
 * MIM branches, written by tools/matrix_search.py --write
 * The tank node is on the top plate (c0) of every MIM.
 
-* fixed part of Y, 1.993 pF a side at nominal MIM
-xcap_ap1 tankp xp sky130_fd_pr__cap_mim_m3_1 w=22.17 l=22.17
-xcap_ap2 tankp xp sky130_fd_pr__cap_mim_m3_1 w=22.17 l=22.17
-xcap_an1 tankn xn sky130_fd_pr__cap_mim_m3_1 w=22.17 l=22.17
-xcap_an2 tankn xn sky130_fd_pr__cap_mim_m3_1 w=22.17 l=22.17
+* fixed part of Y, 1.978 pF a side at nominal MIM
+xcap_ap1 tankp xp sky130_fd_pr__cap_mim_m3_1 w=22.09 l=22.09
+xcap_ap2 tankp xp sky130_fd_pr__cap_mim_m3_1 w=22.09 l=22.09
+xcap_an1 tankn xn sky130_fd_pr__cap_mim_m3_1 w=22.09 l=22.09
+xcap_an2 tankn xn sky130_fd_pr__cap_mim_m3_1 w=22.09 l=22.09
 
-* bit 0 branch, 0.396 pF a side at nominal MIM
-xcap_0p tankp a0p sky130_fd_pr__cap_mim_m3_1 w=13.92 l=13.92
-xcap_0n tankn a0n sky130_fd_pr__cap_mim_m3_1 w=13.92 l=13.92
+* bit 0 branch, 0.388 pF a side at nominal MIM
+xcap_0p tankp a0p sky130_fd_pr__cap_mim_m3_1 w=13.78 l=13.78
+xcap_0n tankn a0n sky130_fd_pr__cap_mim_m3_1 w=13.78 l=13.78
 
-* bit 1 branch, 0.809 pF a side at nominal MIM
-xcap_1p tankp a1p sky130_fd_pr__cap_mim_m3_1 w=19.96 l=19.96
-xcap_1n tankn a1n sky130_fd_pr__cap_mim_m3_1 w=19.96 l=19.96
+* bit 1 branch, 0.798 pF a side at nominal MIM
+xcap_1p tankp a1p sky130_fd_pr__cap_mim_m3_1 w=19.83 l=19.83
+xcap_1n tankn a1n sky130_fd_pr__cap_mim_m3_1 w=19.83 l=19.83
 
-* product branch (b0 and b1), 0.038 pF a side at nominal MIM
-xcap_ep tankp aep sky130_fd_pr__cap_mim_m3_1 w=4.19 l=4.19
-xcap_en tankn aen sky130_fd_pr__cap_mim_m3_1 w=4.19 l=4.19
+* product branch (b0 and b1), 0.049 pF a side at nominal MIM
+xcap_ep tankp aep sky130_fd_pr__cap_mim_m3_1 w=4.78 l=4.78
+xcap_en tankn aen sky130_fd_pr__cap_mim_m3_1 w=4.78 l=4.78
 
-* series capacitor as two antiparallel groups, so xp and xn carry equal bottom plates, 8.86 pF at nominal MIM
-xcap_sp1 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.02 l=27.02
-xcap_sp2 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.02 l=27.02
-xcap_sp3 xp xn sky130_fd_pr__cap_mim_m3_1 w=27.02 l=27.02
-xcap_sn1 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.02 l=27.02
-xcap_sn2 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.02 l=27.02
-xcap_sn3 xn xp sky130_fd_pr__cap_mim_m3_1 w=27.02 l=27.02
+* series capacitor as two antiparallel groups, so xp and xn carry equal bottom plates, 9.59 pF at nominal MIM
+xcap_sp1 xp xn sky130_fd_pr__cap_mim_m3_1 w=28.12 l=28.12
+xcap_sp2 xp xn sky130_fd_pr__cap_mim_m3_1 w=28.12 l=28.12
+xcap_sp3 xp xn sky130_fd_pr__cap_mim_m3_1 w=28.12 l=28.12
+xcap_sn1 xn xp sky130_fd_pr__cap_mim_m3_1 w=28.12 l=28.12
+xcap_sn2 xn xp sky130_fd_pr__cap_mim_m3_1 w=28.12 l=28.12
+xcap_sn3 xn xp sky130_fd_pr__cap_mim_m3_1 w=28.12 l=28.12
 
-* parallel branch (b2), 0.977 pF a side at nominal MIM
-xcap_pp tankp cpp sky130_fd_pr__cap_mim_m3_1 w=21.95 l=21.95
-xcap_pn tankn cpn sky130_fd_pr__cap_mim_m3_1 w=21.95 l=21.95
+* parallel branch (b2), 1.002 pF a side at nominal MIM
+xcap_pp tankp cpp sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+xcap_pn tankn cpn sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
 
 * end of MIM branches
 
@@ -115,10 +115,10 @@ xin_1n nb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xin_2p nb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin_2n nb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Feed the gate drivers from a rail at 0.92 vdd. An on switch's gate then stays
+* Feed the gate drivers from a rail at 0.925 vdd. An on switch's gate then stays
 * within 1.95 V of its body and of the shared node, which swings about 80 mV
 * below vss, at the 1.98 V end of the supply range.
-xres_railtop vdd gaterail vss sky130_fd_pr__res_high_po w=1 l=2.4
+xres_railtop vdd gaterail vss sky130_fd_pr__res_high_po w=1 l=2.15
 xres_railbot gaterail vss vss sky130_fd_pr__res_high_po w=1 l=39.8
 * rail decoupling, 3 pF against the 3.3 pF of bit 2 gates
 xcap_rail1 gaterail vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

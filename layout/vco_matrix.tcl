@@ -655,7 +655,7 @@ set pairs {
     xres_d1h xres_d1l 0p35 40 0p35 28 nb1 mid1
     xres_deh xres_del 0p35 40 0p35 28 nge mide
     xres_d2h xres_d2l 0p35 40 0p35 28 nb2 mid2
-    xres_railtop xres_railbot 1 2.4 1 39.8 vdd gaterail
+    xres_railtop xres_railbot 1 2.15 1 39.8 vdd gaterail
 }
 set pair_bottom [expr {$bus_bottom - 45.5}]
 set x -50.0

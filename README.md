@@ -102,7 +102,7 @@ Each block is one SPICE subcircuit in `ip/`. A hierarchy file holds only its own
 | clkp, clkn | out | buffered clocks to the divider flip-flops |
 | div | out | oscillator divided by 16 |
 
-The pfet pair sets the tank common mode at vdd less its own VSG, and the nfet pair's gates are AC-coupled from the opposite tank node through 1 pF MIM capacitors and biased from nbias through 10 kohm. The nfet pair then follows nbias onto the tail node, so the tail mirror stays in saturation at 1.62 V and -40 C on slow transistors, where a pair cross-coupled in DC stacks both thresholds (about 1.55 V) above the tail. vco_bias places nbias one replica VGS above a poly divider's share of the supply, which rests the tail between about 0.29 V (ss_cold) and 0.53 V (ff_hot). A mirror of iref would carry the tail diode's flicker noise onto nbias, which moves the frequency by about -70 MHz/V, so the replica is fed through poly instead. The self-biased inverters of the buffer and prescaler use nfet_01v8_lvt and pfet_01v8_lvt, because standard devices have no gain at ss_cold. The matrix gate drivers run from a rail at 0.92 vdd, and off branch nodes rest at 0.41 of the supply, which keeps every switch terminal pair within 1.95 V at the top of the supply range.
+The pfet pair sets the tank common mode at vdd less its own VSG, and the nfet pair's gates are AC-coupled from the opposite tank node through 1 pF MIM capacitors and biased from nbias through 10 kohm. The nfet pair then follows nbias onto the tail node, so the tail mirror stays in saturation at 1.62 V and -40 C on slow transistors, where a pair cross-coupled in DC stacks both thresholds (about 1.55 V) above the tail. vco_bias places nbias one replica VGS above a poly divider's share of the supply, which rests the tail between about 0.29 V (ss_cold) and 0.53 V (ff_hot). A mirror of iref would carry the tail diode's flicker noise onto nbias, which moves the frequency by about -70 MHz/V, so the replica is fed through poly instead. The self-biased inverters of the buffer and prescaler use nfet_01v8_lvt and pfet_01v8_lvt, because standard devices have no gain at ss_cold. The matrix gate drivers run from a rail at 0.925 vdd, and off branch nodes rest at 0.41 of the supply, which keeps every switch terminal pair within 1.95 V at the top of the supply range.
 
 The MIM sizes of the matrix come from `tools/matrix_search.py`. It models each branch with its own drawable size, kit spread, switch off capacitance and met3 bottom plate, and evaluates 15 cases: the three sign-off corners, every transistor corner with MIM high and low at -40 C and 85 C, and two supply crossings. For each case `tools/fixed_capacitance.py` fits the rest of the tank as a line in the matrix's own capacitance from the tuning and matrix_ac runs of the extracted core (it falls by 3 to 8% of the matrix's capacitance, because the swing and so the pair's and inverter inputs' share change with the code), and the model is held to the extracted matrix's capacitance at every code. The search keeps 0.5% of margin on each band edge and minimizes the worst step.
 

@@ -22,4 +22,4 @@ Each branch node now has a 1 um nfet to vss, gated with its own switch, so it re
 
 With the AC-coupled pair the tank swings nearly from rail to rail at 1.98 V, and the tuning bench read switch_stress_v of 1.952 V at ff_hot, 1.953 V at ss, -40 C, 1.98 V and 1.957 V at ff, -40 C, 1.98 V with MIM low (extracted core). An off branch node rested at half the supply and carried most of the swing, which put its steady peak at 1.926 V against the grounded gate. The largest figure came at the change from code 3 to code 4, where the product gate was still at the rail (1.84 V) while the shared node xn dipped 0.11 V below vss.
 
-The off branch nodes now rest at 0.41 of the supply (dividers of 41 over 29 kohm), and the gate rail is 0.92 vdd instead of 0.93. The same three cases read 1.934, 1.931 and 1.936 V. The lower rail costs about 2% of on-resistance, and the matrix Q at ss_cold is 30.0 against the project's own 30 (matrix_ac, extracted).
+The off branch nodes now rest at 0.41 of the supply (dividers of 41 over 29 kohm), and the gate rail is 0.925 vdd instead of 0.93. On the final sizes the tuning bench reads 1.933 V at ff_hot, 1.938 V at ss, -40 C, 1.98 V and 1.940 V at ff, -40 C, 1.98 V with MIM low (extracted core). A rail of 0.92 vdd kept the stress lower still, but the matrix Q at ss_cold fell to 29.8 against the project's own 30. At 0.925 vdd it is 30.0 (matrix_ac, extracted), which leaves no margin.
