@@ -100,7 +100,7 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - C1
      - The band missed where the MIM corner crosses the transistor corner and temperature: f_high 2.585 GHz at ff, 85 C, 1.98 V with MIM high, 2.588 GHz at ss, 85 C, 1.62 V with MIM high, and f_low 2.314 GHz at ss, -40 C, 1.62 V with MIM low. The search had paired MIM high only with ss_cold and MIM low only with ff_hot.
      - serious
-     - ``tools/matrix_search.py`` sizes the matrix over 15 cases (every transistor corner with MIM high and low at -40 C and 85 C, the three sign-off corners and two supply crossings). Each case's fixed capacitance is fitted by ``tools/fixed_capacitance.py`` from tuning and matrix_ac runs of the extracted core, as a line in the matrix's own capacitance, and each case's model is held to the extracted matrix_ac. Band edges keep 0.5% of margin.
+     - ``tools/matrix_search.py`` sizes the matrix over 15 cases (every transistor corner with MIM high and low at -40 C and 85 C, the three sign-off corners and two supply crossings). Each case's fixed capacitance is fitted by ``tools/fixed_capacitance.py`` from tuning and matrix_ac runs of the extracted core, as a line in the matrix's own capacitance, and each case's model is held to the extracted matrix_ac. Band edges keep 0.5% of margin. After four passes, each measured at every case on the extracted core, the worst f_low is 2.2884 GHz (ff, -40 C, 1.98 V, MIM low), the worst f_high 2.6130 GHz (ss, 85 C, 1.62 V, MIM high) and the worst step 3.62% (ss_cold).
      - rows f_low, f_high and step at every corner, extracted. The crossing cases that failed are rows of ``signoff/crossings.toml``.
    * - C2
      - The tail was not a current source at ss_cold. At rest it sat at 51 mV and the pair drew 1.56 mA instead of 3.2 mA, and the forward-biased pfet n-well was held through 36 kohm with nothing measuring its junction.
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - C5
      - matrix_q read 27.3 at ss, 85 C, 1.62 V, MIM high, against the project's own 30.
      - minor
-     - Not met. The drawn matrix reads 21.5 at ss, 85 C, 1.62 V with MIM high, and 26 to 28 at the other hot crossings (matrix_ac, extracted, third sizing pass), where the switches' on-resistance is highest and the gate rail lowest. Wider switches would add off capacitance that the step margin at ss_cold (3.6% against 4%) cannot spare. The oscillator's own rows hold there (start-up 16.6 ns, clock swing 100%, f_high 2.613 GHz), and the row stays in ``signoff/crossings.toml`` as an open item of ``signoff/pending``.
+     - Not met. The drawn matrix reads 21.6 at ss, 85 C, 1.62 V with MIM high, and 26 to 28 at the other hot crossings (matrix_ac, extracted, fourth sizing pass), where the switches' on-resistance is highest and the gate rail lowest. Wider switches would add off capacitance that the step margin at ss_cold (3.6% against 4%) cannot spare. The oscillator's own rows hold there (start-up 16.6 ns, clock swing 100%, f_high 2.613 GHz), and the row stays in ``signoff/crossings.toml`` as an open item of ``signoff/pending``.
      - matrix_ac in ``signoff/crossings.toml``
    * - C6
      - matrix_stress.sp (3,400 typed-out lines) and matrix_op.sp repeated the matrix once a code.

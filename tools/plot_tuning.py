@@ -47,7 +47,7 @@ def main():
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Code frequencies, schematic, tuning bench", fontsize=10)
+    axes.set_title("Code frequencies, drawn core extracted, tuning bench", fontsize=10)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -22,37 +22,65 @@ The matrix is the part that sets this IP apart. A two-bit bank Y = Ca + b0 c0 + 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/vco.toml` on the schematic (transistors with junction areas and the estimated wire loads of vco_wires). No block is drawn yet, so no figure is extracted. The specification requires startup, f_low, f_high, step and step_mismatch on the extracted layout, and they stay open in `signoff/pending` until then.
+The figures below come from `signoff run` on every configuration in a fresh clone of a02b51c, on the extracted layouts of vco_pair, vco_tail and vco_matrix (Magic, capacitance only, fingers folded) with the remaining blocks as schematics with junction areas and the estimated wire loads of vco_wires.
+
+Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extracted and the buffers, prescaler, vco_bias, coil and wire loads are schematics. signoff labels such a bench "schematic" in its values, because it holds schematic blocks. The matrix and rest rows simulate the matrix or the pair, bias and tail alone.
 
 | Row | Limit | Figure | Corner | Netlist | Run |
 |---|---|---|---|---|---|
-| function_typical | at least 90% | 100% | tt | schematic | whole bench |
-| function | at least 90% | 100% | worst of three | schematic | whole bench |
-| supply_current | at most 6 mA | 3.81 mA | tt | schematic | whole bench |
-| startup | at most 200 ns | 18.4 ns | tt (worst) | schematic | startup bench |
-| f_low | at most 2.30 GHz | 2.285 GHz | ff_hot (worst) | schematic | tuning bench |
-| f_high | at least 2.60 GHz | 2.614 GHz | ss_cold (worst) | schematic | tuning bench |
-| step | at most 4% | 3.46% | ss_cold (worst) | schematic | tuning bench |
-| step_mismatch | at most 4% | 3.24% | tt, 8 samples | schematic | tuning bench |
-| pushing (stretch) | at most 30 MHz/V | 13.2 MHz/V | tt (worst) | schematic | pushing bench |
-| prescaler_ratio (own) | exactly 16 | 16 | every corner | schematic | whole bench |
-| switch_stress_v (own) | at most 1.95 V | 1.92 V | ff_hot (worst) | schematic | tuning bench |
-| matrix_on_vgs (own) | at least 1.45 V | 1.51 V | ss_cold (worst) | schematic | matrix_op bench |
-| matrix_shared_v (own) | at most 0.05 V | 0.11 mV | ff_hot (worst) | schematic | matrix_op bench |
-| matrix_q (own) | at least 30 | 37.7 | ss_cold (worst) | schematic | matrix_ac bench |
+| function_typical | at least 90% | 100% | tt | core extracted | whole bench |
+| function | at least 90% | 100% | every corner | core extracted | whole bench |
+| supply_current | at most 6 mA | 3.85 mA | tt | core extracted | whole bench |
+| startup | at most 200 ns | 18.2 ns | ss_cold (worst) | core extracted | startup bench |
+| f_low | at most 2.30 GHz | 2.281 GHz | ff_hot (worst) | core extracted | tuning bench |
+| f_high | at least 2.60 GHz | 2.627 GHz | ss_cold (worst) | core extracted | tuning bench |
+| step | at most 4% | 3.63% | ss_cold (worst) | core extracted | tuning bench |
+| step_mismatch | at most 4% | 3.34% | tt, 8 samples | core extracted | tuning bench |
+| pushing (stretch) | at most 30 MHz/V | 26.5 MHz/V | ss_cold (worst) | core extracted | pushing bench |
+| prescaler_ratio (own) | exactly 16 | 16 | every corner | core extracted | whole bench |
+| clock_ratio (own) | exactly 1 | 1 | every corner | core extracted | whole bench |
+| clock_swing_mismatch (own) | at least 90% | 100% | tt, 8 samples | core extracted | whole bench |
+| rest_current (own) | 2.88 to 3.52 mA | 2.915 to 3.102 mA | ss_cold, ff_hot | pair and tail extracted | rest bench |
+| switch_stress_v (own) | at most 1.95 V | 1.933 V | ff_hot (worst) | core extracted | tuning bench |
+| matrix_on_vgs (own) | at least 1.45 V | 1.498 V | ss_cold (worst) | extracted | matrix_op bench |
+| matrix_shared_v (own) | at most 0.05 V | 0.09 mV | ff_hot (worst) | extracted | matrix_op bench |
+| matrix_q (own) | at least 30 | 30.0 | ss_cold (worst) | extracted | matrix_ac bench |
 | model_agreement, phase_noise, trim, logic and flow rows | | not built | | | |
 
-Code frequencies from the tuning bench (GHz, schematic), also drawn in `doc/tuning.png` by `tools/plot_tuning.py` (`make plots` after a sign-off run):
+The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 2.93 mA at every corner, matrix_q_drawn 36.2, 31.3 and 34.9, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.0 against 31.3 at ss_cold for code 7), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.6 at ss_hot, see below). The CI run took about 20 minutes of wall time and 123 CPU-minutes of ngspice on 8 cores.
+
+Code frequencies from the tuning bench (GHz, core extracted), also drawn in `doc/tuning.png` by `tools/plot_tuning.py` (`make plots` after a sign-off run):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.697 | 2.620 | 2.541 | 2.467 | 2.390 | 2.324 | 2.254 | 2.184 |
-| ss_cold | 2.614 | 2.535 | 2.454 | 2.378 | 2.300 | 2.232 | 2.159 | 2.087 |
-| ff_hot | 2.788 | 2.714 | 2.637 | 2.564 | 2.487 | 2.423 | 2.353 | 2.285 |
+| tt | 2.713 | 2.629 | 2.548 | 2.475 | 2.395 | 2.321 | 2.247 | 2.175 |
+| ss_cold | 2.627 | 2.538 | 2.453 | 2.376 | 2.293 | 2.215 | 2.139 | 2.066 |
+| ff_hot | 2.805 | 2.724 | 2.646 | 2.575 | 2.496 | 2.424 | 2.351 | 2.281 |
 
-The whole bench also passes at the two supply crossings outside the corners (`make crossings`, schematic). Fast and hot at 1.62 V it gives a clock swing of 100%, 3.75 mA, 2.290 and 2.787 GHz at the extreme codes and a prescaler ratio of 16. Slow and cold at 1.98 V it gives 100%, 3.88 mA, 2.086 and 2.604 GHz and 16.
+At rest the tail sits at 0.285 V (ss_cold), 0.407 V (tt) and 0.538 V (ff_hot). The pushing figure comes mostly from vco_bias, whose replica feed follows the supply.
 
-The flip-flop at each CLK pin divides by 2 at tt and ff_hot. At ss_cold it drops edges at the code of lowest frequency (3 clock edges in one output period) and stops at the code of highest frequency, because an hd flip-flop needs CLK pulses of about 0.42 ns high and 0.54 ns low there. The whole bench prints this as flipflop_ratio and flipflop_stuck. The IP's duty ends at the CLK pin, and the calibration counts the prescaler instead.
+The flip-flop at each CLK pin divides by 2 at tt and ff_hot. At ss_cold it drops edges at the code of lowest frequency and stops at the code of highest frequency, because an hd flip-flop needs CLK pulses of about 0.42 ns high and 0.54 ns low there. The whole bench prints this as flipflop_ratio and flipflop_stuck. The IP's duty ends at the CLK pin, and the calibration counts the prescaler instead.
+
+### Crossings
+
+The main benches ran once at the twelve crossings of `benches/crossings.toml` (`make crossings`, extracted core, third sizing pass with the gate rail at 0.92 vdd), and the tuning and matrix benches again on the final sizes (fourth pass, rail 0.92 vdd), which the table gives. With the final rail of 0.925 vdd the switch stress at ss_cold_hv, ff_cold_phigh and ff_cold_plow reads 1.938, 1.936 and 1.940 V. Every crossing started within 21.3 ns, reached a clock swing of 100% with a clock ratio of 1 and a prescaler ratio of 16, and held the pair's rest current between 2.92 and 3.10 mA.
+
+| Crossing | Process, supply, temperature, passives | f_low (GHz) | f_high (GHz) | Step (%) | Switch stress (V) | Matrix Q |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | ss, 1.98 V, -40 C, high | 2.0797 | 2.6407 | 3.57 | 1.927 | 37.4 |
+| ff_hot_lv | ff, 1.62 V, 85 C, low | 2.2765 | 2.7919 | 3.11 | 1.579 | 28.0 |
+| ss_hot | ss, 1.62 V, 85 C, high | 2.0706 | 2.6130 | 3.48 | 1.579 | 21.5 |
+| ss_cold_plow | ss, 1.62 V, -40 C, low | 2.2741 | 2.8024 | 3.36 | 1.586 | 37.4 |
+| ss_hot_plow | ss, 1.62 V, 85 C, low | 2.2772 | 2.7848 | 3.21 | 1.582 | 26.9 |
+| ff_cold_phigh | ff, 1.98 V, -40 C, high | 2.0807 | 2.6494 | 3.61 | 1.926 | 48.9 |
+| ff_hot_phigh | ff, 1.98 V, 85 C, high | 2.0739 | 2.6315 | 3.58 | 1.910 | 26.4 |
+| tt_cold_plow | tt, 1.80 V, -40 C, low | 2.2831 | 2.8124 | 3.26 | 1.760 | 50.6 |
+| tt_hot_plow | tt, 1.80 V, 85 C, low | 2.2792 | 2.7931 | 3.18 | 1.758 | 33.0 |
+| tt_cold_phigh | tt, 1.80 V, -40 C, high | 2.0749 | 2.6382 | 3.58 | 1.754 | 40.2 |
+| tt_hot_phigh | tt, 1.80 V, 85 C, high | 2.0736 | 2.6214 | 3.51 | 1.752 | 26.3 |
+| ff_cold_plow | ff, 1.98 V, -40 C, low | 2.2884 | 2.8243 | 3.21 | 1.930 | 61.6 |
+
+The shortest benches of the drawn blocks ran at ss_cold with 1.98 V and with 85 C, and at ff_hot with 1.62 V and with -40 C (extracted): pair_dc read 1.73, 3.21, 8.55 and 7.62 mA, and tail_dc 2.923 to 2.929 mA. The rows that once missed at a crossing are kept in `signoff/crossings.toml`, which CI runs: f_high at ss_hot and ff_hot_phigh, f_low at ss_cold_plow and ff_cold_plow, switch stress at ss_cold_hv and ff_cold_plow, the step at all five, start-up and matrix Q at ss_hot. The matrix Q at the hot crossings (21.6 at ss_hot) is below the project's own 30 and stays open.
 
 ## Getting started
 
@@ -112,11 +140,11 @@ The MIM sizes of the matrix come from `tools/matrix_search.py`. It models each b
 |---|---|---|---|---|
 | vco_pair | layout/vco_pair.tcl | 3752 um2 | 650 | doc/vco_pair.png |
 | vco_tail | layout/vco_tail.tcl | 470 um2 | 94 | doc/vco_tail.png |
-| vco_matrix | layout/vco_matrix.tcl | MATRIX_AREA um2 | MATRIX_WIRING | doc/vco_matrix.png |
+| vco_matrix | layout/vco_matrix.tcl | 47287 um2 | 2733 | doc/vco_matrix.png |
 
 Each script places the kit's device generators, draws the wires by hand, labels the ports on metal and writes `build/layout/CELL.gds`. The pair rows are in A B B A order with mirrored halves and end dummies, the lvt pair sits in deep n-well with its p-well ringed on tail, and tankp and tankn run as mirror images. The tail has its diode among the output fingers and a dummy at each end. The matrix halves mirror each other about the differential axis, the antiparallel series groups put equal bottom plates on xp and xn, each switch sits beside its branch, and the gate drive sits below a bus away from the tank spines. Each block has its own analog configuration (`signoff/vco_pair.toml`, `vco_tail.toml`, `vco_matrix.toml`) with DRC, LVS and one row on the extracted block.
 
-Magic extracts every finger as its own device, and the oscillator benches took about 25 minutes of CPU a tuning run with 770 devices. `tools/merge_fingers.py` folds fingers that share all four nets and w and l into one instance with m, and `signoff/parts/oscillator.toml` gives that netlist as each drawn block's `extracted` view. On the tuning bench at tt, ss_cold and ff_hot the two netlists gave the same code frequencies within 0.002% (build runs of the first drawn pass), in about a sixth of the time.
+Magic extracts every finger as its own device, and the oscillator benches took about 25 minutes of CPU a tuning run with 770 devices. `tools/merge_fingers.py` folds fingers that share all four nets and w and l into one instance with m, and `signoff/parts/oscillator.toml` gives that netlist as each drawn block's `extracted` view. On the tuning bench at tt, ss_cold and ff_hot the two netlists gave the same code frequencies within 0.002% (runs of the first drawn pass, outside CI), in about a sixth of the time. On matrix_ac their capacitance agrees within 1 fF at every code, and their Q within 7%, the folded netlist being the lower.
 
 Magic also adds met4-over-met3 plate capacitance (84 aF/um2) across the area of every MIM, in parallel with the kit's MIM model, about 4.2% of each MIM. The sign-off simulates the netlist as extracted, so the matrix sizes absorb it.
 
