@@ -23,3 +23,9 @@ Each branch node now has a 1 um nfet to vss, gated with its own switch, so it re
 With the AC-coupled pair the tank swings nearly from rail to rail at 1.98 V, and the tuning bench read switch_stress_v of 1.952 V at ff_hot, 1.953 V at ss, -40 C, 1.98 V and 1.957 V at ff, -40 C, 1.98 V with MIM low (extracted core). An off branch node rested at half the supply and carried most of the swing, which put its steady peak at 1.926 V against the grounded gate. The largest figure came at the change from code 3 to code 4, where the product gate was still at the rail (1.84 V) while the shared node xn dipped 0.11 V below vss.
 
 The off branch nodes now rest at 0.41 of the supply (dividers of 41 over 29 kohm), and the gate rail is 0.925 vdd instead of 0.93. On the final sizes the tuning bench reads 1.933 V at ff_hot, 1.938 V at ss, -40 C, 1.98 V and 1.940 V at ff, -40 C, 1.98 V with MIM low (extracted core). A rail of 0.92 vdd kept the stress lower still, but the matrix Q at ss_cold fell to 29.8 against the project's own 30. At 0.925 vdd it is 30.0 (matrix_ac, extracted), which leaves no margin.
+
+## Band missed where the MIM corner crosses the transistor corner
+
+The three-corner search paired MIM high only with ss at -40 C and MIM low only with ff at 85 C. On the tuning bench f_high read 2.585 GHz at ff, 85 C, 1.98 V with MIM high and 2.588 GHz at ss, 85 C, 1.62 V with MIM high, and f_low 2.314 GHz at ss, -40 C, 1.62 V with MIM low, because the rest of the tank is 0.04 to 0.08 pF larger hot than cold. Drawing the core then added about 0.25 pF at code 0 (0.15 pF in the matrix, of which about 4% of each MIM is Magic's plate term over the MIM, and the pair's drain and gate wiring), so f_high fell to 2.46 GHz at ss_cold on the first drawn sizes.
+
+The search now covers 15 cases, takes each case's fixed capacitance from tuning runs of the extracted core as a line in the matrix's capacitance with each code's residual, and holds its model to the extracted matrix at every code. Four passes, each measured at every case, brought the worst edges to 2.2884 and 2.6130 GHz with a worst step of 3.62%.
