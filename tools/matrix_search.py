@@ -71,7 +71,7 @@ def layout_branch(value_pf, factor, snap):
     return count, side
 
 
-def half_admittance(layout, code, case, plates=True):
+def half_admittance(layout, code, case):
     """Admittance of one half at the tank node, to virtual ground (S)."""
     c = SWITCH[case["process"]]
     cap_corner = case["cap"]
@@ -94,8 +94,7 @@ def half_admittance(layout, code, case, plates=True):
     def mim(branch, top, bottom):
         count, side = layout[branch]
         cap(top, bottom, count * mim_ff(side, cap_corner) * 1e-15)
-        if plates:
-            cap(bottom, None, count * bottom_plate_ff(side, cap_corner) * 1e-15)
+        cap(bottom, None, count * bottom_plate_ff(side, cap_corner) * 1e-15)
 
     b0, b1, b2 = code & 1, (code >> 1) & 1, (code >> 2) & 1
 
@@ -103,8 +102,7 @@ def half_admittance(layout, code, case, plates=True):
     mim("ca", "tank", "x")
     count, side = layout["cs"]
     cap("x", None, 4 * count * mim_ff(side, cap_corner) * 1e-15)
-    if plates:
-        cap("x", None, count * bottom_plate_ff(side, cap_corner) * 1e-15)
+    cap("x", None, count * bottom_plate_ff(side, cap_corner) * 1e-15)
     admit("x", None, 1 / SHARED_OHM)
 
     # place the series switch, which is across xp and xn
@@ -144,11 +142,11 @@ def half_admittance(layout, code, case, plates=True):
     return y[0, 0] + y[0, 1:] @ v_inner
 
 
-def evaluate(layout, case, plates=True):
+def evaluate(layout, case):
     """Differential C (pF), Q and frequency (Hz) of every code in one case."""
     c_diff, q, freq = [], [], []
     for code in range(8):
-        y_diff = half_admittance(layout, code, case, plates) / 2
+        y_diff = half_admittance(layout, code, case) / 2
         c = y_diff.imag / OMEGA + case["offset"][code] * 1e-12
         c_diff.append(c * 1e12)
         q.append(y_diff.imag / y_diff.real)
