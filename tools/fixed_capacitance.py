@@ -84,9 +84,6 @@ def main():
                         help="configurations that name the corners")
     parser.add_argument("--output", default="tools/matrix_cases.csv")
     parser.add_argument("--netlist", required=True, choices=["schematic", "extracted"])
-    parser.add_argument("--matrix", action="append", default=[],
-                        help="signoff sim output folders whose matrix_ac runs give each case's "
-                             "matrix capacitance for the search (default: the runs above)")
     args = parser.parse_args()
 
     known = corners(args.config)
@@ -104,16 +101,7 @@ def main():
             offset, slope, residuals = fit(*fixed_capacitance(tuning, matrix))
             print(f"{corner}: fixed {offset:.4f} pF {slope:+.4f} of the matrix, "
                   f"largest residual {1e3 * max(map(abs, residuals)):.1f} fF")
-            recorded = matrix
-            for other in map(Path, args.matrix):
-                folder = other / "spec" / "matrix_ac" / corner
-                if folder.is_dir():
-                    recorded = figures(folder)
-                    break
-            else:
-                if args.matrix:
-                    raise SystemExit(f"no matrix_ac run of {corner} in {' '.join(args.matrix)}")
-            codes = [recorded[f"c_code{code}_pf"] for code in range(8)]
+            codes = [matrix[f"c_code{code}_pf"] for code in range(8)]
             rows.append((corner, known[corner]["process"], known[corner]["cap"],
                          offset, slope, residuals, codes))
 
