@@ -3,14 +3,14 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := whole startup tuning pushing matrix_op matrix_ac
+BENCHES := whole startup tuning pushing matrix_op matrix_ac model trim
 BLOCK_BENCHES := buffer prescaler matrix_stress tanknoise pair_rest bias_noise
 DRAWN := vco_pair vco_tail vco_matrix
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup test unit signoff layout $(BENCHES) $(BLOCK_BENCHES) search crossings cases plots clean
+.PHONY: all setup test unit signoff layout $(BENCHES) $(BLOCK_BENCHES) logic flow shift calibration-cases search crossings cases plots clean
 
 all: whole
 
@@ -43,6 +43,24 @@ $(BENCHES): setup layout
 $(BLOCK_BENCHES): setup
 	signoff sim benches/blocks.toml $@ --corner $(CORNER)
 
+# Run the calibration testbench and reset test in Icarus
+logic:
+	$(PYTHON) benches/logic.py build/logic
+
+# Run the stock OpenROAD flow on vco_cal and time it at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py build/flow
+
+# Add 100 fF across the tank in the model and the tuning bench and compare
+# the shifts (not part of CI, about 12 CPU-minutes)
+shift: setup layout
+	signoff sim benches/shift.toml shift --corner $(CORNER) --out build/shift
+
+# Write the calibration testbench's corner cases from the trim runs of the
+# last sign-off, for example: make calibration-cases LABEL="signoff run of 1a2b3c4"
+calibration-cases:
+	$(PYTHON) tools/calibration_cases.py --run build/signoff/vco/spec/trim --label "$(LABEL)"
+
 # Run the unit tests of the measurements, then the whole sign-off
 test: unit signoff
 
@@ -62,7 +80,7 @@ search:
 # Run the main benches at every crossing of benches/crossings.toml (not part
 # of CI, about 2 CPU-hours), and the tuning and matrix runs that the sizing
 # search reads at the sign-off corners and crossings
-CROSSING_BENCHES := rest whole startup tuning matrix_ac
+CROSSING_BENCHES := rest whole startup tuning matrix_ac trim
 crossings: setup layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j $(shell nproc) --out build/crossings
 	signoff sim signoff/vco.toml tuning matrix_ac --samples 0 -j 3 --out build/corners

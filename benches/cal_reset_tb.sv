@@ -1,0 +1,141 @@
+// Calibration reset testbench
+
+`timescale 1ns / 1fs
+
+module cal_reset_tb;
+
+    localparam real REF_HALF_NS = 15.625;
+
+    logic ref_clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic start = 1'b0;
+    logic div_unknown = 1'bx;
+    wire div_open;
+    wire div;
+
+    wire [2:0] code [0:2];
+    wire done [0:2];
+    wire error [0:2];
+
+    // unknown_outputs counts every output bit found X or Z, summed over the
+    // instances and sample points
+    integer unknown_outputs = 0;
+
+    // Instances with div running, undriven and unknown
+    vco_cal running (
+        .ref_clk(ref_clk),
+        .rst_n(rst_n),
+        .start(start),
+        .div(div),
+        .code(code[0]),
+        .done(done[0]),
+        .error(error[0])
+    );
+
+    vco_cal undriven (
+        .ref_clk(ref_clk),
+        .rst_n(rst_n),
+        .start(start),
+        .div(div_open),
+        .code(code[1]),
+        .done(done[1]),
+        .error(error[1])
+    );
+
+    vco_cal unknown (
+        .ref_clk(ref_clk),
+        .rst_n(rst_n),
+        .start(start),
+        .div(div_unknown),
+        .code(code[2]),
+        .done(done[2]),
+        .error(error[2])
+    );
+
+    cal_oscillator oscillator (
+        .code(code[0]),
+        .mode(2'd0),
+        .div(div)
+    );
+
+    always #(REF_HALF_NS) ref_clk = ~ref_clk;
+
+    // Count the unknown output bits of every instance
+    task automatic sample(input string label);
+        integer index;
+        integer bit_index;
+        integer seen;
+        logic [4:0] outputs;
+        seen = 0;
+        for (index = 0; index < 3; index = index + 1) begin
+            outputs = {code[index], done[index], error[index]};
+            for (bit_index = 0; bit_index < 5; bit_index = bit_index + 1)
+                if ($isunknown(outputs[bit_index]))
+                    seen = seen + 1;
+        end
+        unknown_outputs = unknown_outputs + seen;
+        $display("%s: code %b %b %b, done %b %b %b, error %b %b %b, %0d unknown bits", label,
+                 code[0], code[1], code[2], done[0], done[1], done[2],
+                 error[0], error[1], error[2], seen);
+    endtask
+
+    // Assert reset between clock edges and sample while it is held
+    task automatic hold_reset(input string phase);
+        #3;
+        rst_n = 1'b0;
+        #1;
+        sample({phase, ", reset just asserted"});
+        repeat (4) @(posedge ref_clk);
+        #2;
+        sample({phase, ", reset held 4 cycles"});
+        @(posedge ref_clk);
+        #5;
+        rst_n = 1'b1;
+        #1;
+        sample({phase, ", reset just released"});
+        repeat (2) @(posedge ref_clk);
+        #2;
+        sample({phase, ", 2 cycles after release"});
+        @(posedge ref_clk);
+        #2;
+        sample({phase, ", 3 cycles after release"});
+        repeat (100) @(posedge ref_clk);
+        #2;
+        sample({phase, ", idle 100 cycles"});
+        repeat (1000) @(posedge ref_clk);
+        #2;
+        sample({phase, ", idle 1100 cycles"});
+    endtask
+
+    initial begin : run
+        integer cycles;
+        #1;
+        if (!oscillator.loaded)
+            $fatal(1, "cal_reset_tb: give the frequency file with +freqs=PATH");
+
+        // Reset at power-up
+        #9;
+        hold_reset("power-up");
+
+        // Reset in the window of code 2
+        @(posedge ref_clk);
+        #2;
+        start = 1'b1;
+        @(posedge ref_clk);
+        #2;
+        start = 1'b0;
+        cycles = 0;
+        while (code[0] !== 3'd2 && cycles < 2000) begin
+            @(posedge ref_clk);
+            cycles = cycles + 1;
+        end
+        if (code[0] !== 3'd2)
+            $fatal(1, "cal_reset_tb: the search never reached code 2");
+        repeat (32 + 60) @(posedge ref_clk);
+        hold_reset("search");
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,345 @@
+// Calibration testbench
+
+`timescale 1ns / 1fs
+
+module cal_tb;
+
+    localparam real REF_HALF_NS = 15.625;
+    localparam real WINDOW_S = 4.0e-6;
+    localparam integer COUNT_FULL = 4095;
+    localparam integer RESET_CODE = 3;
+
+    // A calibration takes about 1340 reference cycles
+    localparam integer DONE_LIMIT = 2000;
+    localparam integer QUIET_CYCLES = 2000;
+
+    localparam [1:0] MODE_NORMAL = 2'd0;
+    localparam [1:0] MODE_LOW = 2'd1;
+    localparam [1:0] MODE_HIGH = 2'd2;
+    localparam [1:0] MODE_DIV3 = 2'd3;
+
+    logic ref_clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic start = 1'b0;
+    logic [1:0] mode = MODE_NORMAL;
+    wire div;
+    wire [2:0] code;
+    wire done;
+    wire error;
+
+    string cases;
+    integer failures = 0;
+
+    vco_cal dut (
+        .ref_clk(ref_clk),
+        .rst_n(rst_n),
+        .start(start),
+        .div(div),
+        .code(code),
+        .done(done),
+        .error(error)
+    );
+
+    cal_oscillator oscillator (
+        .code(code),
+        .mode(mode),
+        .div(div)
+    );
+
+    always #(REF_HALF_NS) ref_clk = ~ref_clk;
+
+    // Follow the search. The count of each code is taken from the capture
+    // register when the code steps on, and that of code 7 when done rises.
+    logic armed = 1'b0;
+    logic searching = 1'b0;
+    logic finished = 1'b0;
+    logic walk_ok = 1'b1;
+    integer walk_code;
+    integer counts [0:7];
+
+    always @(negedge ref_clk)
+        if (armed) begin
+            if (!searching && done === 1'b0 && code === 3'd0) begin
+                searching = 1'b1;
+                walk_code = -1;
+            end
+            if (searching) begin
+                if (done === 1'b0) begin
+                    if ($isunknown(code) || error !== 1'b0)
+                        walk_ok = 1'b0;
+                    else if (code != walk_code) begin
+                        if (code == walk_code + 1) begin
+                            if (walk_code >= 0)
+                                counts[walk_code] = dut.measured;
+                            walk_code = code;
+                        end else
+                            walk_ok = 1'b0;
+                    end
+                end else begin
+                    if (walk_code == 7)
+                        counts[7] = dut.measured;
+                    else
+                        walk_ok = 1'b0;
+                    searching = 1'b0;
+                    armed = 1'b0;
+                    finished = 1'b1;
+                end
+            end
+        end
+
+    // Report one check
+    task automatic check(input string name, input logic ok, input string detail);
+        if (ok !== 1'b1)
+            failures = failures + 1;
+        $display("%s %s: %s", ok === 1'b1 ? "PASS" : "FAIL", name, detail);
+    endtask
+
+    // Load a frequency set from the case folder
+    task automatic load(input string file);
+        oscillator.load({cases, "/", file});
+    endtask
+
+    // Clear the record of the last search
+    task automatic arm_monitor();
+        integer index;
+        for (index = 0; index < 8; index = index + 1)
+            counts[index] = -1;
+        walk_ok = 1'b1;
+        finished = 1'b0;
+        searching = 1'b0;
+        armed = 1'b1;
+    endtask
+
+    // Raise start for one reference cycle, or leave it high
+    task automatic pulse_start(input logic hold);
+        @(posedge ref_clk);
+        #2;
+        armed = 1'b0;
+        start = 1'b1;
+        @(posedge ref_clk);
+        #2;
+        arm_monitor();
+        if (!hold)
+            start = 1'b0;
+    endtask
+
+    // Wait for the monitor to see done rise after a search
+    task automatic wait_done(output logic ended);
+        integer cycles;
+        cycles = 0;
+        while (!finished && cycles < DONE_LIMIT) begin
+            @(posedge ref_clk);
+            cycles = cycles + 1;
+        end
+        #2;
+        ended = finished;
+    endtask
+
+    // Wait for the search to reach a code
+    task automatic wait_code(input string name, input integer value);
+        integer cycles;
+        cycles = 0;
+        while (code !== value && cycles < DONE_LIMIT) begin
+            @(posedge ref_clk);
+            cycles = cycles + 1;
+        end
+        if (code !== value)
+            check({name, " reaches code"}, 1'b0, $sformatf("code %0d never came", value));
+    endtask
+
+    // Give the counts expected at a code, equal when the count is exact
+    task automatic expected_counts(input integer index, input [1:0] run_mode,
+                                   output integer low, output integer high);
+        real edges;
+        case (run_mode)
+            MODE_LOW, MODE_HIGH: edges = 0.0;
+            MODE_DIV3: edges = oscillator.frequency[index] / 3.0 * WINDOW_S;
+            default: edges = oscillator.frequency[index] / 16.0 * WINDOW_S;
+        endcase
+        low = $floor(edges + 1.0e-6);
+        high = $ceil(edges - 1.0e-6);
+        if (low > COUNT_FULL)
+            low = COUNT_FULL;
+        if (high > COUNT_FULL)
+            high = COUNT_FULL;
+    endtask
+
+    // Compare the counts of a search with the window of 128 reference cycles
+    task automatic check_counts(input string name, input [1:0] run_mode);
+        integer index;
+        integer low;
+        integer high;
+        logic ok;
+        string detail;
+        ok = 1'b1;
+        detail = "";
+        for (index = 0; index < 8; index = index + 1) begin
+            expected_counts(index, run_mode, low, high);
+            if (counts[index] < low || counts[index] > high) begin
+                ok = 1'b0;
+                if (low == high)
+                    detail = {detail, $sformatf(" code %0d %0d (expected %0d)",
+                                                index, counts[index], low)};
+                else
+                    detail = {detail, $sformatf(" code %0d %0d (expected %0d or %0d)",
+                                                index, counts[index], low, high)};
+            end else
+                detail = {detail, $sformatf(" %0d", counts[index])};
+        end
+        check({name, " counts"}, ok, detail.substr(1, detail.len() - 1));
+    endtask
+
+    // Check the outcome of one calibration
+    task automatic check_result(input string name, input logic ended, input integer expect_code,
+                                input logic expect_error);
+        string detail;
+        detail = $sformatf("code %0d error %b done %b, expected code %0d error %b done 1",
+                           code, error, done, expect_code, expect_error);
+        if (!ended)
+            detail = {detail, ", no search ended"};
+        check({name, " result"},
+              ended && done === 1'b1 && code === expect_code && error === expect_error, detail);
+    endtask
+
+    // Run one calibration and check its code, flags, search and counts
+    task automatic calibrate(input string name, input string file, input [1:0] run_mode,
+                             input integer expect_code, input logic expect_error);
+        logic ended;
+        load(file);
+        mode = run_mode;
+        pulse_start(1'b0);
+        wait_done(ended);
+        check_result(name, ended, expect_code, expect_error);
+        check({name, " search"}, ended && walk_ok, "codes 0 to 7 in order with done and error low");
+        check_counts(name, run_mode);
+    endtask
+
+    // Hold reset, with the outputs checked while it is asserted
+    task automatic apply_reset(input string name, input integer cycles);
+        @(posedge ref_clk);
+        #7;
+        rst_n = 1'b0;
+        armed = 1'b0;
+        searching = 1'b0;
+        #1;
+        check({name, " assertion"}, code === RESET_CODE && done === 1'b0 && error === 1'b0,
+              $sformatf("code %0d done %b error %b at once, expected 3 0 0", code, done, error));
+        repeat (cycles) @(posedge ref_clk);
+        #5;
+        rst_n = 1'b1;
+    endtask
+
+    // Check that nothing changes for a while
+    task automatic check_quiet(input string name, input integer expect_code, input logic expect_done,
+                               input logic expect_error);
+        integer cycles;
+        integer moved;
+        moved = 0;
+        for (cycles = 0; cycles < QUIET_CYCLES; cycles = cycles + 1) begin
+            @(negedge ref_clk);
+            if (code !== expect_code || done !== expect_done || error !== expect_error)
+                moved = moved + 1;
+        end
+        check(name, moved == 0,
+              $sformatf("code %0d done %b error %b held for %0d cycles, %0d cycles differ",
+                        expect_code, expect_done, expect_error, QUIET_CYCLES, moved));
+    endtask
+
+    // Stop a hung simulation
+    initial begin
+        #20ms;
+        $fatal(1, "cal_tb: no end after 20 ms of simulated time");
+    end
+
+    initial begin : run
+        logic ended;
+
+        if (!$value$plusargs("cases=%s", cases))
+            $fatal(1, "cal_tb: give the folder of frequency sets with +cases=PATH");
+        load("cal_tt.txt");
+
+        // Reset and idle
+        repeat (4) @(posedge ref_clk);
+        #5;
+        rst_n = 1'b1;
+        repeat (3) @(posedge ref_clk);
+        check_quiet("idle after reset", RESET_CODE, 1'b0, 1'b0);
+
+        // Normal calibrations at the three corners
+        calibrate("tt", "cal_tt.txt", MODE_NORMAL, 3, 1'b0);
+        calibrate("ss_cold", "cal_ss_cold.txt", MODE_NORMAL, 2, 1'b0);
+        calibrate("ff_hot", "cal_ff_hot.txt", MODE_NORMAL, 5, 1'b0);
+
+        // Tie, band, tolerance, window and range
+        calibrate("tie", "cal_tie.txt", MODE_NORMAL, 2, 1'b0);
+        calibrate("band below", "cal_band_low.txt", MODE_NORMAL, RESET_CODE, 1'b1);
+        calibrate("band above", "cal_band_high.txt", MODE_NORMAL, RESET_CODE, 1'b1);
+        calibrate("tolerance met", "cal_limit_pass.txt", MODE_NORMAL, 5, 1'b0);
+        calibrate("tolerance missed", "cal_limit_fail.txt", MODE_NORMAL, RESET_CODE, 1'b1);
+        calibrate("window short", "cal_window_short.txt", MODE_NORMAL, 3, 1'b0);
+        calibrate("window long", "cal_window_long.txt", MODE_NORMAL, 2, 1'b0);
+        calibrate("range ends", "cal_range_inside.txt", MODE_NORMAL, 4, 1'b0);
+        calibrate("range above", "cal_range_above.txt", MODE_NORMAL, RESET_CODE, 1'b1);
+        calibrate("range below", "cal_range_below.txt", MODE_NORMAL, RESET_CODE, 1'b1);
+
+        // Broken div
+        calibrate("div low", "cal_tt.txt", MODE_LOW, RESET_CODE, 1'b1);
+        calibrate("div high", "cal_tt.txt", MODE_HIGH, RESET_CODE, 1'b1);
+        calibrate("div by 3", "cal_tt.txt", MODE_DIV3, RESET_CODE, 1'b1);
+        calibrate("saturation", "cal_saturate.txt", MODE_DIV3, RESET_CODE, 1'b1);
+
+        // Start held high runs once
+        load("cal_tt.txt");
+        mode = MODE_NORMAL;
+        pulse_start(1'b1);
+        wait_done(ended);
+        check_result("start held", ended, 3, 1'b0);
+        check_quiet("start held quiet", 3, 1'b1, 1'b0);
+        start = 1'b0;
+
+        // Start during a search is ignored
+        load("cal_ss_cold.txt");
+        pulse_start(1'b0);
+        repeat (2) @(posedge ref_clk);
+        wait_code("second start", 2);
+        @(posedge ref_clk);
+        #2;
+        start = 1'b1;
+        @(posedge ref_clk);
+        #2;
+        start = 1'b0;
+        wait_done(ended);
+        check_result("second start", ended, 2, 1'b0);
+        check("second start search", ended && walk_ok, "codes 0 to 7 in order with done and error low");
+        check_quiet("second start quiet", 2, 1'b1, 1'b0);
+
+        // Reset in a window, then a clean calibration
+        load("cal_ff_hot.txt");
+        pulse_start(1'b0);
+        repeat (2) @(posedge ref_clk);
+        wait_code("reset in search", 4);
+        repeat (100) @(posedge ref_clk);
+        apply_reset("reset in search", 5);
+        repeat (3) @(posedge ref_clk);
+        check_quiet("reset in search idle", RESET_CODE, 1'b0, 1'b0);
+        calibrate("after reset", "cal_ss_cold.txt", MODE_NORMAL, 2, 1'b0);
+
+        // Start held high through reset runs once after release
+        load("cal_ff_hot.txt");
+        @(posedge ref_clk);
+        #2;
+        start = 1'b1;
+        apply_reset("reset with start", 5);
+        arm_monitor();
+        wait_done(ended);
+        check_result("reset with start", ended, 5, 1'b0);
+        check("reset with start search", ended && walk_ok,
+              "codes 0 to 7 in order with done and error low");
+        check_quiet("reset with start quiet", 5, 1'b1, 1'b0);
+        start = 1'b0;
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

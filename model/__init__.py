@@ -1,0 +1,1 @@
+"""Oscillator model: code frequencies and Leeson phase noise"""

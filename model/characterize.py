@@ -1,0 +1,107 @@
+"""Block simulations that give the model its parameters at one corner"""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import spice
+from model.oscillator import CODES, NBIAS_STEP, Admittance, Drive, ModelError, Noise, Tank
+
+DECKS = Path(__file__).resolve().parent / "decks"
+
+# Drive of decks/active.sp: 2.44 GHz, amplitude steps held 6 ns from 1 ns on
+DRIVE_FREQUENCY = 2.44e9
+DRIVE_STEPS = [0.25, 0.5, 0.75, 1.0, 1.2, 1.4, 1.6, 1.8]
+DRIVE_ENDS = [7e-9 + 6e-9 * k for k in range(len(DRIVE_STEPS))]
+READ_WINDOW = 4e-9
+
+
+@dataclass
+class Corner:
+    """Header, cells and temperature that signoff gives a command bench"""
+    header: str
+    netlist: str
+    temperature: float
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                       float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+        except KeyError as missing:
+            raise ModelError(f"{missing} is not set; run this under signoff") from None
+
+
+def fundamental(t, x, f, end, window):
+    """Complex amplitude at f over the whole cycles that end at end"""
+    cycles = int(window * f)
+    start = end - cycles / f
+    inside = (t >= start - 1e-15) & (t <= end + 1e-15)
+    if inside.sum() < 20 * cycles:
+        raise ModelError(f"{inside.sum()} samples for {cycles} cycles before {end:.4g} s")
+    tt, xx = t[inside], x[inside]
+    return 2 / (tt[-1] - tt[0]) * np.trapezoid(xx * np.exp(-2j * np.pi * f * tt), tt)
+
+
+def driven(table, side, steps, ends, f=DRIVE_FREQUENCY):
+    """G(A) and C(A) of one driven side from its drive voltage and current"""
+    t = table["time"]
+    v = table[f"v({side}p)"] - table[f"v({side}n)"]
+    i = table[f"i(vsense{side})"]
+    conductances, capacitances = [], []
+    for step, end in zip(steps, ends):
+        y = fundamental(t, i, f, end, READ_WINDOW) / fundamental(t, v, f, end, READ_WINDOW)
+        amplitude = abs(fundamental(t, v, f, end, READ_WINDOW))
+        if abs(amplitude - step) > 0.02 * step:
+            raise ModelError(f"{side} drive reads {amplitude:.4g} V at the {step} V step")
+        conductances.append(y.real)
+        capacitances.append(y.imag / (2 * np.pi * f))
+    return Drive(np.array(steps), np.array(conductances), np.array(capacitances))
+
+
+def passive(corner, workdir):
+    """Coil and matrix admittance at every code"""
+    spice.run(DECKS / "passive.sp", workdir, corner.header, corner.netlist)
+    coil = spice.table(Path(workdir) / "coil.txt", ["frequency", "g", "b"])
+    matrices = []
+    for code in CODES:
+        matrix = spice.table(Path(workdir) / f"matrix_code{code}.txt", ["frequency", "g", "b"])
+        if not np.allclose(matrix["frequency"], coil["frequency"]):
+            raise ModelError(f"code {code} was swept on other frequencies than the coil")
+        matrices.append(Admittance(matrix["frequency"], matrix["g"], matrix["b"]))
+    return Admittance(coil["frequency"], coil["g"], coil["b"]), matrices
+
+
+def active(corner, workdir, nbias_offset=0.0):
+    """Pair and loads driven at each amplitude step"""
+    if nbias_offset:
+        workdir = Path(workdir) / "shifted"
+    spice.run(DECKS / "active.sp", workdir, corner.header, corner.netlist,
+              params={"nbias_offset": nbias_offset})
+    names = ["time", "v(pairp)", "v(pairn)", "v(loadp)", "v(loadn)",
+             "i(vsensepair)", "i(vsenseload)"]
+    table = spice.table(Path(workdir) / "active.txt", names)
+    return (driven(table, "pair", DRIVE_STEPS, DRIVE_ENDS),
+            driven(table, "load", DRIVE_STEPS, DRIVE_ENDS))
+
+
+def noise(corner, workdir):
+    """Pair noise current at the carrier and nbias noise at the offsets"""
+    spice.run(DECKS / "noise.sp", workdir, corner.header, corner.netlist)
+    pair = spice.table(Path(workdir) / "pair_noise.txt", ["frequency", "current"])
+    nbias = spice.table(Path(workdir) / "nbias_noise.txt", ["frequency", "voltage"])
+    return Noise(pair["frequency"], pair["current"], nbias["frequency"], nbias["voltage"])
+
+
+def tanks(corner, workdir, nbias_offset=0.0, circuit=None):
+    """One Tank a code, from the passive sweep and the drive run"""
+    coil, matrices = circuit or passive(corner, workdir)
+    pair, loads = active(corner, workdir, nbias_offset)
+    return [Tank(coil, matrix, pair, loads) for matrix in matrices]
+
+
+def shifted_tanks(corner, workdir, circuit):
+    """The same tanks with nbias raised by the model's step"""
+    return tanks(corner, workdir, NBIAS_STEP, circuit)

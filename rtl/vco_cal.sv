@@ -1,0 +1,184 @@
+// Band calibration of the oscillator
+
+module vco_cal (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       div,
+    output logic [2:0] code,
+    output logic       done,
+    output logic       error
+);
+
+    localparam SETTLE_CYCLES = 32;
+    localparam WINDOW_CYCLES = 128;
+    localparam DRAIN_CYCLES = 6;
+
+    // The clear lets go this many cycles before the window opens
+    localparam CLEAR_LEAD = 4;
+
+    localparam [11:0] TARGET = 12'd610;
+    localparam [11:0] TOLERANCE = 12'd15;
+    localparam [11:0] COUNT_MIN = 12'd480;
+    localparam [11:0] COUNT_MAX = 12'd760;
+    localparam [2:0] RESET_CODE = 3'd3;
+    localparam [2:0] LAST_CODE = 3'd7;
+
+    localparam [2:0] IDLE = 3'd0;
+    localparam [2:0] SETTLE = 3'd1;
+    localparam [2:0] WINDOW = 3'd2;
+    localparam [2:0] DRAIN = 3'd3;
+    localparam [2:0] EVALUATE = 3'd4;
+    localparam [2:0] FINISH = 3'd5;
+
+    logic [1:0] reset_sync;
+    logic reset_n;
+    logic start_last;
+    logic [2:0] state;
+    logic [6:0] timer;
+    logic window;
+    logic count_clear;
+    logic [11:0] measured;
+    logic [11:0] distance;
+    logic [11:0] best_distance;
+    logic [2:0] best_code;
+    logic implausible;
+
+    logic enable_meta;
+    logic enable_sync;
+    logic [11:0] count;
+
+    // Synchronize the reset release
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // Compare the count with the target
+    always_comb
+        if (measured >= TARGET)
+            distance = measured - TARGET;
+        else
+            distance = TARGET - measured;
+
+    // Step through the codes
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            // A start held high through reset starts one calibration
+            start_last <= 1'b0;
+            state <= IDLE;
+            timer <= 7'd0;
+            window <= 1'b0;
+            count_clear <= 1'b1;
+            measured <= 12'd0;
+            best_distance <= 12'hfff;
+            best_code <= 3'd0;
+            implausible <= 1'b0;
+            code <= RESET_CODE;
+            done <= 1'b0;
+            error <= 1'b0;
+        end else begin
+            start_last <= start;
+
+            case (state)
+                IDLE:
+                    if (start && !start_last) begin
+                        state <= SETTLE;
+                        timer <= SETTLE_CYCLES - 1;
+                        count_clear <= 1'b1;
+                        best_distance <= 12'hfff;
+                        best_code <= 3'd0;
+                        implausible <= 1'b0;
+                        code <= 3'd0;
+                        done <= 1'b0;
+                        error <= 1'b0;
+                    end
+
+                SETTLE: begin
+                    timer <= timer - 7'd1;
+                    if (timer == CLEAR_LEAD)
+                        count_clear <= 1'b0;
+                    if (timer == 7'd0) begin
+                        state <= WINDOW;
+                        timer <= WINDOW_CYCLES - 1;
+                        window <= 1'b1;
+                    end
+                end
+
+                WINDOW: begin
+                    timer <= timer - 7'd1;
+                    if (timer == 7'd0) begin
+                        state <= DRAIN;
+                        timer <= DRAIN_CYCLES - 1;
+                        window <= 1'b0;
+                    end
+                end
+
+                // The count is static here, because the enable has left the
+                // div domain, so a plain capture register takes it
+                DRAIN: begin
+                    timer <= timer - 7'd1;
+                    if (timer == 7'd0) begin
+                        state <= EVALUATE;
+                        measured <= count;
+                    end
+                end
+
+                // Keep the lower code on a tie
+                EVALUATE: begin
+                    if (distance < best_distance) begin
+                        best_distance <= distance;
+                        best_code <= code;
+                    end
+                    if (measured < COUNT_MIN || measured > COUNT_MAX)
+                        implausible <= 1'b1;
+                    count_clear <= 1'b1;
+                    if (code == LAST_CODE)
+                        state <= FINISH;
+                    else begin
+                        state <= SETTLE;
+                        timer <= SETTLE_CYCLES - 1;
+                        code <= code + 3'd1;
+                    end
+                end
+
+                FINISH: begin
+                    state <= IDLE;
+                    done <= 1'b1;
+                    if (implausible || best_distance > TOLERANCE) begin
+                        code <= RESET_CODE;
+                        error <= 1'b1;
+                    end else
+                        code <= best_code;
+                end
+
+                default:
+                    state <= IDLE;
+            endcase
+        end
+
+    // Synchronize the window enable into the div domain. count_clear is a
+    // ref_clk register that clears these flops asynchronously, because a
+    // stopped div could neither clear the count nor drop a stale enable.
+    // It lets go CLEAR_LEAD cycles before the window opens, while the
+    // window enable is low.
+    always_ff @(posedge div or posedge count_clear)
+        if (count_clear) begin
+            enable_meta <= 1'b0;
+            enable_sync <= 1'b0;
+        end else begin
+            enable_meta <= window;
+            enable_sync <= enable_meta;
+        end
+
+    // Count div edges, saturating
+    always_ff @(posedge div or posedge count_clear)
+        if (count_clear)
+            count <= 12'd0;
+        else if (enable_sync && count != 12'hfff)
+            count <= count + 12'd1;
+
+endmodule
