@@ -40,8 +40,8 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - R6
      - The model left out the core's wire loads, so it read 2.4% high.
      - serious
-     - Wire loads live in their own leaf, vco_wires, which the benches and the model both include.
-     - model_agreement, not built yet (signoff/pending)
+     - Wire loads live in their own leaf, vco_wires, which the benches and the model both include. The model takes the fixed capacitance from a drive run of exactly the blocks that the benches hold besides the coil and matrix, at amplitude.
+     - model_agreement at every corner (0.16% at worst). ``make shift`` at tt on the tree of 40f4efc added 100 fF across the tank in both: code 0 moved by -2.651% in the model and -2.621% in the tuning bench, and every code agreed within 0.037 points.
    * - R7
      - The function row ran only at the code of highest frequency, where the swing is largest.
      - serious
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - R8
      - With div stuck every count is 0 and the tie rule loads a band-edge code.
      - minor
-     - On error the reset code is loaded.
-     - logic bench, not built yet (signoff/pending)
+     - On error the reset code is loaded. A count outside 480 to 760 counts as an error too.
+     - logic_bench: div held low, held high and divided by 3 each load code 3 with error raised
    * - R9
      - The pushing bench stepped 0.05 V either side of the corner supply, outside the range at ss_cold and ff_hot.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading the specification, the plan 
      - Several budget figures did not follow from their bases.
      - minor
      - Recomputed in the plan.
-     - the model's printed amplitude, power, QL and F, not built yet (signoff/pending)
+     - the model bench at tt prints A 1.22 V, Rp 291 ohm, Ps 2.55 mW, QL 9.19 and F 8.6 against the budget's 0.73 V, 180 ohm, 1 mW, 6 and 4, and a Leeson term of -122.9 dBc/Hz against -118.6. The loaded tank is lighter than the budget's 180 ohm, so the swing and power are larger, and F is higher because the pair's noise is taken at rest.
    * - R11
      - Cold-starting each of eight codes at every corner costs about 80 CPU-minutes.
      - minor

@@ -55,8 +55,11 @@ xsw_1n a1n g1 xn vss sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=56 ad=40.6 as=42.05
 xsw_ep aep ge xp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xsw_en aen ge xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* series switch, 1600 um for 0.6 ohm since all of Y flows through it
-xsw_s xp g2 xn vss sky130_fd_pr__nfet_01v8 w=1600 l=0.15 nf=320 ad=232 as=233.45 pd=1692.8 ps=1703.38
+* series switch, 1600 um for 0.6 ohm since all of Y flows through it. It is
+* written as two halves, because ngspice bins the kit's nfet by its whole
+* width and finds no model above 1000 um.
+xsw_s1 xp g2 xn vss sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98
+xsw_s2 xp g2 xn vss sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98
 
 * parallel switch, 200 um for branch Q near 40 at 0.44 pF
 xsw_p cpp g2 cpn vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18

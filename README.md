@@ -80,6 +80,8 @@ The main benches ran once at the twelve crossings of `benches/crossings.toml` (`
 | tt_hot_phigh | tt, 1.80 V, 85 C, high | 2.0736 | 2.6214 | 3.51 | 1.752 | 26.3 |
 | ff_cold_plow | ff, 1.98 V, -40 C, low | 2.2884 | 2.8243 | 3.21 | 1.930 | 61.6 |
 
+The trim bench ran at every crossing on the tree of 40f4efc (`make crossings`, extracted core). The calibration chose code 2 at the crossings with MIM high and code 5 at those with MIM low, and the chosen code lay between 0.09% (ff_cold_plow) and 1.38% (ff_cold_phigh) from 2.44 GHz, with no error raised. The model's band edges there agree with the tuning table above within 0.3%.
+
 The shortest benches of the drawn blocks ran at ss_cold with 1.98 V and with 85 C, and at ff_hot with 1.62 V and with -40 C (extracted): pair_dc read 1.73, 3.21, 8.55 and 7.62 mA, and tail_dc 2.923 to 2.929 mA. The rows that once missed at a crossing are kept in `signoff/crossings.toml`, which CI runs: f_high at ss_hot and ff_hot_phigh, f_low at ss_cold_plow and ff_cold_plow, switch stress at ss_cold_hv and ff_cold_plow, the step at all five, start-up and matrix Q at ss_hot. The matrix Q at the hot crossings (21.6 at ss_hot) is below the project's own 30 and stays open.
 
 ## Getting started
@@ -89,6 +91,8 @@ The project needs these tools on the machine:
 - ngspice (45 is used here), with one thread.
 - The sky130A PDK under `$PDK_ROOT`.
 - Python 3 with numpy and pytest, which the make targets install from `requirements.txt`.
+- Icarus Verilog 13 (`iverilog`, `vvp`) for the calibration testbenches and the trim bench.
+- OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout on PATH, for the flow bench.
 
 Run the main job, the whole bench at tt:
 
@@ -148,6 +152,82 @@ Magic extracts every finger as its own device, and the oscillator benches took a
 
 Magic also adds met4-over-met3 plate capacitance (84 aF/um2) across the area of every MIM, in parallel with the kit's MIM model, about 4.2% of each MIM. The sign-off simulates the netlist as extracted, so the matrix sizes absorb it.
 
+## Model
+
+`model/` predicts each code's frequency and amplitude and estimates the phase noise, from block simulations that it runs at the corner through the header and cells that signoff gives a command bench. Its three decks are in `model/decks/`.
+
+| Deck | Blocks | What the model takes from it |
+|---|---|---|
+| passive.sp | coil_2n, and vco_matrix at each code | differential admittance from 1.6 to 3.2 GHz |
+| active.sp | the pair side (vco_pair, vco_bias, vco_tail, vco_wires) and the load side (both vco_buffer, vco_prescaler, their flip-flops) | G(A) and C(A) of each side, driven differentially about a floating midpoint at 2.44 GHz with amplitude steps of 0.25 to 1.8 V |
+| noise.sp | the pair side at rest, its tank nodes shorted through a sense source | differential noise current of the pair near the carrier, and the noise on nbias from 10 kHz to 100 MHz |
+
+The frequency of a code is where the susceptance of coil, matrix and both sides sums to zero, and its amplitude A (peak, differential) is where the pair's conductance cancels the loss of coil, matrix and loads. The two are solved in turn until they settle. The pair's capacitance rises from 0.39 to 0.54 pF with amplitude at tt, so a small-signal AC run would not do. A second drive run with nbias 20 mV higher gives the frequency's gain from nbias (K).
+
+The phase noise is an estimate from Leeson's equation at the code nearest 2.44 GHz, L = 10 log[(2FkT/Ps)(1 + (f0 / 2 QL df)^2)], with Ps = A^2 / 2Rp, Rp and QL from the tank without the pair, and F = 1 + S_pair / (4kT/Rp). The FM from nbias noise, K^2 Sv / 2df^2, is added. The pair's noise is taken at rest, where every device conducts, and the upconversion of flicker noise is not modelled.
+
+| Figure at tt | Model | Budget of the plan |
+|---|---|---|
+| amplitude A | 1.22 V | 0.73 V |
+| Rp | 291 ohm | 180 ohm |
+| tank power Ps | 2.55 mW | 1 mW |
+| loaded Q | 9.19 | 6 |
+| noise factor F | 8.6 | 4 |
+| K, frequency gain from nbias | 71 MHz/V | |
+| nbias noise at 1 MHz | 8.8 nV/rtHz | |
+| Leeson term at 1 MHz | -122.9 dBc/Hz | -118.6 dBc/Hz |
+| nbias term at 1 MHz | -127.2 dBc/Hz | |
+| phase noise at 1 MHz, code 3 at 2.477 GHz | -121.6 dBc/Hz | |
+
+The model bench (`benches/model.py`) also runs the tuning deck on the same cells and prints each code's model and transistor frequency, f_error_pct (the largest difference) and pn_1m_dbc. With 100 fF added across the tank in both (`make shift`, `benches/shift.toml`), the model's shift and the tuning bench's shift are compared code by code. On the tree of 40f4efc at tt (extracted core) code 0 moved by -2.651% in the model and -2.621% on the transistors, code 7 by -1.835% and -1.820%, and no code differed by more than 0.037 points, so the model holds the fixed capacitance of the benches.
+
+## Calibration
+
+vco_cal (`rtl/vco_cal.sv`) picks the band code at power-up. It counts div, the oscillator divided by 16, against the 32 MHz reference over a window of 128 reference cycles (4 us), in which 2.44 GHz gives 610 counts and one count is 0.16%. It tries codes 0 to 7 in turn and keeps the code whose count lies nearest 610, the lower code on a tie.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| ref_clk | in | 1 | 32 MHz reference clock |
+| rst_n | in | 1 | reset, active low, asserted asynchronously and released through a two-flop synchronizer |
+| start | in | 1 | a rising edge, synchronous to ref_clk, starts a calibration while idle or done |
+| div | in | 1 | oscillator divided by 16, asynchronous to ref_clk |
+| code | out | 3 | band code to b2, b1 and b0, 3 after reset |
+| done | out | 1 | high from the end of a calibration until the next start or reset |
+| error | out | 1 | high with done when the calibration failed and the reset code was loaded |
+
+| Step of each code | Reference cycles |
+|---|---|
+| settle after the code change (the counter is cleared, released 4 cycles before the window) | 32 |
+| window, div counted | 128 |
+| drain of the enable synchronizer, then the count is read | 6 |
+| compare with the best so far | 1 |
+| one code | 167 |
+| whole calibration, from start to done | about 1340 (41.9 us) |
+
+The window enable reaches the div domain through a two-flop synchronizer, and a 12-bit saturating counter counts div while it is high. A reference-domain register clears the counter and the synchronizer asynchronously during the settle step, because a stopped div could clear neither. The count is read only after the window has closed and the synchronizer has drained, so it is static when it is sampled. A count outside 480 to 760 (1.92 to 3.04 GHz) is not an oscillator at any code. When any count lies outside that range, or the best count lies more than 15 counts (2.5%) from 610, vco_cal loads the reset code 3 and raises error with done.
+
+`benches/cal_tb.sv` checks vco_cal against a behavioural oscillator (`benches/cal_oscillator.sv`) that toggles div at each code's frequency divided by 16. Its cases are the model's code frequencies at tt, ss_cold and ff_hot, div held low, held high and divided by 3, a reset in the middle of a search, bands below and above 2.44 GHz, a tie on exact counts, the tolerance and range edges, windows one cycle short and long, and start held high. `benches/cal_reset_tb.sv` checks in Icarus that no output is unknown during and after reset, with div running, undriven and unknown. Both run in the logic bench (`make logic`). The trim bench (`benches/trim.py`) solves the model's code frequencies at the corner from its block simulations and runs one calibration on them in Icarus, and prints error_pct, the distance of the chosen code from 2.44 GHz.
+
+## Flow
+
+The calibration logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`) on sky130hd, configured by `flow/vco_cal/config.mk` and `flow/vco_cal/constraint.sdc`. The constraints time ref_clk at 31.25 ns and div at 5.0 ns (200 MHz, above its highest rate of about 180 MHz) as asynchronous clocks, place 20% of the reference period on start, rst_n and the outputs, and derate every delay by 5% early and late. The flow repairs timing at the slow (ss_n40C_1v60) and the fast (ff_n40C_1v95) Liberty corners with 0.1 ns of setup and hold margin. At 1.6 V the slow library at -40 C is slower than the one at 100 C (setup slack 0.31 against 0.70 ns on the same routed block), and the fast one at -40 C leaves the least hold slack.
+
+Run the flow and its bench, about 3 minutes on 2 cores:
+
+```
+make flow
+```
+
+`flow/run.sh OUTPUT_DIR` runs the flow alone, through the routed database, the GDS and the kit's KLayout DRC, and writes only into OUTPUT_DIR. The bench (`benches/flow.py`) then prints three figures.
+
+| Figure | Content |
+|---|---|
+| violations | DRC markers left by the detailed router, nets that break the antenna rule after routing, and KLayout DRC markers on the final GDS |
+| setup_slack_ns | worst setup or recovery slack |
+| hold_slack_ns | worst hold or removal slack |
+
+Each slack is the worse of the slow and the fast corner. OpenSTA in openroad (`flow/vco_cal/slack.tcl`) times each corner alone, on the routed parasitics with the committed SDC, and both clocks must show a setup and a hold path.
+
 ## Benches
 
 | Bench | What it does | Figures |
@@ -159,6 +239,10 @@ Magic also adds met4-over-met3 plate capacitance (84 aF/um2) across the area of 
 | rest | pair, bias and tail at rest with the coil | pair_ma, tail_v, common_v, nbias_v |
 | matrix_op | operating point of the matrix at all eight codes | vgs_on_min, shared_max_v |
 | matrix_ac | differential C and Q of the matrix at 2.4 GHz | c_code*_pf, q_code*, q_min |
+| model | the model's block simulations, then the tuning deck on the same cells (command) | f_model_code*_ghz, f_transistor_code*_ghz, f_error_pct, pn_1m_dbc, amplitude_v, tank_power_mw, loaded_q, noise_factor |
+| trim | the model's code frequencies into vco_cal in Icarus (command) | f_model_code*_ghz, code, cal_error, error_pct |
+| logic | cal_tb and cal_reset_tb in Icarus (command, no corners) | failures, unknown_outputs |
+| flow | the stock OpenROAD flow on vco_cal, timed at the slow and fast corners (command, no corners) | violations, setup_slack_ns, hold_slack_ns |
 
 clock_ratio counts the clock edges at each CLK pin in every tank cycle, with the cycle boundaries half a period away from the clock's mean phase, so a divided clock or a dropped pulse reads other than 1.
 
@@ -166,7 +250,7 @@ A cold start ramps vdd and iref from zero over 10 ns. A seeded trrandom current 
 
 ## Open items
 
-`signoff/pending` lists every figure not met and every part not built yet: the model, the calibration logic and its flow, the planted faults that belong to them, and the datasheet. CI prints it before the sign-off.
+`signoff/pending` lists every figure not met and every part not built yet, and CI prints it before the sign-off. It holds the matrix Q at the hot crossings (21.6 at ss_hot against the project's own 30).
 
 ## Planted faults
 
@@ -174,6 +258,8 @@ A cold start ramps vdd and iref from zero over 10 ns. A seeded trrandom current 
 |---|---|---|
 | the tail diode's drain left unconnected in the layout | tests/faults/tail_diode_open.patch | LVS of signoff/vco_tail.toml |
 | vco_bias's feed resistor returned to vss | tests/faults/bias_feed_rail.patch | rest_current in signoff/vco.toml |
+| the tank-to-tank wire load entered as 1p for 10f, which moves every code of the model below 2.25 GHz | tests/faults/tank_wire_unit.patch | trim in signoff/vco.toml |
+| vco_cal keeps the higher code on a tie | tests/faults/cal_tie_rule.patch | logic_bench in signoff/vco.toml |
 
 ## Documents
 

@@ -29,3 +29,9 @@ The off branch nodes now rest at 0.41 of the supply (dividers of 41 over 29 kohm
 The three-corner search paired MIM high only with ss at -40 C and MIM low only with ff at 85 C. On the tuning bench f_high read 2.585 GHz at ff, 85 C, 1.98 V with MIM high and 2.588 GHz at ss, 85 C, 1.62 V with MIM high, and f_low 2.314 GHz at ss, -40 C, 1.62 V with MIM low, because the rest of the tank is 0.04 to 0.08 pF larger hot than cold. Drawing the core then added about 0.25 pF at code 0 (0.15 pF in the matrix, of which about 4% of each MIM is Magic's plate term over the MIM, and the pair's drain and gate wiring), so f_high fell to 2.46 GHz at ss_cold on the first drawn sizes.
 
 The search now covers 15 cases, takes each case's fixed capacitance from tuning runs of the extracted core as a line in the matrix's capacitance with each code's residual, and holds its model to the extracted matrix at every code. Four passes, each measured at every case, brought the worst edges to 2.2884 and 2.6130 GHz with a worst step of 3.62%.
+
+## Schematic could not be simulated
+
+Run as a schematic, the matrix stopped ngspice with "could not find a valid modelname" on the series switch. ngspice bins the kit's nfet by the instance's whole width, and no bin of nfet_01v8 covers 1600 um (1000 um was accepted, 1200 um was not). The sign-off simulates the extracted matrix, whose fingers are 5 um each, so only a schematic run showed it.
+
+The series switch is now written as two halves of 800 um (160 fingers each). netgen merges them, and signoff/vco_matrix.toml still passes LVS against the same layout.
