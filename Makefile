@@ -89,10 +89,14 @@ crossings: setup layout
 cases: crossings
 	$(PYTHON) tools/fixed_capacitance.py build/corners build/crossings --config signoff/vco.toml --config benches/crossings.toml --netlist extracted
 
-# Draw the tuning curves from the last sign-off run, and the layouts
+# Draw the datasheet's curves from the last sign-off run, and the layouts, for
+# example: make plots LABEL="signoff run of 1a2b3c4"
 plots: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) tools/plot_tuning.py
+	$(PYTHON) tools/plot_tuning.py --label "$(LABEL)"
+	$(PYTHON) tools/plot_startup.py --run build/signoff/vco/spec/startup --label "$(LABEL)"
+	$(PYTHON) tools/plot_phase_noise.py --run build/signoff/vco/spec/model --label "$(LABEL)"
+	$(PYTHON) tools/plot_calibration.py tests/cases/cal_tt.txt --work build/plots/calibration --label "$(LABEL)"
 	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 clean:

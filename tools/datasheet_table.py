@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+ROOT = Path(__file__).resolve().parent.parent
 
 # Words for where each figure comes from
 SOURCES = {
@@ -23,7 +23,7 @@ SOURCES = {
 
 def rows_of(config):
     """Rows of a configuration and the files it includes"""
-    data = tomllib.loads(Path(config).read_text())
+    data = tomllib.loads((ROOT / config).read_text())
     includes = data.get("include", [])
     includes = [includes] if isinstance(includes, str) else includes
     rows = []

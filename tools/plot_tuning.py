@@ -31,6 +31,7 @@ def main():
     parser.add_argument("--run", default="build/signoff/vco/spec/tuning",
                         help="folder with one tuning run per corner")
     parser.add_argument("--out", default="doc/tuning.png")
+    parser.add_argument("--label", default="", help="run name, printed in a corner")
     args = parser.parse_args()
 
     # Read each corner's figures
@@ -51,6 +52,8 @@ def main():
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
+    if args.label:
+        figure.text(0.99, 0.01, args.label, fontsize=6, color="grey", ha="right")
     figure.savefig(args.out)
     print(f"plot_tuning: wrote {args.out}", file=sys.stderr)
 

@@ -22,9 +22,9 @@ The matrix is the part that sets this IP apart. A two-bit bank Y = Ca + b0 c0 + 
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in a fresh clone of a02b51c, on the extracted layouts of vco_pair, vco_tail and vco_matrix (Magic, capacitance only, fingers folded) with the remaining blocks as schematics with junction areas and the estimated wire loads of vco_wires.
+The figures below come from `signoff run` on every configuration in a fresh clone of ce56698 (the CI run), on the extracted layouts of vco_pair, vco_tail and vco_matrix (Magic, capacitance only, fingers folded) with the remaining blocks as schematics with junction areas and the estimated wire loads of vco_wires.
 
-Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extracted and the buffers, prescaler, vco_bias, coil and wire loads are schematics. signoff labels such a bench "schematic" in its values, because it holds schematic blocks. The matrix and rest rows simulate the matrix or the pair, bias and tail alone.
+Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extracted and the buffers, prescaler, vco_bias, coil and wire loads are schematics. signoff labels such a bench "schematic" in its values, because it holds schematic blocks. The matrix and rest rows simulate the matrix or the pair, bias and tail alone. The model rows come from the model's block simulations of the same cells, and the logic rows from the RTL. `doc/datasheet.md` gives every row with its minimum, typical and maximum.
 
 | Row | Limit | Figure | Corner | Netlist | Run |
 |---|---|---|---|---|---|
@@ -45,9 +45,17 @@ Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extrac
 | matrix_on_vgs (own) | at least 1.45 V | 1.498 V | ss_cold (worst) | extracted | matrix_op bench |
 | matrix_shared_v (own) | at most 0.05 V | 0.09 mV | ff_hot (worst) | extracted | matrix_op bench |
 | matrix_q (own) | at least 30 | 30.0 | ss_cold (worst) | extracted | matrix_ac bench |
-| model_agreement, phase_noise, trim, logic and flow rows | | not built | | | |
+| model_agreement | at most 1.5% | 0.163% | ss_cold (worst) | model against core extracted | model bench |
+| phase_noise | at most -108 dBc/Hz | -121.6 dBc/Hz (estimate) | tt | model | model bench |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -121.6 dBc/Hz (estimate) | tt | model | model bench |
+| trim | at most 2.5% | 1.50% | tt (worst) | model and RTL | trim bench |
+| logic_bench | 0 failures | 0 | no corner | RTL | logic bench |
+| logic_reset | 0 unknown outputs | 0 | no corner | RTL | logic bench |
+| flow_violations | 0 | 0 | no corner | routed vco_cal | flow bench |
+| flow_setup_slack | at least 0 | 0.543 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed vco_cal | flow bench |
+| flow_hold_slack | at least 0 | 0.111 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed vco_cal | flow bench |
 
-The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 2.93 mA at every corner, matrix_q_drawn 36.2, 31.3 and 34.9, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.0 against 31.3 at ss_cold for code 7), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.6 at ss_hot, see below). The CI run took about 20 minutes of wall time and 123 CPU-minutes of ngspice on 8 cores.
+The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 2.93 mA at every corner, matrix_q_drawn 36.2, 31.3 and 34.9, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.0 against 31.3 at ss_cold for code 7), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.6 at ss_hot, see below). The CI run took 20 minutes 50 seconds of wall time on 8 cores and about 128 CPU-minutes of ngspice, Icarus and OpenROAD. Every configuration but `signoff/crossings.toml` ended in SIGNOFF PASS.
 
 Code frequencies from the tuning bench (GHz, core extracted), also drawn in `doc/tuning.png` by `tools/plot_tuning.py` (`make plots` after a sign-off run):
 
@@ -166,7 +174,7 @@ The frequency of a code is where the susceptance of coil, matrix and both sides 
 
 The phase noise is an estimate from Leeson's equation at the code nearest 2.44 GHz, L = 10 log[(2FkT/Ps)(1 + (f0 / 2 QL df)^2)], with Ps = A^2 / 2Rp, Rp and QL from the tank without the pair, and F = 1 + S_pair / (4kT/Rp). The FM from nbias noise, K^2 Sv / 2df^2, is added. The pair's noise is taken at rest, where every device conducts, and the upconversion of flicker noise is not modelled.
 
-| Figure at tt | Model | Budget of the plan |
+| Figure at tt | Model (signoff run of ce56698) | Budget of the plan |
 |---|---|---|
 | amplitude A | 1.22 V | 0.73 V |
 | Rp | 291 ohm | 180 ohm |
@@ -263,6 +271,7 @@ A cold start ramps vdd and iref from zero over 10 ns. A seeded trrandom current 
 
 ## Documents
 
+- `doc/datasheet.md` is the datasheet, with the curves in `doc/*.png` drawn by `make plots` from a named run.
 - `doc/design_review.rst` holds the findings of the design review and the test or run that covers each.
 - `doc/failures/` keeps a short note on each design failure, with its cause and fix.
 - The series-parallel switching matrix builds on "Reconfigurable Radio Frequency Circuits" (D. Domalapally, Oklahoma State University, 2005), section 3.3.
