@@ -116,6 +116,8 @@ make test
 
 `make layout` draws vco_pair, vco_tail and vco_matrix with Magic (`layout/*.tcl`), extracts each with `signoff extract` and folds its parallel fingers into `build/merged/` (`tools/merge_fingers.py`), which the oscillator benches simulate. `make test` does this first. Any bench runs alone at any corner, for example `make tuning CORNER=ss_cold`. The block benches (`make buffer`, `make prescaler`, `make matrix_stress`, `make tanknoise`, `make pair_rest`, `make bias_noise`) use `benches/blocks.toml` and are not part of the sign-off. `make crossings` runs the main benches at every crossing of `benches/crossings.toml` and the tuning and matrix runs at the sign-off corners, about two CPU-hours. `make cases` turns those runs into `tools/matrix_cases.csv`, and `make search` sizes the matrix from it and writes the MIM lines of `ip/vco_matrix.spice`, which the matrix layout reads.
 
+`make model` and `make trim` run the model's benches at one corner, `make logic` the calibration testbenches, and `make flow` the OpenROAD flow on vco_cal. After a sign-off run, `make plots LABEL="signoff run of 1a2b3c4"` draws the datasheet's curves from it, and `make calibration-cases LABEL=...` writes the model's code frequencies at tt, ss_cold and ff_hot into `tests/cases/`, which the calibration testbench reads.
+
 ## Blocks
 
 Each block is one SPICE subcircuit in `ip/`. A hierarchy file holds only its own subcircuit, and the benches include `vco_core` and `vco_top` after the leaf blocks that signoff supplies.
