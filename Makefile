@@ -52,7 +52,7 @@ flow:
 	$(PYTHON) benches/flow.py build/flow
 
 # Add 100 fF across the tank in the model and the tuning bench and compare
-# the shifts (not part of CI, about 12 CPU-minutes)
+# the shifts (not part of CI, about 8 CPU-minutes)
 shift: setup layout
 	signoff sim benches/shift.toml shift --corner $(CORNER) --out build/shift
 

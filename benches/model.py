@@ -29,17 +29,11 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def model_codes(corner, workdir, extra=0.0, noise=True):
+def model_codes(corner, workdir):
     """Each code's carrier from the block simulations"""
     circuit = characterize.passive(corner, workdir)
     tanks = characterize.tanks(corner, workdir, circuit=circuit)
-    for tank in tanks:
-        tank.extra = extra
-    if not noise:
-        return [tank.balance()[0] for tank in tanks]
     shifted = characterize.shifted_tanks(corner, workdir, circuit)
-    for tank in shifted:
-        tank.extra = extra
     pair_noise = characterize.noise(corner, workdir)
     return [carrier(code, tanks[code], shifted[code], pair_noise, corner.temperature)
             for code in CODES]
@@ -129,8 +123,11 @@ def write_curve(chosen, path):
 
 def shift(corner, workdir, extra):
     """Frequency shift from a known capacitance across the tank, model and transistors"""
-    model = model_codes(corner, workdir / "blocks", noise=False)
-    model_extra = model_codes(corner, workdir / "blocks_extra", extra, noise=False)
+    tanks = characterize.tanks(corner, workdir / "blocks")
+    model = [tank.balance()[0] for tank in tanks]
+    for tank in tanks:
+        tank.extra = extra
+    model_extra = [tank.balance()[0] for tank in tanks]
     transistors = transistor_codes(corner, workdir / "tuning")
     transistors_extra = transistor_codes(corner, workdir / "tuning_extra", extra)
     model_shift = errors_pct(model_extra, model)

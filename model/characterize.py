@@ -52,10 +52,10 @@ def driven(table, side, steps, ends, f=DRIVE_FREQUENCY):
     i = table[f"i(vsense{side})"]
     conductances, capacitances = [], []
     for step, end in zip(steps, ends):
-        y = fundamental(t, i, f, end, READ_WINDOW) / fundamental(t, v, f, end, READ_WINDOW)
-        amplitude = abs(fundamental(t, v, f, end, READ_WINDOW))
-        if abs(amplitude - step) > 0.02 * step:
-            raise ModelError(f"{side} drive reads {amplitude:.4g} V at the {step} V step")
+        voltage = fundamental(t, v, f, end, READ_WINDOW)
+        if abs(abs(voltage) - step) > 0.02 * step:
+            raise ModelError(f"{side} drive reads {abs(voltage):.4g} V at the {step} V step")
+        y = fundamental(t, i, f, end, READ_WINDOW) / voltage
         conductances.append(y.real)
         capacitances.append(y.imag / (2 * np.pi * f))
     return Drive(np.array(steps), np.array(conductances), np.array(capacitances))
