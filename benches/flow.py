@@ -175,8 +175,9 @@ def main():
 
     # violations counts the router's DRC markers, the nets that break the
     # antenna rule after routing and the KLayout deck's markers on the GDS
-    routed = route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
-    antennas = antenna_violations(read(reports / "drt_antennas.log"), read(logs / "5_2_route.log"))
+    route_log = read(logs / "5_2_route.log")
+    routed = route_violations(read(reports / "5_route_drc.rpt"), route_log)
+    antennas = antenna_violations(read(reports / "drt_antennas.log"), route_log)
     markers = klayout_violations(read(reports / "6_drc_count.rpt"))
     report(f"routing {routed}, antenna {antennas}, KLayout {markers}")
 

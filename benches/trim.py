@@ -26,8 +26,7 @@ def figure(name, value):
 
 def trim(corner, workdir):
     # Solve each code's frequency from the block simulations
-    circuit = characterize.passive(corner, workdir / "blocks")
-    tanks = characterize.tanks(corner, workdir / "blocks", circuit=circuit)
+    tanks = characterize.tanks(corner, workdir / "blocks")
     frequencies = [tank.balance()[0] for tank in tanks]
     for code in CODES:
         figure(f"f_model_code{code}_ghz", frequencies[code] / 1e9)

@@ -192,4 +192,3 @@ def carrier(code, tank, shifted, noise, temperature):
         temperature=temperature,
         noise=noise,
     )
-
