@@ -1,5 +1,5 @@
 vco_buffer testbench
-.param fin=2.4e9 amp_low=0.28
+.param fin=2.4e9 amp_low=0.28 enable=1 toff=1
 .param amp={amp_low}
 .param vcm={0.9+(vdd-1.8)}
 
@@ -7,12 +7,16 @@ vco_buffer testbench
 vbuf vddb 0 {vdd}
 vff vddf 0 {vdd}
 
+* enable through 1 kohm, dropped at toff
+ven enable 0 pwl(0 {enable*vdd} {toff} {enable*vdd} {toff+100p} 0)
+ren enable en 1k
+
 * tank node through its loaded resistance
 vsig src 0 dc {vcm} sin({vcm} {amp} {fin})
 rtank src drive 150
 vmeas drive in 0
 
-xdut in clk vddb 0 vco_buffer
+xdut in clk en vddb 0 vco_buffer
 
 * flip-flop load wired to toggle, plus wire
 cwire clk 0 5f
@@ -22,7 +26,7 @@ xff clk qn 0 0 vddf vddf q qn sky130_fd_sc_hd__dfxbp_1
 btemp tsense 0 v=temper
 
 .control
-save v(clk) v(in) v(vddb) v(tsense) i(vmeas) i(vbuf)
+save v(clk) v(in) v(vddb) v(tsense) i(vmeas) i(vbuf) v(xdut.gate) v(xdut.first) v(xdut.second)
 op
 let vsup = v(vddb)
 set vs = "$&vsup"
@@ -110,5 +114,35 @@ let idd_ma = -1000*mean(i(vbuf))
 echo "cin_ff = $&cin_ff"
 echo "rin_kohm = $&rin_kohm"
 echo "idd_ma = $&idd_ma"
+
+* drop en with the tank still swinging, and read the held state 60 ns later
+alterparam fin = 2.44e9
+alterparam toff = 10n
+reset
+let tstep = 1/(2.44e9*32)
+let tstart = 170/2.44e9
+let tstop = 218/2.44e9
+tran $&tstep $&tstop $&tstart
+linearize v(clk) v(xdut.gate) v(xdut.first) v(xdut.second)
+let off_out_max_v = vecmax(v(clk))
+let off_gate_v = mean(v(xdut.gate))
+let off_first_max_v = vecmax(v(xdut.first))
+let off_second_min_v = vecmin(v(xdut.second))
+echo "off_out_max_v = $&off_out_max_v"
+echo "off_gate_v = $&off_gate_v"
+echo "off_first_max_v = $&off_first_max_v"
+echo "off_second_min_v = $&off_second_min_v"
+
+* read the leakage with the tank at rest and en low from the start
+* The swing adds a few nA, and the floating header node takes hundreds of ns to
+* settle after en falls. Either would swamp a leakage below 1 nA at tt.
+alterparam amp = 0
+alterparam enable = 0
+alterparam toff = 1
+reset
+tran 10p 40n 20n
+linearize i(vbuf)
+let off_idd_na = -1e9*mean(i(vbuf))
+echo "off_idd_na = $&off_idd_na"
 .endc
 .end

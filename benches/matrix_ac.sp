@@ -17,7 +17,11 @@ rb0 src0 b0 1k
 rb1 src1 b1 1k
 rb2 src2 b2 1k
 
-xmatrix tankp tn b0 b1 b2 vdd vss vco_matrix
+* enable, held high through 1 kohm
+ven srcen 0 {vdd}
+ren srcen en 1k
+
+xmatrix tankp tn b0 b1 b2 en vdd vss vco_matrix
 
 .control
 op

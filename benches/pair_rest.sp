@@ -2,8 +2,8 @@ pair at rest, start-up margin
 
 * pair and tail at rest, the coil's dc path holding both tank nodes together
 xpair vdd tankp tankn tail nbias 0 vco_pair
-xbias vdd nbias 0 vco_bias
-xtail iref tail 0 vco_tail
+xbias vdd nbias vdd 0 vco_bias
+xtail iref tail vdd vdd 0 vco_tail
 lcoil tankp tankn 2n
 vdd vdd 0 {vdd}
 iref vdd iref 100u

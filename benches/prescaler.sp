@@ -1,5 +1,6 @@
 vco_prescaler testbench
 .param fin=2.4e9 amp_low=0.28 vstart={vdd} tramp=1n
+.param enable=1 running=1 toff=1 troff=1
 .param amp={amp_low}
 .param vcm={0.9+(vdd-1.8)}
 
@@ -7,13 +8,21 @@ vco_prescaler testbench
 vpre vddp 0 pwl(0 {vstart} {tramp} {vdd})
 vff vddf 0 {vdd}
 
+* en and run through 1 kohm, dropped at toff and troff
+ven enable 0 pwl(0 {enable*vdd} {toff} {enable*vdd} {toff+100p} 0)
+vrun runsrc 0 pwl(0 {running*vdd} {troff} {running*vdd} {troff+100p} 0)
+ren enable en 1k
+rrun runsrc run 1k
+
 * tank nodes in antiphase through the loaded tank resistance
 vsigp srcp 0 dc {vcm} sin({vcm} {amp} {fin})
 vsign srcn 0 dc {vcm} sin({vcm} {-amp} {fin})
-rtankp srcp inp 150
-rtankn srcn inn 150
+rtankp srcp drivep 150
+rtankn srcn driven 150
+vmeasp drivep inp 0
+vmeasn driven inn 0
 
-xdut inp inn div vddp 0 vco_prescaler
+xdut inp inn div en run vddp 0 vco_prescaler
 
 * calibration clock load wired to toggle, plus wire
 cwire div 0 20f
@@ -23,7 +32,7 @@ xff div qn 0 0 vddf vddf q qn sky130_fd_sc_hd__dfxbp_1
 btemp tsense 0 v=temper
 
 .control
-save v(div) v(vddp) i(vpre) v(tsense) v(srcp) v(inp) v(srcn) v(inn)
+save v(div) v(vddp) i(vpre) v(tsense) v(srcp) v(inp) v(srcn) v(inn) i(vmeasp) i(vmeasn) v(xdut.clockp) v(xdut.q1)
 
 * pick the band of this corner from the temperature
 op
@@ -194,5 +203,102 @@ echo "rinp_kohm = $&rinp_kohm"
 echo "cinn_ff = $&cinn_ff"
 echo "rinn_kohm = $&rinn_kohm"
 echo "idd_ma = $&idd_ma"
+
+* measure both sides at 2.44 GHz running, then with run low from the start
+* The stopped load is nearly a pure capacitance, so its parallel resistance
+* rests on a small in-phase current. 128 steps a cycle bring it within 0.3% of
+* a run at 256.
+foreach level 1 0
+  alterparam running = $level
+  alterparam fin = 2.44e9
+  reset
+  let tstep = 1/(2.44e9*128)
+  let tstart = 32/2.44e9
+  let tstop = 96/2.44e9
+  tran $&tstep $&tstop $&tstart
+  linearize v(inp) v(inn) i(vmeasp) i(vmeasn) i(vpre) v(div)
+  let w = 2*pi*2.44e9
+  let vpc = 2*mean(v(inp)*cos(w*time))
+  let vps = -2*mean(v(inp)*sin(w*time))
+  let ipc = 2*mean(i(vmeasp)*cos(w*time))
+  let ips = -2*mean(i(vmeasp)*sin(w*time))
+  let vnc = 2*mean(v(inn)*cos(w*time))
+  let vns = -2*mean(v(inn)*sin(w*time))
+  let inc = 2*mean(i(vmeasn)*cos(w*time))
+  let ins = -2*mean(i(vmeasn)*sin(w*time))
+  let denp = vpc*vpc + vps*vps
+  let denn = vnc*vnc + vns*vns
+  let cp = 1e15*(ips*vpc - ipc*vps)/denp/w
+  let rp = 1e-3*denp/(ipc*vpc + ips*vps)
+  let cn = 1e15*(ins*vnc - inc*vns)/denn/w
+  let rn = 1e-3*denn/(inc*vnc + ins*vns)
+  let side_c_ff = cp - cn
+  let side_r_pct = 100*(rp - rn)/rn
+  if $level = 1
+    set runcp = "$&cp"
+    set runcn = "$&cn"
+    echo "run_cinp_ff = $&cp"
+    echo "run_rinp_kohm = $&rp"
+    echo "run_cinn_ff = $&cn"
+    echo "run_rinn_kohm = $&rn"
+    echo "run_side_c_ff = $&side_c_ff"
+    echo "run_side_r_pct = $&side_r_pct"
+  else
+    let dcp = cp - $runcp
+    let dcn = cn - $runcn
+    let stop_idd_na = -1e9*mean(i(vpre))
+    let stop_div_max_v = vecmax(v(div))
+    echo "stop_cinp_ff = $&cp"
+    echo "stop_rinp_kohm = $&rp"
+    echo "stop_cinn_ff = $&cn"
+    echo "stop_rinn_kohm = $&rn"
+    echo "stop_side_c_ff = $&side_c_ff"
+    echo "stop_side_r_pct = $&side_r_pct"
+    echo "stop_dcinp_ff = $&dcp"
+    echo "stop_dcinn_ff = $&dcn"
+    echo "stop_idd_na = $&stop_idd_na"
+    echo "stop_div_max_v = $&stop_div_max_v"
+  end
+end
+
+* drop run, then en, while the tank swings, and read the held state 60 ns later
+alterparam running = 1
+foreach pin 0 1
+  if $pin = 0
+    alterparam troff = 10n
+    alterparam toff = 1
+  else
+    alterparam troff = 1
+    alterparam toff = 10n
+  end
+  reset
+  let tstep = 1/(2.44e9*32)
+  let tstart = 170/2.44e9
+  let tstop = 218/2.44e9
+  tran $&tstep $&tstop $&tstart
+  linearize v(div) v(xdut.clockp) v(xdut.q1)
+  let div_max = vecmax(v(div))
+  let clock_max = vecmax(v(xdut.clockp))
+  let q1_max = vecmax(v(xdut.q1))
+  if $pin = 0
+    echo "runoff_div_max_v = $&div_max"
+    echo "runoff_clock_max_v = $&clock_max"
+    echo "runoff_q1_max_v = $&q1_max"
+  else
+    echo "enoff_div_max_v = $&div_max"
+    echo "enoff_clock_max_v = $&clock_max"
+    echo "enoff_q1_max_v = $&q1_max"
+  end
+end
+
+* read the leakage with the tank at rest and en low from the start
+alterparam amp = 0
+alterparam enable = 0
+alterparam toff = 1
+reset
+tran 10p 40n 20n
+linearize i(vpre)
+let off_idd_na = -1e9*mean(i(vpre))
+echo "off_idd_na = $&off_idd_na"
 .endc
 .end

@@ -2,7 +2,7 @@ tank noise current at 2.4 GHz
 
 * coil and matrix at code 3, near 2.44 GHz
 xcoil tankp tankn coil_2n
-xmatrix tankp tankn b0 b1 b2 vdd 0 vco_matrix
+xmatrix tankp tankn b0 b1 b2 vdd vdd 0 vco_matrix
 vdd vdd 0 {vdd}
 vb0 b0 0 {vdd}
 vb1 b1 0 {vdd}

@@ -370,7 +370,7 @@ foreach {side own} {1 p -1 n} {
     set first 1
     foreach cap [caps_on tank$own cp$own] {
         lassign $cap name - - w l
-        set height [expr {max($l + 0.4, 24.54)}]
+        set height [expr {max($l + 0.4, 25.2)}]
         set middle [expr {$top - $height / 2.0}]
         lassign [put_cap $cap $parallel_east [expr {$middle + ($l + 0.4) / 2.0}]] west bottom east ceiling
 
@@ -416,17 +416,17 @@ foreach {side own} {1 p -1 n} {
 set side 1
 
 # Parallel switch on the axis, two instances with opposite strip order
-set parallel_half 11.27
+set parallel_half 12.23
 for {set j 0} {$j < 2} {incr j} {
     set y [expr {$parallel_middle + ($j - 0.5) * $parallel_half}]
-    switch_fet xsw_p$j 20 0 $y $j
+    switch_fet xsw_p$j 22 0 $y $j
     ring_ties 0 [expr {$y - $parallel_half / 2}] [expr {$y + $parallel_half / 2}]
 }
 set parallel_bottom [expr {$parallel_middle - $parallel_half}]
 set parallel_top [expr {$parallel_middle + $parallel_half}]
 switch_rails 0 $parallel_bottom $parallel_top top
 foreach s {-1 1} {
-    rect m2 [expr {$s * 0.75}] [expr {$parallel_middle - 10.5}] [expr {$s * 2.45}] [expr {$parallel_middle + 10.5}]
+    rect m2 [expr {$s * 0.75}] [expr {$parallel_middle - 11.5}] [expr {$s * 2.45}] [expr {$parallel_middle + 11.5}]
 }
 rect m1 -4.6 [expr {$parallel_bottom - 0.7}] 4.6 [expr {$parallel_bottom - 0.3}]
 
@@ -461,8 +461,8 @@ line_reach 0 1.8
 
 # Bus of m3 tracks under the matrix
 
-set bus_top [expr {min($bank_bottom, $parallel_bottom - 1.0, $parallel_low) - 1.5}]
-set tracks {vss g2 mid2 vdd gaterail g0 g1 ge nb0 nb1 nb2 nge mid0 mid1 mide}
+set bus_top [expr {min($bank_bottom, $parallel_bottom - 1.0, $parallel_low, $series_bottom - 1.0) - 1.5}]
+set tracks {vss g2 mid2 vdd gaterail g0 g1 ge nb0 nb1 nb2 nge mid0 mid1 mide railfeed}
 set t 0
 foreach net $tracks {
     set track_y($net) [expr {$bus_top - 0.25 - $t * 1.0}]
@@ -515,8 +515,8 @@ proc stub {x y0 y1} {
 
 # Place a logic fet, loop its gate pads round the east side and tie its ring on the
 # west side, return the gate via
-proc logic_fet {name type w nf cx cy} {
-    put_device $name sky130_fd_pr__${type}fet_01v8 $cx $cy {} w $w l 0.15 nf $nf
+proc logic_fet {name type w nf cx cy {l 0.15}} {
+    put_device $name sky130_fd_pr__${type}fet_01v8 $cx $cy {} w $w l $l nf $nf
     set pad [expr {$type eq "p" ? 0.205 : 0.16}]
     set first [expr {$nf == 1 ? $cx : [strip_x $cx $nf 0] + 0.24}]
     set last [strip_x $cx $nf $nf]
@@ -537,7 +537,10 @@ proc logic_fet {name type w nf cx cy} {
 
 # Pfet row under the bus, channel tracks, nfet row, local ground
 set p_row [expr {$bus_bottom - 5.6}]
-set channel {g0 g1 nb0 nb1 nb2 nge ge g2 b0 b1 b2 nand_mid}
+# A pfet strip that drops to one track and the nfet strip under it that rises
+# to another need the nfet's track lower, so the NOR and AOI stack nodes come
+# before nb0 to nb2, nge and nand_mid.
+set channel {g0 g1 nor0 nor1 nor2 aoi_mid nb0 nb1 nb2 nge ge g2 enb b0 b1 b2 en nand_mid}
 set t 0
 foreach net $channel {
     set local_y($net) [expr {$p_row - 5.35 - $t * 0.8}]
@@ -562,65 +565,112 @@ proc to_ground {x y} {
     lappend ground_x $x
 }
 
-# Stages as pfet over nfet: kind (1 and 2 are the NAND halves, 3 has unequal
-# finger counts), pfet, nfet, pfet supply, input, output
+# Columns as pfet over nfet, either of them "-" for none: name, finger width,
+# fingers, length, then the nets of the even and of the odd strips, and the
+# gate net shared by both
 set stages {
-    0 xin_0p 2 1 xin_0n 1 1 vdd b0 nb0
-    0 xdr_0p 4 2 xdr_0n 2 2 gaterail nb0 g0
-    0 xin_1p 2 1 xin_1n 1 1 vdd b1 nb1
-    0 xdr_1p 6 2 xdr_1n 3 2 gaterail nb1 g1
-    1 xna_ap 2 1 xna_an 2 1 vdd g0 nge
-    2 xna_bp 2 1 xna_bn 2 1 vdd g1 nge
-    0 xdr_ep 2 1 xdr_en 1 1 gaterail nge ge
-    0 xin_2p 2 1 xin_2n 1 1 vdd b2 nb2
-    3 xdr_2p 4 6 xdr_2n 3 4 gaterail nb2 g2
+    xen_p 2 1 0.15 vdd enb            xen_n 1 1 0.15 vss enb        en
+    xin_0e 4 1 0.15 vdd nor0          xin_0d 1 1 0.15 vss nb0       enb
+    xin_0p 4 1 0.15 nor0 nb0          xin_0n 1 1 0.15 vss nb0       b0
+    xdr_0p 4 2 0.15 gaterail g0       xdr_0n 2 2 0.15 vss g0        nb0
+    xin_1e 4 1 0.15 vdd nor1          xin_1d 1 1 0.15 vss nb1       enb
+    xin_1p 4 1 0.15 nor1 nb1          xin_1n 1 1 0.15 vss nb1       b1
+    xdr_1p 6 2 0.15 gaterail g1       xdr_1n 3 2 0.15 vss g1        nb1
+    xna_ap 4 1 0.15 aoi_mid nge       xna_an 2 1 0.15 nand_mid nge  g0
+    xna_bp 4 1 0.15 aoi_mid nge       xna_bn 2 1 0.15 nand_mid vss  g1
+    xna_ep 4 1 0.15 vdd aoi_mid       xna_en 1 1 0.15 vss nge       enb
+    xdr_ep 2 1 0.15 gaterail ge       xdr_en 1 1 0.15 vss ge        nge
+    xin_2e 4 1 0.15 vdd nor2          xin_2d 1 1 0.15 vss nb2       enb
+    xin_2p 4 1 0.15 nor2 nb2          xin_2n 1 1 0.15 vss nb2       b2
+    xdr_2p 4 6 0.15 gaterail g2       xdr_2n 3 4 0.15 vss g2        nb2
+    xrail_sw 5 60 0.18 vdd railfeed   xpg_0 1 1 0.15 vss g0         enb
+    - 0 0 0 - -                       xpg_1 1 1 0.15 vss g1         enb
+    - 0 0 0 - -                       xpg_2 1 1 0.15 vss g2         enb
+    - 0 0 0 - -                       xpg_e 1 1 0.15 vss ge         enb
 }
-set width 0
-foreach {kind pname pw pnf nname nw nnf supply in out} $stages {
-    set width [expr {$width + ($pnf == 1 ? 2.11 : $pnf * 0.48 + 1.67)}]
-}
-set x [expr {-$width / 2.0}]
-foreach {kind pname pw pnf nname nw nnf supply in out} $stages {
-    set column [expr {$pnf == 1 ? 2.11 : $pnf * 0.48 + 1.67}]
-    set cx [expr {$x + $column / 2.0}]
-    set x [expr {$x + $column}]
-    lassign [logic_fet $pname p $pw $pnf $cx $p_row] gate_x gate_top
-    lassign [logic_fet $nname n $nw $nnf $cx $n_row] gate_n_x gate_bottom
-    to_track vdd [expr {[strip_x $cx $pnf 0] - 0.57}] [expr {$p_row + 0.3}]
-    to_ground [expr {[strip_x $cx $nnf 0] - 0.57}] [expr {$n_row - 0.3}]
 
-    # Take even pfet strips to the supply and odd ones to the output
-    for {set k 0} {$k <= $pnf} {incr k} {
-        set sx [strip_x $cx $pnf $k]
-        strip_via $sx $p_row
-        if {$k % 2 == 0} {
-            to_track $supply $sx $p_row
+proc column_width {nf} {
+    if {$nf == 0} { return 0 }
+    return [expr {$nf == 1 ? 2.11 : $nf * 0.48 + 1.67}]
+}
+
+# Take one strip to its net: vss to the local ground, a channel net down or up
+# to its track, and a bus net up to the bus. A pfet net on both is taken to the
+# bus from the middle odd strip alone, and an nfet never reaches the bus, since
+# its stub would cross the pfet row.
+proc strip_net {net x y nf k {bus 1}} {
+    global local_y
+    if {$net eq "vss"} {
+        to_ground $x $y
+        return
+    }
+    set local [info exists local_y($net)]
+    if {$local} {
+        stub $x $y $local_y($net)
+        to_local $net $x
+    }
+    if {!$bus} {
+        if {!$local} { error "vco_matrix: nfet net $net has no channel track" }
+        return
+    }
+    if {!$local || ($k == ($nf == 1 ? 1 : $nf / 2) && [info exists ::track_y($net)])} {
+        to_track $net $x $y
+    }
+}
+
+# Place the columns from x0 and return their centres. A column with no pfet
+# tucks its nfet under the wider pfet before it, where there is room.
+proc column_centres {stages x0} {
+    set x $x0
+    set nfet_east $x0
+    set centres {}
+    foreach {pname pw pnf pl peven podd nname nw nnf nl neven nodd in} $stages {
+        set nwidth [column_width $nnf]
+        if {$pname eq "-" && $nfet_east + $nwidth <= $x} {
+            set cx [expr {$nfet_east + $nwidth / 2.0}]
         } else {
-            stub $sx $p_row $local_y($out)
-            to_local $out $sx
-            if {$k == $pnf / 2 || $pnf == 1} { to_track $out $sx $p_row }
+            set column [expr {max([column_width $pnf], $nwidth)}]
+            set cx [expr {$x + $column / 2.0}]
+            set x [expr {$x + $column}]
         }
+        set nfet_east [expr {$cx + $nwidth / 2.0}]
+        lappend centres $cx
+    }
+    return [list $centres [expr {$x - $x0}]]
+}
+
+# Start the row just east of the dividers rather than about the axis. The rail
+# switch makes it wider than the room between the dividers and the decoupling.
+set row_west -36.5
+lassign [column_centres $stages $row_west] centres width
+set row_east [expr {$row_west + $width}]
+foreach {pname pw pnf pl peven podd nname nw nnf nl neven nodd in} $stages cx $centres {
+
+    # Pfet strips and ring to their nets, the gate down to the input track
+    if {$pname ne "-"} {
+        lassign [logic_fet $pname p $pw $pnf $cx $p_row $pl] gate_x gate_top
+        to_track vdd [expr {[strip_x $cx $pnf 0] - 0.57}] [expr {$p_row + 0.3}]
+        for {set k 0} {$k <= $pnf} {incr k} {
+            set sx [strip_x $cx $pnf $k]
+            strip_via $sx $p_row
+            strip_net [expr {$k % 2 ? $podd : $peven}] $sx $p_row $pnf $k
+        }
+        stub $gate_x $gate_top $local_y($in)
+        to_local $in $gate_x
     }
 
-    # Take nfet strips to ground, the output or the NAND stack node
-    for {set k 0} {$k <= $nnf} {incr k} {
-        set sx [strip_x $cx $nnf $k]
-        strip_via $sx $n_row
-        set odd [expr {$kind == 2 ? 1 - $k % 2 : $k % 2}]
-        if {!$odd && $kind != 1} {
-            to_ground $sx $n_row
-        } else {
-            set net [expr {$odd && $kind != 2 ? $out : "nand_mid"}]
-            stub $sx $n_row $local_y($net)
-            to_local $net $sx
+    # Nfet strips and ring to their nets, the gate up to the input track
+    if {$nname ne "-"} {
+        lassign [logic_fet $nname n $nw $nnf $cx $n_row $nl] gate_n_x gate_bottom
+        to_ground [expr {[strip_x $cx $nnf 0] - 0.57}] [expr {$n_row - 0.3}]
+        for {set k 0} {$k <= $nnf} {incr k} {
+            set sx [strip_x $cx $nnf $k]
+            strip_via $sx $n_row
+            strip_net [expr {$k % 2 ? $nodd : $neven}] $sx $n_row $nnf $k 0
         }
+        stub $gate_n_x $gate_bottom $local_y($in)
+        if {$pname eq "-" || $gate_n_x != $gate_x} { to_local $in $gate_n_x }
     }
-
-    # Meet both gates on the input track
-    stub $gate_x $gate_top $local_y($in)
-    to_local $in $gate_x
-    stub $gate_n_x $gate_bottom $local_y($in)
-    if {$gate_n_x != $gate_x} { to_local $in $gate_n_x }
 }
 
 # Draw the channel tracks and the local ground
@@ -630,15 +680,15 @@ foreach net $channel {
     set x1 [expr {[tcl::mathfunc::max {*}$local_x($net)] + 0.3}]
     rect m3 $x0 [expr {$local_y($net) - 0.25}] $x1 [expr {$local_y($net) + 0.25}]
 }
-set x [expr {$width / 2.0 + 0.8}]
+set x [expr {$row_east + 0.8}]
 to_ground $x $track_y(vss)
 to_track vss $x $ground_y
 rect m3 [expr {[tcl::mathfunc::min {*}$ground_x] - 0.4}] [expr {$ground_y - 0.4}] [expr {$x + 0.4}] [expr {$ground_y + 0.4}]
 
-# Bring the code inputs to the bottom edge
+# Bring the code and enable inputs to the bottom edge
 set pin_y [expr {$ground_y - 2.0}]
-foreach net {b0 b1 b2} offset {1.0 1.8 2.6} {
-    set x [expr {-$width / 2.0 - $offset}]
+foreach net {b0 b1 b2 en} offset {1.0 1.8 2.6 3.4} {
+    set x [expr {$row_west - $offset}]
     rect m3 $x [expr {$local_y($net) - 0.25}] [expr {[tcl::mathfunc::min {*}$local_x($net)] + 0.3}] [expr {$local_y($net) + 0.25}]
     via via2 [expr {$x - 0.14}] [expr {$local_y($net) - 0.14}] [expr {$x + 0.14}] [expr {$local_y($net) + 0.14}]
     stub $x $local_y($net) $pin_y
@@ -646,27 +696,19 @@ foreach net {b0 b1 b2} offset {1.0 1.8 2.6} {
     label $net s m2
 }
 
-# Dividers and the gate rail divider, folded pairs joined at the bottom
-
-# The kit has no generator for the unsized res_high_po, so the rail resistors
-# are drawn by the 0p69 one at w 1. Magic extracts them as res_high_po.
+# Bit dividers, folded pairs joined at the bottom
 set pairs {
-    xres_d0h xres_d0l 0p35 40 0p35 28 nb0 mid0
-    xres_d1h xres_d1l 0p35 40 0p35 28 nb1 mid1
-    xres_deh xres_del 0p35 40 0p35 28 nge mide
-    xres_d2h xres_d2l 0p35 40 0p35 28 nb2 mid2
-    xres_railtop xres_railbot 1 2.15 1 39.8 vdd gaterail
+    xres_d0h xres_d0l 40 28 nb0 mid0
+    xres_d1h xres_d1l 40 28 nb1 mid1
+    xres_deh xres_del 40 28 nge mide
+    xres_d2h xres_d2l 40 28 nb2 mid2
 }
 set pair_bottom [expr {$bus_bottom - 45.5}]
-set x -50.0
-foreach {left right left_kind left_l right_kind right_l top_net bottom_net} $pairs {
-    foreach name [list $left $right] kind [list $left_kind $right_kind] l [list $left_l $right_l] dx {0 1.8} net [list $top_net vss] {
+set x -53.6
+foreach {left right left_l right_l top_net bottom_net} $pairs {
+    foreach name [list $left $right] l [list $left_l $right_l] dx {0 1.8} net [list $top_net vss] {
         set reach [expr {$l / 2.0 + 1.0}]
-        if {$kind eq "1"} {
-            put_device $name sky130_fd_pr__res_high_po_0p69 [expr {$x + $dx}] [expr {$pair_bottom + $reach}] {} w 1 l $l wmax 1 guard 0
-        } else {
-            put_device $name sky130_fd_pr__res_high_po_$kind [expr {$x + $dx}] [expr {$pair_bottom + $reach}] {} l $l guard 0
-        }
+        put_device $name sky130_fd_pr__res_high_po_0p35 [expr {$x + $dx}] [expr {$pair_bottom + $reach}] {} l $l guard 0
         set y [expr {$pair_bottom + 2.0 * $reach}]
         strip_via [expr {$x + $dx}] $y
         to_track $net [expr {$x + $dx}] $y
@@ -677,18 +719,68 @@ foreach {left right left_kind left_l right_kind right_l top_net bottom_net} $pai
     set x [expr {$x + 3.6}]
 }
 
+# Gate rail divider, each piece with its top and bottom net
+
+# The pieces stand west of the bank lines, since their gaterail and vss stubs
+# rise through the bus where those lines drop to their tracks.
+
+# The kit has no generator for the unsized res_high_po, so the rail resistors
+# are drawn by the 0p69 one at w 1. Magic extracts them as res_high_po.
+set rail {
+    xres_railtop1 11.93 railfeed gaterail
+    xres_railtop2 11.93 railfeed gaterail
+    xres_railtop3 11.93 railfeed gaterail
+    xres_railtop4 11.93 railfeed gaterail
+    xres_railbot1 12.49 railmid1 gaterail
+    xres_railbot2 12.49 railmid1 railmid2
+    xres_railbot3 12.49 vss railmid2
+}
+set x -77.4
+foreach {name l top_net bottom_net} $rail {
+    set reach [expr {$l / 2.0 + 1.0}]
+    put_device $name sky130_fd_pr__res_high_po_0p69 $x [expr {$pair_bottom + $reach}] {} w 1 l $l wmax 1 guard 0
+    set y [expr {$pair_bottom + 2.0 * $reach}]
+    if {[info exists track_y($top_net)]} {
+        strip_via $x $y
+        to_track $top_net $x $y
+    }
+    lappend rail_ends($top_net) $x $y
+    lappend rail_ends($bottom_net) $x $pair_bottom
+    set x [expr {$x + 1.8}]
+}
+
+# Strap the ends that share a net, and take the gaterail strap up between pieces
+foreach net {gaterail railmid1 railmid2} {
+    set xs {}
+    foreach {end_x end_y} $rail_ends($net) { lappend xs $end_x }
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    rect m1 [expr {$x0 - 0.14}] [expr {$end_y - 0.2}] [expr {$x1 + 0.14}] [expr {$end_y + 0.2}]
+}
+set x [expr {[lindex $rail_ends(railfeed) end-1] + 0.9}]
+strip_via $x $pair_bottom
+to_track gaterail $x $pair_bottom
+
 # Gate rail decoupling
-set east 28.0
+set east [expr {$row_east + 4.7}]
 foreach cap [caps_on gaterail vss] {
     set east [expr {$east + [lindex $cap 3] + 1.86}]
     lassign [put_cap $cap $east [expr {$bus_bottom - 2.0}]] west bottom - ceiling
+
+    # Stop if the ground drop would short a bank line, which runs down to its track
+    set drop [expr {$east - 0.75}]
+    if {$drop > -$line_x(0) - 0.7 && $drop < -$line_x(6) + 0.7} {
+        error "vco_matrix: the ground drop of [lindex $cap 0] at x $drop crosses the bank lines"
+    }
+
+    # Top plate up to the gaterail track, and a bottom plate tab up to vss
     set y $track_y(gaterail)
     rect m4 [expr {$west + 1.0}] [expr {$ceiling - 1.5}] [expr {$west + 3.0}] [expr {$y + 0.25}]
     via via3 [expr {$west + 1.1}] [expr {$y - 0.2}] [expr {$west + 2.9}] [expr {$y + 0.2}]
     lappend track_x(gaterail) [expr {$west + 1.0}] [expr {$west + 3.0}]
     rect m3 [expr {$east - 1.5}] [expr {$ceiling + 0.1}] $east [expr {$ceiling + 2.0}]
     via via2 [expr {$east - 1.2}] [expr {$ceiling + 1.0}] [expr {$east - 0.3}] [expr {$ceiling + 1.6}]
-    to_track vss [expr {$east - 0.75}] [expr {$ceiling + 1.3}]
+    to_track vss $drop [expr {$ceiling + 1.3}]
     set east [expr {$east + 2.0}]
 }
 

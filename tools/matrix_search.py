@@ -39,7 +39,7 @@ SWITCH = {
 }
 
 # Switch widths (um), chosen for matrix Q against off capacitance
-SWITCH_WIDTH = dict(c0=130.0, c1=280.0, ce=20.0, series=1600.0, cp=200.0)
+SWITCH_WIDTH = dict(c0=130.0, c1=280.0, ce=20.0, series=1600.0, cp=220.0)
 
 NAMES = ["ca", "c0", "c1", "ce", "cs", "cp"]
 

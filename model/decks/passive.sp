@@ -14,7 +14,7 @@ xcoil coilp coiln coil_2n
 vmatrixp matrixp matrixmid dc 0 ac 0.5
 vmatrixn matrixmid matrixn dc 0 ac 0.5
 rmatrixmid matrixmid cm 1g
-xmatrix matrixp matrixn b0 b1 b2 vdd 0 vco_matrix
+xmatrix matrixp matrixn b0 b1 b2 vdd vdd 0 vco_matrix
 
 * code inputs through 1 kohm, set by the loop below
 vb0 src0 0 0

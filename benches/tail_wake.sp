@@ -1,0 +1,55 @@
+tail mirror wake-up after standby
+
+* supplies
+vdd vdd 0 {vdd}
+vref vddref 0 {vdd}
+
+* reference current from the benches' pfet mirror, its output current sensed
+iset refgate 0 100u
+xrefdiode refgate refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrefout refout refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+vrefsense refout iref 0
+
+* Enable through 1 kohm with 50 ps edges, rising at 5 ns, falling at 405 ns
+* and rising again after 60 ns of standby. vhold keeps it high for the
+* operating point and is set to zero for the transient.
+vhold enhold 0 {vdd}
+ven endrive enhold pwl(0 0 5n 0 5.05n {vdd} 405n {vdd} 405.05n 0 465n 0 465.05n {vdd})
+ren endrive en 1k
+
+* tail pin held at 0.3 V
+vtail tail 0 0.3
+
+xdut iref tail en vdd 0 vco_tail
+
+.control
+option reltol=1e-4
+
+* settled current with en high
+op
+let settled = -i(vtail)
+set settled_value = $&settled
+let settled_ma = settled * 1e3
+echo "settled_ma = $&settled_ma"
+
+* Start from standby. Currents in standby come from the transient, because
+* a failed operating point would quietly become a transient one.
+alter vhold dc = 0
+tran 0.2n 670n
+let tail_current = -i(vtail)
+meas tran first find tail_current at=205n
+meas tran second find tail_current at=665n
+meas tran standby avg i(vdd) from=1n to=4n
+meas tran reference avg i(vrefsense) from=1n to=4n
+
+* current 200 ns after each rising edge against the settled current
+let tail_wake_pct = 100 * min(first, second) / $settled_value
+let standby_na = -standby * 1e9
+let reference_na = reference * 1e9
+echo "tail_wake_pct = $&tail_wake_pct"
+echo "standby_na = $&standby_na"
+echo "reference_na = $&reference_na"
+.endc
+.end
