@@ -8,6 +8,7 @@ module cal_oscillator #(
 ) (
     input  logic [2:0] code,
     input  logic [1:0] mode,
+    input  logic       run,
     output logic       div
 );
 
@@ -71,9 +72,10 @@ module cal_oscillator #(
             load(FREQ_FILE);
     end
 
-    // Toggle div from a random phase. Each edge is placed on the exact time
-    // of the ideal waveform, so rounding to the time step does not add up
-    // over a window.
+    // Toggle div from a random phase while the prescaler runs, and hold it
+    // low while it is stopped, as vco_prescaler does. Each edge is placed on
+    // the exact time of the ideal waveform, so rounding to the time step does
+    // not add up over a window.
     initial begin
         div = 1'b0;
         wait (loaded);
@@ -81,7 +83,8 @@ module cal_oscillator #(
         next_edge = $realtime + 1.0 + start_phase * 16.0;
         forever begin
             #(next_edge - $realtime);
-            if ($isunknown(code)) begin
+            if ($isunknown(code) || run !== 1'b1) begin
+                div = 1'b0;
                 next_edge = next_edge + 1.0;
             end else begin
                 case (mode)

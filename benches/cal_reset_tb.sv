@@ -16,6 +16,7 @@ module cal_reset_tb;
     wire [2:0] code [0:2];
     wire done [0:2];
     wire error [0:2];
+    wire prescaler_en [0:2];
 
     // unknown_outputs counts every output bit found X or Z, summed over the
     // instances and sample points
@@ -29,7 +30,8 @@ module cal_reset_tb;
         .div(div),
         .code(code[0]),
         .done(done[0]),
-        .error(error[0])
+        .error(error[0]),
+        .prescaler_en(prescaler_en[0])
     );
 
     vco_cal undriven (
@@ -39,7 +41,8 @@ module cal_reset_tb;
         .div(div_open),
         .code(code[1]),
         .done(done[1]),
-        .error(error[1])
+        .error(error[1]),
+        .prescaler_en(prescaler_en[1])
     );
 
     vco_cal unknown (
@@ -49,12 +52,14 @@ module cal_reset_tb;
         .div(div_unknown),
         .code(code[2]),
         .done(done[2]),
-        .error(error[2])
+        .error(error[2]),
+        .prescaler_en(prescaler_en[2])
     );
 
     cal_oscillator oscillator (
         .code(code[0]),
         .mode(2'd0),
+        .run(prescaler_en[0]),
         .div(div)
     );
 
@@ -65,18 +70,19 @@ module cal_reset_tb;
         integer index;
         integer bit_index;
         integer seen;
-        logic [4:0] outputs;
+        logic [5:0] outputs;
         seen = 0;
         for (index = 0; index < 3; index = index + 1) begin
-            outputs = {code[index], done[index], error[index]};
-            for (bit_index = 0; bit_index < 5; bit_index = bit_index + 1)
+            outputs = {code[index], done[index], error[index], prescaler_en[index]};
+            for (bit_index = 0; bit_index < 6; bit_index = bit_index + 1)
                 if ($isunknown(outputs[bit_index]))
                     seen = seen + 1;
         end
         unknown_outputs = unknown_outputs + seen;
-        $display("%s: code %b %b %b, done %b %b %b, error %b %b %b, %0d unknown bits", label,
-                 code[0], code[1], code[2], done[0], done[1], done[2],
-                 error[0], error[1], error[2], seen);
+        $display("%s: code %b %b %b, done %b %b %b, error %b %b %b, prescaler %b %b %b, %0d unknown",
+                 label, code[0], code[1], code[2], done[0], done[1], done[2],
+                 error[0], error[1], error[2], prescaler_en[0], prescaler_en[1], prescaler_en[2],
+                 seen);
     endtask
 
     // Assert reset between clock edges and sample while it is held

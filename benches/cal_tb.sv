@@ -26,6 +26,7 @@ module cal_tb;
     wire [2:0] code;
     wire done;
     wire error;
+    wire prescaler_en;
 
     string cases;
     integer failures = 0;
@@ -37,12 +38,14 @@ module cal_tb;
         .div(div),
         .code(code),
         .done(done),
-        .error(error)
+        .error(error),
+        .prescaler_en(prescaler_en)
     );
 
     cal_oscillator oscillator (
         .code(code),
         .mode(mode),
+        .run(prescaler_en),
         .div(div)
     );
 
@@ -50,6 +53,7 @@ module cal_tb;
 
     // Follow the search. The count of each code is taken from the capture
     // register when the code steps on, and that of code 7 when done rises.
+    // The prescaler must run through the whole search and stop with done.
     logic armed = 1'b0;
     logic searching = 1'b0;
     logic finished = 1'b0;
@@ -65,7 +69,7 @@ module cal_tb;
             end
             if (searching) begin
                 if (done === 1'b0) begin
-                    if ($isunknown(code) || error !== 1'b0)
+                    if ($isunknown(code) || error !== 1'b0 || prescaler_en !== 1'b1)
                         walk_ok = 1'b0;
                     else if (code != walk_code) begin
                         if (code == walk_code + 1) begin
@@ -76,7 +80,7 @@ module cal_tb;
                             walk_ok = 1'b0;
                     end
                 end else begin
-                    if (walk_code == 7)
+                    if (walk_code == 7 && prescaler_en === 1'b0)
                         counts[7] = dut.measured;
                     else
                         walk_ok = 1'b0;
@@ -210,7 +214,7 @@ module cal_tb;
         pulse_start(1'b0);
         wait_done(ended);
         check_result(name, ended, expect_code, expect_error);
-        check({name, " search"}, ended && walk_ok, "codes 0 to 7 in order with done and error low");
+        check({name, " search"}, ended && walk_ok, "codes 0 to 7 in order with done and error low and the prescaler running");
         check_counts(name, run_mode);
     endtask
 
@@ -222,8 +226,10 @@ module cal_tb;
         armed = 1'b0;
         searching = 1'b0;
         #1;
-        check({name, " assertion"}, code === RESET_CODE && done === 1'b0 && error === 1'b0,
-              $sformatf("code %0d done %b error %b at once, expected 3 0 0", code, done, error));
+        check({name, " assertion"}, code === RESET_CODE && done === 1'b0 && error === 1'b0
+              && prescaler_en === 1'b0,
+              $sformatf("code %0d done %b error %b prescaler_en %b at once, expected 3 0 0 0",
+                        code, done, error, prescaler_en));
         repeat (cycles) @(posedge ref_clk);
         #5;
         rst_n = 1'b1;
@@ -237,11 +243,12 @@ module cal_tb;
         moved = 0;
         for (cycles = 0; cycles < QUIET_CYCLES; cycles = cycles + 1) begin
             @(negedge ref_clk);
-            if (code !== expect_code || done !== expect_done || error !== expect_error)
+            if (code !== expect_code || done !== expect_done || error !== expect_error
+                || prescaler_en !== 1'b0)
                 moved = moved + 1;
         end
         check(name, moved == 0,
-              $sformatf("code %0d done %b error %b held for %0d cycles, %0d cycles differ",
+              $sformatf("code %0d done %b error %b prescaler_en 0 held for %0d cycles, %0d differ",
                         expect_code, expect_done, expect_error, QUIET_CYCLES, moved));
     endtask
 
@@ -310,7 +317,7 @@ module cal_tb;
         start = 1'b0;
         wait_done(ended);
         check_result("second start", ended, 2, 1'b0);
-        check("second start search", ended && walk_ok, "codes 0 to 7 in order with done and error low");
+        check("second start search", ended && walk_ok, "codes 0 to 7 in order with done and error low and the prescaler running");
         check_quiet("second start quiet", 2, 1'b1, 1'b0);
 
         // Reset in a window, then a clean calibration
@@ -334,7 +341,7 @@ module cal_tb;
         wait_done(ended);
         check_result("reset with start", ended, 5, 1'b0);
         check("reset with start search", ended && walk_ok,
-              "codes 0 to 7 in order with done and error low");
+              "codes 0 to 7 in order with done and error low and the prescaler running");
         check_quiet("reset with start quiet", 5, 1'b1, 1'b0);
         start = 1'b0;
 

@@ -16,6 +16,7 @@ module cal_trim_tb;
     wire [2:0] code;
     wire done;
     wire error;
+    wire prescaler_en;
 
     vco_cal dut (
         .ref_clk(ref_clk),
@@ -24,12 +25,14 @@ module cal_trim_tb;
         .div(div),
         .code(code),
         .done(done),
-        .error(error)
+        .error(error),
+        .prescaler_en(prescaler_en)
     );
 
     cal_oscillator oscillator (
         .code(code),
         .mode(2'd0),
+        .run(prescaler_en),
         .div(div)
     );
 

@@ -7,7 +7,8 @@ module vco_cal (
     input  logic       div,
     output logic [2:0] code,
     output logic       done,
-    output logic       error
+    output logic       error,
+    output logic       prescaler_en
 );
 
     localparam SETTLE_CYCLES = 32;
@@ -80,6 +81,7 @@ module vco_cal (
             code <= RESET_CODE;
             done <= 1'b0;
             error <= 1'b0;
+            prescaler_en <= 1'b0;
         end else begin
             start_last <= start;
 
@@ -95,6 +97,7 @@ module vco_cal (
                         code <= 3'd0;
                         done <= 1'b0;
                         error <= 1'b0;
+                        prescaler_en <= 1'b1;
                     end
 
                 SETTLE: begin
@@ -145,9 +148,12 @@ module vco_cal (
                     end
                 end
 
+                // Stop the prescaler, so that it draws no current and its
+                // input stage leaves the tank as the radio uses it
                 FINISH: begin
                     state <= IDLE;
                     done <= 1'b1;
+                    prescaler_en <= 1'b0;
                     if (implausible || best_distance > TOLERANCE) begin
                         code <= RESET_CODE;
                         error <= 1'b1;

@@ -18,7 +18,7 @@ set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks di
 # Ports
 set io_fraction 0.2
 set inputs [get_ports {start rst_n}]
-set outputs [get_ports {code[*] done error}]
+set outputs [get_ports {code[*] done error prescaler_en}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.01 $outputs
 set_input_delay -clock ref_clk -max [expr {$io_fraction * $ref_period}] $inputs
