@@ -18,6 +18,12 @@ from model.oscillator import CODES, ModelError, carrier  # noqa: E402
 
 TARGET = 2.44e9
 OFFSET = 1e6
+
+# Read window of each code in benches/tuning.sp, s
+TUNING_WINDOW = ["32e-9", "50e-9"]
+
+# Phase-noise limit at 1 MHz, dBc/Hz
+LIMIT_DBC = -108
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -30,13 +36,25 @@ def figure(name, value):
 
 
 def model_codes(corner, workdir):
-    """Each code's carrier from the block simulations"""
+    """Each code's carrier from the block simulations, and the benches' reference"""
     circuit = characterize.passive(corner, workdir)
     tanks = characterize.tanks(corner, workdir, circuit=circuit)
     shifted = characterize.shifted_tanks(corner, workdir, circuit)
-    pair_noise = characterize.noise(corner, workdir)
-    return [carrier(code, tanks[code], shifted[code], pair_noise, corner.temperature)
-            for code in CODES]
+    stepped = characterize.stepped_tanks(corner, workdir, circuit)
+    noise, reference = characterize.noise(corner, workdir)
+    carriers = [carrier(code, tanks[code], shifted[code], stepped[code], noise,
+                        corner.temperature) for code in CODES]
+    return carriers, reference
+
+
+def iref_noise_limit(chosen, reference, offset=OFFSET, limit_dbc=LIMIT_DBC):
+    """Noise current that iref may carry at the offset beyond the benches'
+    reference, A/rtHz, before the phase noise reaches the limit"""
+    spare = 10 ** (limit_dbc / 10) - 10 ** (chosen.phase_noise(offset) / 10)
+    if spare <= 0:
+        return 0.0
+    tail = spare * 2 * offset ** 2 / chosen.tail_gain ** 2
+    return np.sqrt(tail) / reference.at(reference.tail_gain, offset)
 
 
 def transistor_codes(corner, workdir, extra=0.0):
@@ -44,10 +62,10 @@ def transistor_codes(corner, workdir, extra=0.0):
     lines = [f"cextra tankp tankn {extra:.6g}"] if extra else []
     spice.run(ROOT / "benches" / "tuning.sp", workdir, corner.header, corner.netlist,
               lines=lines)
+    files = [str(Path(workdir) / f"tuning_code{code}.txt") for code in CODES]
     command = [sys.executable, str(ROOT / "benches" / "measure.py"), "tuning",
-               "--file", str(Path(workdir) / "tuning.txt"), "--tank", "v(tankp)", "v(tankn)",
-               "--first", "70e-9", "--step", "30e-9", "--codes", "8", "--settle", "12e-9",
-               "--order", *[str(code) for code in CODES]]
+               "--file", *files, "--tank", "v(tankp)", "v(tankn)",
+               "--window", *TUNING_WINDOW, "--order", *[str(code) for code in CODES]]
     result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     sys.stderr.write(result.stderr)
     if result.returncode != 0:
@@ -80,7 +98,7 @@ def nearest(carriers, target=TARGET):
 
 def agreement(corner, workdir):
     """Figures of the model bench at one corner"""
-    carriers = model_codes(corner, workdir / "blocks")
+    carriers, reference = model_codes(corner, workdir / "blocks")
     transistors = transistor_codes(corner, workdir / "tuning")
     model = [c.frequency for c in carriers]
     errors = errors_pct(model, transistors)
@@ -95,7 +113,8 @@ def agreement(corner, workdir):
     # Estimate the phase noise at the code nearest the target
     chosen = nearest(carriers)
     progress(f"phase noise is a Leeson estimate at code {chosen.code}, "
-             f"{chosen.frequency / 1e9:.4f} GHz, with the pair's noise at rest")
+             f"{chosen.frequency / 1e9:.4f} GHz, with the pair's noise at rest, "
+             "plus the FM of the nbias and tail noise")
     figure("pn_code", chosen.code)
     figure("pn_frequency_ghz", chosen.frequency / 1e9)
     figure("amplitude_v", chosen.amplitude)
@@ -105,8 +124,15 @@ def agreement(corner, workdir):
     figure("noise_factor", chosen.noise_factor)
     figure("nbias_gain_mhz_per_v", chosen.nbias_gain / 1e6)
     figure("nbias_noise_nv", np.sqrt(chosen.noise.nbias(OFFSET)) * 1e9)
+    figure("tail_gain_mhz_per_ma", chosen.tail_gain / 1e9)
+    figure("iref_gain_mhz_per_ua", chosen.iref_gain / 1e12)
+    figure("tail_noise_na", np.sqrt(chosen.noise.tail(OFFSET)) * 1e9)
+    figure("reference_noise_pa", reference.at(reference.noise_current, OFFSET) * 1e12)
+    figure("iref_to_tail_gain", reference.at(reference.tail_gain, OFFSET))
+    figure("iref_noise_limit_pa", iref_noise_limit(chosen, reference) * 1e12)
     figure("pn_leeson_1m_dbc", 10 * np.log10(chosen.leeson(OFFSET)))
     figure("pn_nbias_1m_dbc", 10 * np.log10(chosen.bias(OFFSET)))
+    figure("pn_tail_1m_dbc", 10 * np.log10(chosen.tail(OFFSET)))
     figure("pn_1m_dbc", chosen.phase_noise(OFFSET))
     write_curve(chosen, workdir / "phase_noise.txt")
 
@@ -114,10 +140,11 @@ def agreement(corner, workdir):
 def write_curve(chosen, path):
     """Phase-noise estimate against offset, for the datasheet's plot"""
     lines = [f"# Leeson estimate at code {chosen.code}, {chosen.frequency / 1e9:.4f} GHz, "
-             "written by benches/model.py", "offset_hz leeson_dbc nbias_dbc total_dbc"]
+             "written by benches/model.py", "offset_hz leeson_dbc nbias_dbc tail_dbc total_dbc"]
     for offset in np.logspace(4, 8, 41):
         lines.append(f"{offset:.6e} {10 * np.log10(chosen.leeson(offset)):.3f} "
-                     f"{10 * np.log10(chosen.bias(offset)):.3f} {chosen.phase_noise(offset):.3f}")
+                     f"{10 * np.log10(chosen.bias(offset)):.3f} "
+                     f"{10 * np.log10(chosen.tail(offset)):.3f} {chosen.phase_noise(offset):.3f}")
     path.write_text("\n".join(lines) + "\n")
 
 

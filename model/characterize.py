@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from model import spice
-from model.oscillator import CODES, NBIAS_STEP, Admittance, Drive, ModelError, Noise, Tank
+from model.oscillator import (CODES, IREF_STEP, NBIAS_STEP, Admittance, Drive, ModelError,
+                              Noise, Tank)
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
@@ -45,12 +46,22 @@ def fundamental(t, x, f, end, window):
     return 2 / (tt[-1] - tt[0]) * np.trapezoid(xx * np.exp(-2j * np.pi * f * tt), tt)
 
 
-def driven(table, side, steps, ends, f=DRIVE_FREQUENCY):
-    """G(A) and C(A) of one driven side from its drive voltage and current"""
+def mean(t, x, end, window):
+    """Average of x over the window that ends at end"""
+    inside = (t >= end - window - 1e-15) & (t <= end + 1e-15)
+    if inside.sum() < 20:
+        raise ModelError(f"{inside.sum()} samples in the window before {end:.4g} s")
+    tt, xx = t[inside], x[inside]
+    return np.trapezoid(xx, tt) / (tt[-1] - tt[0])
+
+
+def driven(table, side, steps, ends, f=DRIVE_FREQUENCY, tail=None):
+    """G(A) and C(A) of one driven side from its drive voltage and current,
+    and the mean of the tail current where it is given"""
     t = table["time"]
     v = table[f"v({side}p)"] - table[f"v({side}n)"]
     i = table[f"i(vsense{side})"]
-    conductances, capacitances = [], []
+    conductances, capacitances, tails = [], [], []
     for step, end in zip(steps, ends):
         voltage = fundamental(t, v, f, end, READ_WINDOW)
         if abs(abs(voltage) - step) > 0.02 * step:
@@ -58,7 +69,10 @@ def driven(table, side, steps, ends, f=DRIVE_FREQUENCY):
         y = fundamental(t, i, f, end, READ_WINDOW) / voltage
         conductances.append(y.real)
         capacitances.append(y.imag / (2 * np.pi * f))
-    return Drive(np.array(steps), np.array(conductances), np.array(capacitances))
+        if tail is not None:
+            tails.append(mean(t, table[tail], end, READ_WINDOW))
+    return Drive(np.array(steps), np.array(conductances), np.array(capacitances),
+                 np.array(tails) if tail is not None else None)
 
 
 def passive(corner, workdir):
@@ -74,34 +88,62 @@ def passive(corner, workdir):
     return Admittance(coil["frequency"], coil["g"], coil["b"]), matrices
 
 
-def active(corner, workdir, nbias_offset=0.0):
+def active(corner, workdir, nbias_offset=0.0, iref_step=0.0):
     """Pair and loads driven at each amplitude step"""
     if nbias_offset:
         workdir = Path(workdir) / "shifted"
+    if iref_step:
+        workdir = Path(workdir) / "stepped"
     spice.run(DECKS / "active.sp", workdir, corner.header, corner.netlist,
-              params={"nbias_offset": nbias_offset})
+              params={"nbias_offset": nbias_offset, "iref_step": iref_step})
     names = ["time", "v(pairp)", "v(pairn)", "v(loadp)", "v(loadn)",
-             "i(vsensepair)", "i(vsenseload)"]
+             "i(vsensepair)", "i(vsenseload)", "i(vsensetail)"]
     table = spice.table(Path(workdir) / "active.txt", names)
-    return (driven(table, "pair", DRIVE_STEPS, DRIVE_ENDS),
+    return (driven(table, "pair", DRIVE_STEPS, DRIVE_ENDS, tail="i(vsensetail)"),
             driven(table, "load", DRIVE_STEPS, DRIVE_ENDS))
 
 
+@dataclass
+class Reference:
+    """Noise of the benches' reference and the mirror's gain from iref, at the offsets"""
+    offset: np.ndarray
+    noise_current: np.ndarray
+    tail_gain: np.ndarray
+
+    def at(self, values, offset):
+        if not self.offset[0] <= offset <= self.offset[-1]:
+            raise ModelError(f"offset {offset:.4g} Hz lies outside the reference sweep")
+        return float(np.exp(np.interp(np.log(offset), np.log(self.offset), np.log(values))))
+
+
 def noise(corner, workdir):
-    """Pair noise current at the carrier and nbias noise at the offsets"""
+    """Pair noise current at the carrier, and nbias and tail noise at the offsets"""
     spice.run(DECKS / "noise.sp", workdir, corner.header, corner.netlist)
     pair = spice.table(Path(workdir) / "pair_noise.txt", ["frequency", "current"])
     nbias = spice.table(Path(workdir) / "nbias_noise.txt", ["frequency", "voltage"])
-    return Noise(pair["frequency"], pair["current"], nbias["frequency"], nbias["voltage"])
+    tail = spice.table(Path(workdir) / "tail_noise.txt", ["frequency", "current"])
+    reference = spice.table(Path(workdir) / "reference_noise.txt", ["frequency", "current"])
+    gain = spice.table(Path(workdir) / "tail_gain.txt", ["frequency", "gain"])
+    for name, table in (("tail", tail), ("reference", reference), ("gain", gain)):
+        if not np.allclose(table["frequency"], nbias["frequency"]):
+            raise ModelError(f"the {name} sweep has other offsets than the nbias sweep")
+    return (Noise(pair["frequency"], pair["current"], nbias["frequency"], nbias["voltage"],
+                  tail["current"]),
+            Reference(reference["frequency"], reference["current"], gain["gain"]))
 
 
-def tanks(corner, workdir, nbias_offset=0.0, circuit=None):
+def tanks(corner, workdir, nbias_offset=0.0, circuit=None, iref_step=0.0):
     """One Tank a code, from the passive sweep and the drive run"""
     coil, matrices = circuit or passive(corner, workdir)
-    pair, loads = active(corner, workdir, nbias_offset)
+    pair, loads = active(corner, workdir, nbias_offset, iref_step)
     return [Tank(coil, matrix, pair, loads) for matrix in matrices]
 
 
 def shifted_tanks(corner, workdir, circuit):
     """The same tanks with nbias raised by the model's step"""
     return tanks(corner, workdir, NBIAS_STEP, circuit)
+
+
+def stepped_tanks(corner, workdir, circuit):
+    """The same tanks with the reference current raised by the model's step"""
+    return tanks(corner, workdir, circuit=circuit, iref_step=IREF_STEP)

@@ -10,6 +10,9 @@ CODES = range(8)
 # nbias step of the shifted drive run, V
 NBIAS_STEP = 0.02
 
+# Reference current step of the stepped drive run, A
+IREF_STEP = 10e-6
+
 
 class ModelError(Exception):
     pass
@@ -40,6 +43,7 @@ class Drive:
     amplitude: np.ndarray
     conductance: np.ndarray
     capacitance: np.ndarray
+    tail_current: np.ndarray = None
 
     def check(self, amplitude):
         if not self.amplitude[0] <= amplitude <= self.amplitude[-1]:
@@ -53,6 +57,13 @@ class Drive:
     def c(self, amplitude):
         self.check(amplitude)
         return float(np.interp(amplitude, self.amplitude, self.capacitance))
+
+    def tail(self, amplitude):
+        """Mean current into the tail at amplitude, A"""
+        if self.tail_current is None:
+            raise ModelError("this drive run did not read the tail current")
+        self.check(amplitude)
+        return float(np.interp(amplitude, self.amplitude, self.tail_current))
 
 
 @dataclass
@@ -124,11 +135,12 @@ class Tank:
 
 @dataclass
 class Noise:
-    """Noise of the pair at rest and of its bias node"""
+    """Noise of the pair at rest, of its bias node and of its tail current"""
     frequency: np.ndarray
     pair_current: np.ndarray
     offset: np.ndarray
     nbias_voltage: np.ndarray
+    tail_current: np.ndarray
 
     def pair(self, f):
         """Differential short-circuit noise current of the pair, A^2/Hz"""
@@ -136,8 +148,16 @@ class Noise:
 
     def nbias(self, offset):
         """Noise voltage on nbias, V^2/Hz"""
-        return float(np.exp(np.interp(np.log(offset), np.log(self.offset),
-                                      np.log(self.nbias_voltage)))) ** 2
+        return self.at_offset(self.nbias_voltage, offset) ** 2
+
+    def tail(self, offset):
+        """Noise current of the tail into the pair, A^2/Hz"""
+        return self.at_offset(self.tail_current, offset) ** 2
+
+    def at_offset(self, density, offset):
+        if not self.offset[0] <= offset <= self.offset[-1]:
+            raise ModelError(f"offset {offset:.4g} Hz lies outside the noise sweep")
+        return float(np.exp(np.interp(np.log(offset), np.log(self.offset), np.log(density))))
 
 
 @dataclass
@@ -152,6 +172,8 @@ class Carrier:
     nbias_gain: float
     temperature: float
     noise: Noise
+    tail_gain: float = 0.0
+    iref_gain: float = 0.0
 
     @property
     def power(self):
@@ -168,17 +190,28 @@ class Carrier:
         """FM from nbias noise, L = K^2 Sv / (2 df^2)"""
         return self.nbias_gain ** 2 * self.noise.nbias(offset) / (2 * offset ** 2)
 
+    def tail(self, offset):
+        """FM from the tail's noise current, L = Kt^2 Si / (2 df^2)"""
+        return self.tail_gain ** 2 * self.noise.tail(offset) / (2 * offset ** 2)
+
     def phase_noise(self, offset):
-        return 10 * np.log10(self.leeson(offset) + self.bias(offset))
+        return 10 * np.log10(self.leeson(offset) + self.bias(offset) + self.tail(offset))
 
 
-def carrier(code, tank, shifted, noise, temperature):
+def carrier(code, tank, shifted, stepped, noise, temperature):
     """Solve one code and estimate its phase noise.
 
-    shifted is the same tank with nbias 20 mV high, for the gain from nbias.
+    shifted is the same tank with nbias 20 mV high, for the gain from nbias,
+    and stepped the same tank with the reference current 10 uA high, for
+    the gain from the tail current.
     """
     f, amplitude = tank.balance()
     f_shifted, _ = shifted.balance()
+    f_stepped, amplitude_stepped = stepped.balance()
+    tail_step = stepped.pair.tail(amplitude_stepped) - tank.pair.tail(amplitude)
+    if tail_step <= 0:
+        raise ModelError(f"the tail current fell by {-tail_step * 1e6:.3g} uA "
+                         f"when the reference rose")
     loss = tank.loss(f, amplitude)
     kt = BOLTZMANN * temperature
     return Carrier(
@@ -191,4 +224,6 @@ def carrier(code, tank, shifted, noise, temperature):
         nbias_gain=(f_shifted - f) / NBIAS_STEP,
         temperature=temperature,
         noise=noise,
+        tail_gain=(f_stepped - f) / tail_step,
+        iref_gain=(f_stepped - f) / IREF_STEP,
     )

@@ -10,9 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model import nearest, worst_error_pct  # noqa: E402
+from benches.model import iref_noise_limit, nearest, worst_error_pct  # noqa: E402
 from model import spice  # noqa: E402
-from model.characterize import fundamental  # noqa: E402
+from model.characterize import Reference, fundamental  # noqa: E402
 from model.oscillator import Admittance, Carrier, Drive, ModelError, Noise, Tank  # noqa: E402
 
 GRID = np.linspace(1.6e9, 3.2e9, 161)
@@ -104,9 +104,10 @@ def test_resonance_outside_the_sweep_raises():
 
 # Leeson and the nbias term
 
-def noise(nbias_nv):
+def noise(nbias_nv, tail_na=1e-6):
     offsets = np.array([1e4, 1e6, 1e8])
-    return Noise(GRID, np.zeros_like(GRID), offsets, np.full(3, nbias_nv * 1e-9))
+    return Noise(GRID, np.zeros_like(GRID), offsets, np.full(3, nbias_nv * 1e-9),
+                 np.full(3, tail_na * 1e-9))
 
 
 def test_leeson_matches_the_budget():
@@ -125,6 +126,48 @@ def test_nbias_term():
                       noise_factor=4, nbias_gain=70e6, temperature=300, noise=noise(10))
     assert 10 * np.log10(carrier.bias(1e6)) == pytest.approx(-126.11, abs=0.01)
     assert carrier.phase_noise(1e6) > 10 * np.log10(carrier.leeson(1e6))
+
+
+def test_tail_term():
+    # 25 MHz/mA of tail current and 0.653 nA/rtHz give -98.75 dBc/Hz at 1 MHz
+    carrier = Carrier(code=3, frequency=2.44e9, amplitude=1.0, rp=200, loaded_q=6,
+                      noise_factor=4, nbias_gain=0.0, temperature=300,
+                      noise=noise(10, tail_na=0.653), tail_gain=25e9)
+    assert 10 * np.log10(carrier.tail(1e6)) == pytest.approx(-98.75, abs=0.01)
+    assert carrier.phase_noise(1e6) == pytest.approx(-98.75, abs=0.05)
+
+
+def test_tail_term_falls_with_offset_squared():
+    carrier = Carrier(code=3, frequency=2.44e9, amplitude=1.0, rp=200, loaded_q=6,
+                      noise_factor=4, nbias_gain=0.0, temperature=300,
+                      noise=noise(10, tail_na=0.1), tail_gain=25e9)
+    assert carrier.tail(1e5) / carrier.tail(1e6) == pytest.approx(100)
+
+
+def test_noise_outside_the_sweep_raises():
+    with pytest.raises(ModelError, match="outside the noise sweep"):
+        noise(10).tail(1e9)
+
+
+def test_iref_noise_limit_fills_the_spare_budget():
+    # With the tail gain from iref at 1 and only the tail term left, the
+    # allowance brings the total to the limit
+    carrier = Carrier(code=3, frequency=2.44e9, amplitude=1.0, rp=200, loaded_q=6,
+                      noise_factor=4, nbias_gain=0.0, temperature=300,
+                      noise=noise(1e-3, tail_na=0.01), tail_gain=25e9)
+    offsets = np.array([1e4, 1e6, 1e8])
+    reference = Reference(offsets, np.full(3, 1e-12), np.full(3, 2.0))
+    allowed = iref_noise_limit(carrier, reference, limit_dbc=-108)
+    total = carrier.leeson(1e6) + carrier.tail(1e6) + (25e9 * 2 * allowed) ** 2 / 2e12
+    assert 10 * np.log10(total) == pytest.approx(-108, abs=0.01)
+
+
+def test_iref_noise_limit_is_zero_past_the_limit():
+    carrier = Carrier(code=3, frequency=2.44e9, amplitude=1.0, rp=200, loaded_q=6,
+                      noise_factor=4, nbias_gain=0.0, temperature=300,
+                      noise=noise(10, tail_na=0.653), tail_gain=25e9)
+    reference = Reference(np.array([1e4, 1e6, 1e8]), np.full(3, 1e-12), np.full(3, 1.0))
+    assert iref_noise_limit(carrier, reference, limit_dbc=-108) == 0.0
 
 
 # Worst error and nearest code

@@ -12,7 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-HEADER = ["offset_hz", "leeson_dbc", "nbias_dbc", "total_dbc"]
+HEADER = ["offset_hz", "leeson_dbc", "nbias_dbc", "tail_dbc", "total_dbc"]
 CARRIER = re.compile(r"\bcode (\d)\b.*?\b(\d+(?:\.\d+)?) GHz\b")
 LIMITS = [(-108.0, "limit", "v"), (-114.0, "stretch", "^")]
 LIMIT_OFFSET_HZ = 1e6
@@ -64,7 +64,7 @@ def main():
     args = parser.parse_args()
     code, gigahertz, curve = read_curve(Path(args.run) / "tt" / "phase_noise.txt")
 
-    # Draw the total and its two terms
+    # Draw the total and its three terms
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     offsets = curve["offset_hz"]
     axes.semilogx(offsets, curve["total_dbc"], color="C0", linewidth=1.6, label="total")
@@ -72,6 +72,8 @@ def main():
                   label="Leeson, tank and pair")
     axes.semilogx(offsets, curve["nbias_dbc"], color="C2", linewidth=0.8, linestyle=":",
                   label="nbias noise")
+    axes.semilogx(offsets, curve["tail_dbc"], color="C3", linewidth=0.8, linestyle="-.",
+                  label="tail noise")
 
     # Mark the limits at 1 MHz
     for value, name, marker in LIMITS:

@@ -6,8 +6,9 @@ vflop vddflop 0 {vdd}
 vref vddref 0 {vdd}
 vcm cm 0 {vdd/2}
 
-* reference current from a pfet mirror on its own supply
-iset refgate 0 100u
+* Reference current from a pfet mirror on its own supply. The model sets
+* iref_step, 0 for the code frequencies and 10 uA for the gain from the tail.
+iset refgate 0 {100u + iref_step}
 xrefdiode refgate refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrefout iref refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
@@ -23,11 +24,12 @@ vsensepair pairdrivep pairp 0
 bpairp pairdrivep pairmid v = v(amp) / 2 * sin(2 * pi * 2.44e9 * time)
 bpairn pairmid pairn v = v(amp) / 2 * sin(2 * pi * 2.44e9 * time)
 xpair vdd pairp pairn tail nbias 0 vco_pair
-xbias vdd nbiasfeed 0 vco_bias
+xbias vdd nbiasfeed vdd 0 vco_bias
 * The model sets nbias_offset, 0 for the code frequencies and 20 mV for
 * the frequency's gain from nbias
 vnbias nbiasfeed nbias dc {nbias_offset}
-xtail iref tail 0 vco_tail
+xtail iref tailmirror vdd vdd 0 vco_tail
+vsensetail tail tailmirror 0
 xwires pairp pairn tail vdd 0 vco_wires
 
 * buffers and prescaler with their flip-flop loads, the load side of the tank
@@ -35,9 +37,9 @@ vsenseload loaddrivep loadp 0
 bloadp loaddrivep loadmid v = v(amp) / 2 * sin(2 * pi * 2.44e9 * time)
 bloadn loadmid loadn v = v(amp) / 2 * sin(2 * pi * 2.44e9 * time)
 rloadmid loadmid cm 1g
-xbufp loadp clkp vdd 0 vco_buffer
-xbufn loadn clkn vdd 0 vco_buffer
-xprescaler loadp loadn div vdd 0 vco_prescaler
+xbufp loadp clkp vdd vdd 0 vco_buffer
+xbufn loadn clkn vdd vdd 0 vco_buffer
+xprescaler loadp loadn div vdd vdd vdd 0 vco_prescaler
 xflopp clkp qbarp 0 0 vddflop vddflop qp qbarp sky130_fd_sc_hd__dfxbp_1
 xflopn clkn qbarn 0 0 vddflop vddflop qn qbarn sky130_fd_sc_hd__dfxbp_1
 xflopdiv div qbardiv 0 0 vddflop vddflop qdiv qbardiv sky130_fd_sc_hd__dfxbp_1
@@ -48,10 +50,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(amp) v(pairp) v(pairn) v(loadp) v(loadn) i(vsensepair) i(vsenseload)
+save v(amp) v(pairp) v(pairn) v(loadp) v(loadn) i(vsensepair) i(vsenseload) i(vsensetail)
 tran 2p 49n 0 2p
 linearize
-wrdata active.txt v(amp) v(pairp) v(pairn) v(loadp) v(loadn) i(vsensepair) i(vsenseload)
+wrdata active.txt v(amp) v(pairp) v(pairn) v(loadp) v(loadn) i(vsensepair) i(vsenseload) i(vsensetail)
 rusage time
 .endc
 .end

@@ -1,4 +1,4 @@
-pair and nbias noise at rest
+pair, nbias and tail noise at rest
 
 * supplies as in the oscillator benches
 vdd vdd 0 {vdd}
@@ -12,14 +12,26 @@ xrefout iref refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * pair side of the core, with its tank nodes shorted through a sense source
+* and the tail current read between the pair and the mirror
 xpair vdd pairp pairn tail nbias 0 vco_pair
-xbias vdd nbias 0 vco_bias
-xtail iref tail 0 vco_tail
+xbias vdd nbias vdd 0 vco_bias
+xtail iref tailmirror vdd vdd 0 vco_tail
+vsensetail tail tailmirror 0
 xwires pairp pairn tail vdd 0 vco_wires
 vshort pairp pairn dc 0 ac 1
 
-* short-circuit current as a voltage, 1 V per ampere
+* short-circuit and tail currents as voltages, 1 V per ampere
 hsense sense 0 vshort 1
+htail tailcurrent 0 vsensetail 1
+
+* a copy of the reference's output into a fixed voltage, for its own noise
+xrefcopy refcopy refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+vrefcopy refcopy 0 0.8
+hreference reference 0 vrefcopy 1
+
+* small-signal current into iref, for the mirror's gain at the offsets
+iinject 0 iref dc 0 ac 0
 
 .control
 set num_threads=1
@@ -40,5 +52,26 @@ setplot noise3
 let voltage = onoise_spectrum
 wrdata nbias_noise.txt voltage
 setplot const
+
+* noise of the tail current into the pair, with the benches' reference
+noise v(tailcurrent) vshort dec 10 1e4 1e8
+setplot noise5
+let current = onoise_spectrum
+wrdata tail_noise.txt current
+setplot const
+
+* noise of the benches' reference alone
+noise v(reference) vshort dec 10 1e4 1e8
+setplot noise7
+let current = onoise_spectrum
+wrdata reference_noise.txt current
+setplot const
+
+* gain from iref to the tail current, with the tank short quiet
+alter vshort acmag = 0
+alter iinject acmag = 1
+ac dec 10 1e4 1e8
+let gain = mag(v(tailcurrent))
+wrdata tail_gain.txt gain
 .endc
 .end
