@@ -3,14 +3,15 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := whole startup tuning pushing matrix_op matrix_ac model trim
-BLOCK_BENCHES := buffer prescaler matrix_stress tanknoise pair_rest bias_noise
+BENCHES := whole startup tuning pushing standby wake calshift matrix_op matrix_ac model trim
+TAIL_BENCHES := tail_dc tail_wake
+BLOCK_BENCHES := buffer prescaler matrix_stress tanknoise pair_rest bias_noise tail_noise
 DRAWN := vco_pair vco_tail vco_matrix
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup test unit signoff layout $(BENCHES) $(BLOCK_BENCHES) logic flow shift calibration-cases search crossings cases plots clean
+.PHONY: all setup test unit signoff layout $(BENCHES) $(TAIL_BENCHES) $(BLOCK_BENCHES) logic flow shift iref-step calibration-cases search crossings cases plots clean
 
 all: whole
 
@@ -39,6 +40,10 @@ build/merged/%.spice: build/layout/%.gds ip/%.spice tools/merge_fingers.py
 $(BENCHES): setup layout
 	signoff sim signoff/vco.toml $@ --corner $(CORNER) --samples 0
 
+# Run one bench of the drawn tail at one corner, extracted
+$(TAIL_BENCHES): setup layout
+	signoff sim signoff/vco_tail.toml $@ --corner $(CORNER)
+
 # Run one block bench at one corner, for example: make buffer CORNER=ff_hot
 $(BLOCK_BENCHES): setup
 	signoff sim benches/blocks.toml $@ --corner $(CORNER)
@@ -55,6 +60,11 @@ flow:
 # the shifts (not part of CI, about 8 CPU-minutes)
 shift: setup layout
 	signoff sim benches/shift.toml shift --corner $(CORNER) --out build/shift
+
+# Step the reference current by 10 uA at code 3 on the whole oscillator, for
+# the model's gain from the tail (not part of CI, about 2 CPU-minutes)
+iref-step: setup layout
+	signoff sim benches/iref_step.toml iref_step --corner $(CORNER) --out build/iref_step
 
 # Write the calibration testbench's corner cases from the trim runs of the
 # last sign-off, for example: make calibration-cases LABEL="signoff run of 1a2b3c4"
@@ -94,7 +104,7 @@ cases: crossings
 plots: setup layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plot_tuning.py --label "$(LABEL)"
-	$(PYTHON) tools/plot_startup.py --run build/signoff/vco/spec/startup --label "$(LABEL)"
+	$(PYTHON) tools/plot_startup.py --run build/signoff/vco/spec/startup --end 100 --label "$(LABEL)"
 	$(PYTHON) tools/plot_phase_noise.py --run build/signoff/vco/spec/model --label "$(LABEL)"
 	$(PYTHON) tools/plot_calibration.py tests/cases/cal_tt.txt --work build/plots/calibration --label "$(LABEL)"
 	for cell in $(DRAWN); do $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done

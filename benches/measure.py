@@ -278,14 +278,17 @@ def measure_whole(table, windows, tank, vdd, clocks=(), div=None, flops=(), supp
     return figures
 
 
-def measure_startup(tables, tank, final):
+def measure_startup(tables, tank, final, start=0.0):
+    """Time from start to 90% of the final swing, the worse of the files"""
     settles, swings = [], []
     for index, table in enumerate(tables):
         with context(f"file {index}"):
             check_window(table["time"], *final)
+            if not 0 <= start < final[0]:
+                raise MeasureError(f"start {start:.6g} s is negative or after the final window")
             times, peaks = envelope(table["time"], differential(table, tank))
             amplitude = final_amplitude(times, peaks, *final)
-            settles.append(settle_time(times, peaks, amplitude))
+            settles.append(settle_time(times, peaks, amplitude) - start)
             swings.append(2 * amplitude)
         progress(f"file {index}: t90 {settles[-1] * 1e9:.4g} ns, swing {swings[-1]:.4g} V")
 
@@ -296,32 +299,122 @@ def measure_startup(tables, tank, final):
     return figures
 
 
-def measure_tuning(table, tank, first, step, codes, settle, order, switches=()):
-    if len(order) != codes:
-        raise MeasureError(f"--order lists {len(order)} codes, --codes is {codes}")
+def measure_tuning(tables, tank, window, order, switches=()):
+    """Each code from its own file, which starts at that code's operating point"""
+    if len(order) != len(tables):
+        raise MeasureError(f"--order lists {len(order)} codes for {len(tables)} files")
     if len(set(order)) != len(order):
         raise MeasureError("--order lists a code more than once")
-    if not 0 <= settle < step:
-        raise MeasureError("--settle must lie within the step")
-    t = table["time"]
-    vd = differential(table, tank)
+    t0, t1 = window
+    middle = (t0 + t1) / 2
 
     figures = {}
-    freqs = []
-    for slot, code in enumerate(order):
-        start = first + slot * step
+    freqs, drifts, shifts, stresses = [], [], [], []
+    for code, table in zip(order, tables):
+        t = table["time"]
+        vd = differential(table, tank)
         with context(f"code {code}"):
-            freqs.append(frequency(t, vd, start + settle, start + step))
+            check_window(t, t0, t1)
+            freqs.append(frequency(t, vd, t0, t1))
+            halves = [frequency(t, vd, t0, middle), frequency(t, vd, middle, t1)]
+        drifts.append(abs(halves[1] - halves[0]) / freqs[-1] * 100)
         figures[f"f_code{code}_ghz"] = freqs[-1] / 1e9
-        progress(f"code {code}: {freqs[-1] / 1e9:.4f} GHz")
+        progress(f"code {code}: {freqs[-1] / 1e9:.4f} GHz, {drifts[-1]:.3f}% between "
+                 f"the halves of the window")
+        if switches:
+            # Compare each switch terminal's mean with its operating point
+            names = list(dict.fromkeys(name for group in switches for name in group))
+            shifts.extend(abs(average(t, table[name], t0, t1) - table[name][0])
+                          for name in names)
+            stresses.append(max(stress([table[name] for name in group]) for group in switches))
 
     figures["f_low_ghz"] = min(freqs) / 1e9
     figures["f_high_ghz"] = max(freqs) / 1e9
     figures["step_max_pct"] = sorted_step_pct(freqs)
+    figures["settle_drift_pct"] = max(drifts)
     if switches:
-        figures["switch_stress_v"] = max(stress([table[name] for name in group])
-                                         for group in switches)
+        figures["switch_stress_v"] = max(stresses)
+        figures["terminal_shift_v"] = max(shifts)
     return figures
+
+
+def measure_calshift(running, stopped, tank, window, codes, target, supply=None):
+    """Frequency change at the code nearest the target when the prescaler stops.
+
+    Each code runs twice from its own operating point, once with the prescaler
+    running and once stopped, and both are read in the same window, so the
+    settling that follows the operating point cancels.
+    """
+    if not len(running) == len(stopped) == len(codes):
+        raise MeasureError(f"{len(running)} running and {len(stopped)} stopped files "
+                           f"for {len(codes)} codes")
+    if len(set(codes)) != len(codes):
+        raise MeasureError("--codes lists a code more than once")
+    figures = {}
+    running_freqs, stopped_freqs, currents = {}, {}, {"running": [], "stopped": []}
+    for code, run_table, stop_table in zip(codes, running, stopped):
+        for state, table, freqs in (("running", run_table, running_freqs),
+                                    ("stopped", stop_table, stopped_freqs)):
+            with context(f"code {code} {state}"):
+                freqs[code] = frequency(table["time"], differential(table, tank), *window)
+                if supply:
+                    currents[state].append(abs(average(table["time"], table[supply], *window)))
+        progress(f"code {code}: {running_freqs[code] / 1e9:.5f} GHz running, "
+                 f"{stopped_freqs[code] / 1e9:.5f} GHz stopped")
+
+    # An unmeasured code could lie nearer the target unless the measured
+    # codes bracket it
+    values = list(running_freqs.values())
+    if not min(values) <= target <= max(values):
+        raise MeasureError(f"{target / 1e9:g} GHz lies outside the measured codes, "
+                           f"{min(values) / 1e9:.4f} to {max(values) / 1e9:.4f} GHz")
+    chosen = min(codes, key=lambda code: abs(running_freqs[code] - target))
+    figures["code"] = chosen
+    figures["f_running_ghz"] = running_freqs[chosen] / 1e9
+    figures["f_stopped_ghz"] = stopped_freqs[chosen] / 1e9
+    figures["shift_pct"] = abs(stopped_freqs[chosen] - running_freqs[chosen]) \
+        / running_freqs[chosen] * 100
+    figures["shift_max_pct"] = max(abs(stopped_freqs[code] - running_freqs[code])
+                                   / running_freqs[code] * 100 for code in codes)
+    if supply:
+        figures["idd_running_ma"] = max(currents["running"]) * 1e3
+        figures["idd_stopped_ma"] = max(currents["stopped"]) * 1e3
+    return figures
+
+
+def check_operating_point(log):
+    """Fail when ngspice gave up on the operating point and ran a transient one"""
+    if "Transient op started" in log:
+        raise MeasureError("the operating point fell back to a transient one, "
+                           "so the standby state may hold a metastable node")
+
+
+def measure_standby(table, window, supply, outputs, reference=None):
+    """Supply current and output levels with the oscillator powered down"""
+    t = table["time"]
+    figures = {"idd_ua": abs(average(t, table[supply], *window)) * 1e6}
+    if reference:
+        figures["reference_ua"] = abs(average(t, table[reference], *window)) * 1e6
+    if outputs:
+        inside_window = (t >= window[0]) & (t <= window[1])
+        figures["output_v"] = max(float(np.max(table[name][inside_window])) for name in outputs)
+    progress(f"standby: {figures['idd_ua']:.4g} uA")
+    return figures
+
+
+def measure_step(tables, tank, window, delta):
+    """Frequency gain from one input stepped between two runs, per unit of the step"""
+    if len(tables) != 2:
+        raise MeasureError(f"a step needs two files, {len(tables)} given")
+    if delta == 0:
+        raise MeasureError("the step is zero")
+    freqs = []
+    for index, table in enumerate(tables):
+        with context(f"file {index}"):
+            freqs.append(frequency(table["time"], differential(table, tank), *window))
+        progress(f"file {index}: {freqs[-1] / 1e9:.5f} GHz")
+    return {"f_w0_ghz": freqs[0] / 1e9, "f_w1_ghz": freqs[1] / 1e9,
+            "gain": (freqs[1] - freqs[0]) / delta}
 
 
 def measure_pushing(table, tank, windows, rail):
@@ -367,13 +460,39 @@ def parse(argv):
     startup.add_argument("--tank", **tank)
     startup.add_argument("--final", required=True, nargs=2, type=float, metavar=("T0", "T1"))
 
+    wake = commands.add_parser("wake")
+    wake.add_argument("--file", required=True, action="extend", nargs="+")
+    wake.add_argument("--tank", **tank)
+    wake.add_argument("--final", required=True, nargs=2, type=float, metavar=("T0", "T1"))
+    wake.add_argument("--start", required=True, type=float)
+
+    calshift = commands.add_parser("calshift")
+    calshift.add_argument("--running", required=True, action="extend", nargs="+")
+    calshift.add_argument("--stopped", required=True, action="extend", nargs="+")
+    calshift.add_argument("--codes", required=True, type=int, nargs="+")
+    calshift.add_argument("--tank", **tank)
+    calshift.add_argument("--window", required=True, nargs=2, type=float, metavar=("T0", "T1"))
+    calshift.add_argument("--target", required=True, type=float)
+    calshift.add_argument("--supply")
+
+    standby = commands.add_parser("standby")
+    standby.add_argument("--file", required=True)
+    standby.add_argument("--window", required=True, nargs=2, type=float, metavar=("T0", "T1"))
+    standby.add_argument("--supply", required=True)
+    standby.add_argument("--output", action="append", default=[])
+    standby.add_argument("--reference")
+    standby.add_argument("--log", required=True)
+
+    step = commands.add_parser("step")
+    step.add_argument("--file", required=True, action="extend", nargs="+")
+    step.add_argument("--tank", **tank)
+    step.add_argument("--window", required=True, nargs=2, type=float, metavar=("T0", "T1"))
+    step.add_argument("--delta", required=True, type=float)
+
     tuning = commands.add_parser("tuning")
-    tuning.add_argument("--file", required=True)
+    tuning.add_argument("--file", required=True, action="extend", nargs="+")
     tuning.add_argument("--tank", **tank)
-    tuning.add_argument("--first", required=True, type=float)
-    tuning.add_argument("--step", required=True, type=float)
-    tuning.add_argument("--codes", required=True, type=int)
-    tuning.add_argument("--settle", required=True, type=float)
+    tuning.add_argument("--window", required=True, nargs=2, type=float, metavar=("T0", "T1"))
     tuning.add_argument("--order", required=True, type=int, nargs="+")
     tuning.add_argument("--switch", action="extend", nargs="+", default=[])
 
@@ -399,7 +518,7 @@ def supply_voltage(option):
 
 def run(args):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    tank = list(args.tank)
+    tank = list(getattr(args, "tank", None) or [])
 
     if args.command == "whole":
         columns = tank + args.clock + args.flop + [n for n in (args.div, args.supply) if n]
@@ -411,12 +530,35 @@ def run(args):
         tables = [load(folder / name, tank) for name in args.file]
         return measure_startup(tables, tank, args.final)
 
+    if args.command == "wake":
+        tables = [load(folder / name, tank) for name in args.file]
+        return measure_startup(tables, tank, args.final, args.start)
+
+    if args.command == "calshift":
+        columns = tank + ([args.supply] if args.supply else [])
+        running = [load(folder / name, columns) for name in args.running]
+        stopped = [load(folder / name, columns) for name in args.stopped]
+        return measure_calshift(running, stopped, tank, args.window, args.codes, args.target,
+                                args.supply)
+
+    if args.command == "standby":
+        columns = [args.supply] + args.output + ([args.reference] if args.reference else [])
+        log_path = folder / args.log
+        if not log_path.is_file():
+            raise MeasureError(f"{log_path} is missing")
+        check_operating_point(log_path.read_text(errors="replace"))
+        table = load(folder / args.file, columns)
+        return measure_standby(table, args.window, args.supply, args.output, args.reference)
+
+    if args.command == "step":
+        tables = [load(folder / name, tank) for name in args.file]
+        return measure_step(tables, tank, args.window, args.delta)
+
     if args.command == "tuning":
         switches = [group.split(":") for group in args.switch]
         names = tank + [name for group in switches for name in group]
-        table = load(folder / args.file, names)
-        return measure_tuning(table, tank, args.first, args.step, args.codes,
-                              args.settle, args.order, switches)
+        tables = [load(folder / name, names) for name in args.file]
+        return measure_tuning(tables, tank, args.window, args.order, switches)
 
     table = load(folder / args.file, tank + [args.rail])
     return measure_pushing(table, tank, args.window, args.rail)

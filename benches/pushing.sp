@@ -14,8 +14,13 @@ vb0 b0drive 0 pwl(0 0 10n {vstart} 100n {vstart} 101n {vstart + vstep})
 vb1 b1drive 0 pwl(0 0 10n {vstart} 100n {vstart} 101n {vstart + vstep})
 vb2 b2drive 0 0
 
+* enable with the supply, prescaler stopped as in use after a calibration
+ven endrive 0 pwl(0 0 10n {vstart} 100n {vstart} 101n {vstart + vstep})
+vrun rundrive 0 0
+
 * reference, oscillator, coil, loads and tank noise
 .include benches/harness.spice
+.include benches/tank_noise.spice
 
 .control
 save v(tankp) v(tankn) v(vdd)

@@ -7,8 +7,8 @@ iref vdd iref 100u
 * pair and tail at rest, the coil holding both tank nodes together, with the
 * pair's current read between the pair and the tail
 xpair vdd tankp tankn pairtail nbias 0 vco_pair
-xbias vdd nbias 0 vco_bias
-xtail iref tail 0 vco_tail
+xbias vdd nbias vdd 0 vco_bias
+xtail iref tail vdd vdd 0 vco_tail
 vsense pairtail tail 0
 xcoil tankp tankn coil_2n
 

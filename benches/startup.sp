@@ -10,8 +10,13 @@ vb0 b0drive 0 pwl(0 0 10n {vdd})
 vb1 b1drive 0 pwl(0 0 10n {vdd})
 vb2 b2drive 0 pwl(0 0 10n {vdd})
 
+* enable with the supply, prescaler stopped as vco_cal holds it before a start
+ven endrive 0 pwl(0 0 10n {vdd})
+vrun rundrive 0 0
+
 * reference, oscillator, coil, loads and tank noise
 .include benches/harness.spice
+.include benches/tank_noise.spice
 
 .control
 save v(tankp) v(tankn)

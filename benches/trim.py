@@ -34,11 +34,22 @@ def trim(corner, workdir):
     # Calibrate against them
     code, error, done = run_calibration(frequencies, workdir / "calibration")
     progress(f"vco_cal chose code {code}, done {done}, error {error}")
-    if not done:
-        raise ModelError("vco_cal never raised done")
     figure("code", code)
     figure("cal_error", error)
-    figure("error_pct", 100 * abs(frequencies[code] - TARGET) / TARGET)
+    figure("error_pct", error_pct(frequencies, code, error, done))
+
+
+def error_pct(frequencies, code, error, done):
+    """Distance of the chosen code from the target, for a calibration that succeeded.
+
+    A calibration that raised error falls back to the reset code, which may
+    lie near the target by chance, so it fails here instead of scoring.
+    """
+    if not done:
+        raise ModelError("vco_cal never raised done")
+    if error:
+        raise ModelError(f"vco_cal raised error and loaded code {code}")
+    return 100 * abs(frequencies[code] - TARGET) / TARGET
 
 
 def main(argv=None):

@@ -1,28 +1,50 @@
-all eight codes stepped in one transient
+all eight codes, each from its own operating point
 
-* supplies, cold start over 10 ns
-vdd vdd 0 pwl(0 0 10n {vdd})
-vflop vddflop 0 pwl(0 0 10n {vdd})
-vref vddref 0 pwl(0 0 10n {vdd})
+* supplies, settled
+vdd vdd 0 {vdd}
+vflop vddflop 0 {vdd}
+vref vddref 0 {vdd}
 
-* code 0 for 100 ns, then codes 1 to 7 for 30 ns each, through 1 kohm with 50 ps edges
-vb0 b0drive 0 pwl(0 0 100n 0 100.05n {vdd} 130n {vdd} 130.05n 0 160n 0 160.05n {vdd}
-+ 190n {vdd} 190.05n 0 220n 0 220.05n {vdd} 250n {vdd} 250.05n 0 280n 0 280.05n {vdd})
-vb1 b1drive 0 pwl(0 0 130n 0 130.05n {vdd} 190n {vdd} 190.05n 0 250n 0 250.05n {vdd})
-vb2 b2drive 0 pwl(0 0 190n 0 190.05n {vdd})
+* code inputs through 1 kohm, set for each code below
+vb0 b0drive 0 0
+vb1 b1drive 0 0
+vb2 b2drive 0 0
+
+* enabled, prescaler running as the calibration sees each code
+ven endrive 0 {vdd}
+vrun rundrive 0 {vdd}
 
 * reference, oscillator, coil, loads and tank noise
 .include benches/harness.spice
+.include benches/tank_noise.spice
 
 .control
-save v(tankp) v(tankn) v(xdut.xcore.xmatrix.xp) v(xdut.xcore.xmatrix.xn) v(xdut.xcore.xmatrix.a0p) v(xdut.xcore.xmatrix.a0n) v(xdut.xcore.xmatrix.a1p) v(xdut.xcore.xmatrix.a1n)
-+ v(xdut.xcore.xmatrix.aep) v(xdut.xcore.xmatrix.aen) v(xdut.xcore.xmatrix.cpp) v(xdut.xcore.xmatrix.cpn) v(xdut.xcore.xmatrix.g0) v(xdut.xcore.xmatrix.g1) v(xdut.xcore.xmatrix.g2) v(xdut.xcore.xmatrix.ge)
-tran 5p 310n 0 5p uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata tuning.txt v(tankp) v(tankn) v(xdut.xcore.xmatrix.xp) v(xdut.xcore.xmatrix.xn) v(xdut.xcore.xmatrix.a0p) v(xdut.xcore.xmatrix.a0n) v(xdut.xcore.xmatrix.a1p) v(xdut.xcore.xmatrix.a1n)
+
+* hold the reference at its full current from the start
+alter iset pwl = [ 0 100u 1 100u ]
+op
+let supply = v(vdd)
+set supply = $&supply
+
+save v(tankp) v(tankn) v(xdut.xcore.xmatrix.xp) v(xdut.xcore.xmatrix.xn) v(xdut.xcore.xmatrix.a0p) v(xdut.xcore.xmatrix.a0n) v(xdut.xcore.xmatrix.a1p) v(xdut.xcore.xmatrix.a1n)
 + v(xdut.xcore.xmatrix.aep) v(xdut.xcore.xmatrix.aen) v(xdut.xcore.xmatrix.cpp) v(xdut.xcore.xmatrix.cpn) v(xdut.xcore.xmatrix.g0) v(xdut.xcore.xmatrix.g1) v(xdut.xcore.xmatrix.g2) v(xdut.xcore.xmatrix.ge)
+foreach code 0 1 2 3 4 5 6 7
+  * set the code bits
+  let level = ($code - 2 * floor($code / 2)) * $supply
+  alter vb0 dc = $&level
+  let level = (floor($code / 2) - 2 * floor($code / 4)) * $supply
+  alter vb1 dc = $&level
+  let level = floor($code / 4) * $supply
+  alter vb2 dc = $&level
+
+  * start from this code's operating point
+  tran 5p 50n 0 5p
+  wrdata tuning_code{$code}.txt v(tankp) v(tankn) v(xdut.xcore.xmatrix.xp) v(xdut.xcore.xmatrix.xn) v(xdut.xcore.xmatrix.a0p) v(xdut.xcore.xmatrix.a0n) v(xdut.xcore.xmatrix.a1p) v(xdut.xcore.xmatrix.a1n)
+  + v(xdut.xcore.xmatrix.aep) v(xdut.xcore.xmatrix.aen) v(xdut.xcore.xmatrix.cpp) v(xdut.xcore.xmatrix.cpn) v(xdut.xcore.xmatrix.g0) v(xdut.xcore.xmatrix.g1) v(xdut.xcore.xmatrix.g2) v(xdut.xcore.xmatrix.ge)
+end
 rusage time
 .endc
 .end

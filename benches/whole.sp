@@ -10,8 +10,13 @@ vb0 b0drive 0 pwl(0 0 10n {vdd} 100n {vdd} 100.05n 0)
 vb1 b1drive 0 pwl(0 0 10n {vdd} 100n {vdd} 100.05n 0)
 vb2 b2drive 0 pwl(0 0 10n {vdd} 100n {vdd} 100.05n 0)
 
+* enable with the supply, prescaler running as in a calibration
+ven endrive 0 pwl(0 0 10n {vdd})
+vrun rundrive 0 pwl(0 0 10n {vdd})
+
 * reference, oscillator, coil, loads and tank noise
 .include benches/harness.spice
+.include benches/tank_noise.spice
 
 .control
 save v(tankp) v(tankn) v(clkp) v(clkn) v(div) v(qp) v(qn) i(vdd)

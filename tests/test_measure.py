@@ -346,13 +346,21 @@ def tuning_table(order, freqs, first=2e-9, step=10e-9):
             "a": 0.9 + wave / 2, "b": 0.9 - wave / 2}
 
 
+def code_table(f, length=30e-9, drift=0.0, offset=0.0):
+    t = timeline(length)
+    rate = f * (1 + drift * t / length)
+    wave = 0.5 * np.sin(2 * np.pi * np.cumsum(rate) * DT)
+    node = 0.9 + wave / 2 + offset * np.minimum(t / length, 1)
+    return {"time": t, "p": 0.9 + wave / 2, "n": 0.9 - wave / 2, "a": node, "b": 0.9 - wave / 2}
+
+
 def test_tuning_maps_codes():
-    report("eight codes applied out of order")
+    report("eight codes, one file each, out of order")
     freqs = {code: 2.1e9 + 0.1e9 * code for code in range(8)}
     freqs[5] = freqs[4] * 1.06
     order = [3, 0, 7, 1, 6, 2, 5, 4]
-    table = tuning_table(order, freqs)
-    figures = measure.measure_tuning(table, ["p", "n"], 2e-9, 10e-9, 8, 1e-9, order, [["a", "b"]])
+    tables = [code_table(freqs[code]) for code in order]
+    figures = measure.measure_tuning(tables, ["p", "n"], (10e-9, 30e-9), order, [["a", "b"]])
     for code in range(8):
         assert figures[f"f_code{code}_ghz"] == pytest.approx(freqs[code] / 1e9, rel=1e-3)
     ordered = sorted(freqs.values())
@@ -360,6 +368,30 @@ def test_tuning_maps_codes():
     assert figures["f_high_ghz"] == pytest.approx(ordered[-1] / 1e9, rel=1e-3)
     assert figures["step_max_pct"] == pytest.approx(6.0, abs=0.1)
     assert figures["switch_stress_v"] == pytest.approx(1.15, abs=1e-3)
+    assert figures["settle_drift_pct"] < 0.01
+    assert figures["terminal_shift_v"] < 0.01
+
+
+def test_tuning_settle_drift_and_terminal_shift():
+    report("a code still moving in its window")
+    steady = code_table(2.4e9)
+    moving = code_table(2.4e9, drift=0.02, offset=0.3)
+    figures = measure.measure_tuning([steady, moving], ["p", "n"], (10e-9, 30e-9), [0, 1],
+                                     [["a", "b"]])
+    # The rate rises 2% over 30 ns, so the halves' means lie 1/3 of that apart
+    assert figures["settle_drift_pct"] == pytest.approx(2 / 3, rel=0.05)
+    assert figures["terminal_shift_v"] == pytest.approx(0.2, rel=0.05)
+
+
+def test_tuning_needs_a_file_per_code():
+    tables = [code_table(2.4e9)] * 2
+    with pytest.raises(measure.MeasureError, match="3 codes for 2 files"):
+        measure.measure_tuning(tables, ["p", "n"], (10e-9, 30e-9), [0, 1, 2])
+
+
+def test_tuning_window_beyond_the_file():
+    with pytest.raises(measure.MeasureError, match="outside the data"):
+        measure.measure_tuning([code_table(2.4e9)], ["p", "n"], (10e-9, 40e-9), [0])
 
 
 # Pushing
@@ -524,9 +556,12 @@ def test_cli_startup_tuning_pushing(tmp_path):
     write_table(tmp_path / "tune.txt", {"time": table["time"], "v(tankp)": table["p"],
                                         "v(tankn)": table["n"],
                                         "v(vdd)": np.where(table["time"] < 20e-9, 1.75, 1.85)})
-    result, figures = run_cli(["tuning", "--file", "tune.txt", "--tank", "v(tankp)", "v(tankn)",
-                               "--first", "0", "--step", "20e-9", "--codes", "2",
-                               "--settle", "2e-9", "--order", "1", "0",
+    for code, f in freqs.items():
+        one = code_table(f)
+        write_table(tmp_path / f"code{code}.txt", {"time": one["time"], "v(tankp)": one["p"],
+                                                   "v(tankn)": one["n"]})
+    result, figures = run_cli(["tuning", "--file", "code1.txt", "code0.txt", "--tank", "v(tankp)",
+                               "v(tankn)", "--window", "10e-9", "30e-9", "--order", "1", "0",
                                "--switch", "v(tankp):v(tankn)"], tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["f_code1_ghz"] == pytest.approx(2.3, rel=1e-3)
@@ -567,3 +602,134 @@ def test_cli_failures(tmp_path, case):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "error" in result.stderr
+
+
+# Wake, prescaler stop and standby
+
+def test_wake_counts_from_the_enable_edge():
+    report("t90 of a wake taken from the enable edge")
+    t = timeline(200e-9, 3e-12)
+    wave = growing(t, delay=30e-9)
+    table = {"time": t, "p": 0.9 + wave / 2, "n": 0.9 - wave / 2}
+    figures = measure.measure_startup([table], ["p", "n"], (180e-9, 200e-9), start=30e-9)
+    assert figures["t90_ns"] == pytest.approx(20 * np.log(10), abs=1e9 / F0)
+
+
+def test_wake_start_after_the_final_window_fails():
+    t = timeline(100e-9, 3e-12)
+    wave = growing(t)
+    table = {"time": t, "p": 0.9 + wave / 2, "n": 0.9 - wave / 2}
+    with pytest.raises(measure.MeasureError, match="start"):
+        measure.measure_startup([table], ["p", "n"], (80e-9, 100e-9), start=90e-9)
+
+
+
+def test_startup_data_after_time_zero():
+    report("cold start whose first sample lies after time zero")
+    t = timeline(200e-9, 3e-12)[1:]
+    wave = growing(t)
+    table = {"time": t, "p": 0.9 + wave / 2, "n": 0.9 - wave / 2}
+    figures = measure.measure_startup([table], ["p", "n"], (180e-9, 200e-9))
+    assert figures["t90_ns"] == pytest.approx(2 + 20 * np.log(10), abs=1e9 / F0)
+
+def calshift_tables(freqs, current):
+    tables = []
+    for f in freqs:
+        p, n = tank_pair(timeline(30e-9), f=f)
+        t = timeline(30e-9)
+        tables.append({"time": t, "p": p, "n": n, "i": np.full_like(t, -current)})
+    return tables
+
+
+@pytest.mark.parametrize("order", [[2, 3, 4, 5], [5, 4, 3, 2]])
+def test_calshift_at_the_nearest_code(order):
+    report(f"prescaler stop shift, codes in the order {order}")
+    running_hz = {2: 2.55e9, 3: 2.47e9, 4: 2.40e9, 5: 2.32e9}
+    stopped_hz = {2: 2.56e9, 3: 2.47e9 * 1.002, 4: 2.40e9 * 0.999, 5: 2.33e9}
+    running = calshift_tables([running_hz[c] for c in order], 4.0e-3)
+    stopped = calshift_tables([stopped_hz[c] for c in order], 3.5e-3)
+    figures = measure.measure_calshift(running, stopped, ["p", "n"], (5e-9, 30e-9), order,
+                                       2.44e9, "i")
+    assert figures["code"] == 3
+    assert figures["shift_pct"] == pytest.approx(0.2, rel=0.02)
+    assert figures["shift_max_pct"] == pytest.approx(100 * 0.01 / 2.32, rel=0.02)
+    assert figures["idd_running_ma"] == pytest.approx(4.0)
+    assert figures["idd_stopped_ma"] == pytest.approx(3.5)
+
+
+def test_calshift_target_outside_the_measured_codes_fails():
+    running = calshift_tables([2.43e9, 2.38e9], 4e-3)
+    with pytest.raises(measure.MeasureError, match="outside the measured codes"):
+        measure.measure_calshift(running, running, ["p", "n"], (5e-9, 30e-9), [2, 3], 2.44e9)
+
+
+def test_calshift_needs_both_states_of_each_code():
+    running = calshift_tables([2.45e9, 2.38e9], 4e-3)
+    with pytest.raises(measure.MeasureError, match="2 running and 1 stopped"):
+        measure.measure_calshift(running, running[:1], ["p", "n"], (5e-9, 30e-9), [2, 3], 2.44e9)
+
+
+def test_standby_current_and_outputs():
+    report("standby current averaged in its window, outputs at their highest")
+    t = timeline(100e-9, 0.1e-9)
+    supply = np.where(t < 50e-9, -2e-3, -0.4e-6)
+    clock = np.where(t < 50e-9, VDD, 0.02)
+    reference = np.where(t < 50e-9, -100e-6, -3e-6)
+    figures = measure.measure_standby({"time": t, "i": supply, "c": clock, "r": reference},
+                                      (60e-9, 100e-9), "i", ["c"], "r")
+    assert figures["idd_ua"] == pytest.approx(0.4)
+    assert figures["reference_ua"] == pytest.approx(3.0)
+    assert figures["output_v"] == pytest.approx(0.02)
+
+
+def test_standby_cli_garbled_file_fails(tmp_path):
+    (tmp_path / "standby.txt").write_text("time i(vdd)\n0 1\n1e-9 x\n")
+    (tmp_path / "run.log").write_text("No. of Data Rows : 2\n")
+    result, _ = run_cli(["standby", "--file", "standby.txt", "--window", "0", "1e-9",
+                         "--log", "run.log", "--supply", "i(vdd)"], tmp_path)
+    assert result.returncode != 0
+    assert "not numeric" in result.stderr
+
+
+def standby_folder(folder, log):
+    (folder / "standby.txt").write_text("time i(vdd)\n0 -2e-9\n1e-9 -2e-9\n")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    return ["standby", "--file", "standby.txt", "--window", "0", "1e-9",
+            "--log", "run.log", "--supply", "i(vdd)"]
+
+
+def test_standby_cli_reads_a_clean_log(tmp_path):
+    report("standby current with an operating point that converged")
+    result, figures = run_cli(standby_folder(tmp_path, "Initial Transient Solution\n"), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["idd_ua"] == pytest.approx(0.002)
+
+
+def test_standby_cli_fails_on_a_transient_operating_point(tmp_path):
+    report("standby run whose operating point fell back to a transient one")
+    log = "Warning: source stepping failed\nNote: Transient op started\n"
+    result, _ = run_cli(standby_folder(tmp_path, log), tmp_path)
+    assert result.returncode != 0
+    assert "transient one" in result.stderr
+
+
+def test_standby_cli_fails_without_its_log(tmp_path):
+    result, _ = run_cli(standby_folder(tmp_path, None), tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+# Step between two runs
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_step_gain_keeps_its_sign(sign):
+    first = code_table(2.44e9)
+    second = code_table(2.44e9 + sign * 7.5e6)
+    figures = measure.measure_step([first, second], ["p", "n"], (10e-9, 30e-9), 10.0)
+    assert figures["gain"] == pytest.approx(sign * 0.75e6, rel=0.02)
+
+
+def test_step_needs_two_files():
+    with pytest.raises(measure.MeasureError, match="two files"):
+        measure.measure_step([code_table(2.44e9)], ["p", "n"], (10e-9, 30e-9), 10.0)
