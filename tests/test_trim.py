@@ -15,25 +15,23 @@ TT_HZ = [2.713e9, 2.629e9, 2.548e9, 2.475e9, 2.395e9, 2.321e9, 2.247e9, 2.175e9]
 
 
 def test_error_pct_of_a_good_calibration():
-    assert trim.error_pct(TT_HZ, 3, 0, 1) == pytest.approx(100 * 0.035e9 / 2.44e9)
+    assert trim.error_pct(TT_HZ, 3, 1) == pytest.approx(100 * 0.035e9 / 2.44e9)
 
 
-def test_error_pct_takes_the_chosen_code():
-    assert trim.error_pct(TT_HZ, 2, 0, 1) == pytest.approx(100 * 0.108e9 / 2.44e9)
-
-
-def test_raised_error_fails_even_near_the_target():
-    with pytest.raises(ModelError, match="raised error"):
-        trim.error_pct(TT_HZ, 3, 1, 1)
+def test_error_pct_takes_the_loaded_code():
+    assert trim.error_pct(TT_HZ, 2, 1) == pytest.approx(100 * 0.108e9 / 2.44e9)
 
 
 def test_missing_done_fails():
     with pytest.raises(ModelError, match="never raised done"):
-        trim.error_pct(TT_HZ, 3, 0, 0)
+        trim.error_pct(TT_HZ, 3, 0)
 
 
-def test_calibration_outside_the_band_fails(tmp_path):
+def test_calibration_outside_the_band_fails_both_rows(tmp_path):
+    # Every code at least 13% below the target: vco_cal raises error and
+    # loads its reset code, and both the error flag and the distance fail
     low_band = [f * 0.85 for f in TT_HZ]
     code, error, done = trim.run_calibration(low_band, tmp_path)
-    with pytest.raises(ModelError, match="raised error"):
-        trim.error_pct(low_band, code, error, done)
+    assert done == 1
+    assert error == 1
+    assert trim.error_pct(low_band, code, done) > 2.5
