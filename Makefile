@@ -77,27 +77,11 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, so that the short ones and the tail
-# of each fill the cores that the others leave idle; each log is printed
-# whole once all have ended, and a run that leaves no exit status fails
 signoff: setup layout
-	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  rm -f build/logs/$$name.log build/logs/$$name.rc; \
-	  echo "signoff run $$config (log in build/logs/$$name.log)"; \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
-	done; \
-	wait; \
-	status=0; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  cat build/logs/$$name.log; \
-	  rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo "no exit status"); \
-	  if [ "$$rc" != 0 ]; then echo "signoff run $$config failed: $$rc"; status=1; fi; \
-	done; \
-	exit $$status
+	  signoff run $$config || exit 1; \
+	done
 
 # Size the matrix over the cases of tools/matrix_cases.csv (about 2 minutes)
 search:
