@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
+The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,73 @@ The plan was reviewed before design work by reading the specification, the plan 
      - minor
      - None. The margin is a budget of the plan, not a specification row, and start-up is measured directly at every corner and crossing in well under the 200 ns limit.
      - startup row at every corner and in ``signoff/crossings.toml``
+   * - D1
+     - The IP had no power-down. With the supply up, the matrix's gate-rail divider drew about 130 uA, the vco_bias feed about 70 uA, every self-biased inverter of the buffers and the prescaler rested at its threshold, and the tail mirrored iref, so a radio that duty-cycles its local oscillator paid full current while it was off.
+     - serious
+     - Pin en. With en low the tail's diode source is open and its output gates are at vss, the vco_bias feed is cut and nbias is at vss, the matrix's divider feeds and gate rail are at vss, and the first inverter of each buffer and prescaler chain has its header open and its gate at vss. clkp, clkn and div are low, and b0 to b2 keep their code. See W1 to W4.
+     - rows standby_current (tt), standby_current_corners (ss_cold, ff_hot, limit from a leakage estimate), standby_outputs and wake_startup at every corner, tail_wake (tail current 200 ns after en rises, also after a 60 ns standby); the planted fault buffer_header_on, caught by standby_current
+   * - D2
+     - The calibration picked the code with the prescaler running and loading the tank, and a radio that stopped the prescaler afterwards moved the chosen code by a change that no row measured.
+     - serious
+     - vco_cal drives prescaler_en from the start edge until done. vco_prescaler runs while en and prescaler_en are both high and keeps its input capacitors and dummy on the tank when stopped.
+     - row calibration_shift at every corner (calshift bench, each code run twice from its operating point); the logic bench checks prescaler_en in reset, through every search and after done, and the behavioural oscillator divides only while it is high
+   * - D3
+     - The trim row drives vco_cal from a behavioural oscillator with an ideal divide-by-16, so the RTL never sees the transistor prescaler while the matrix settles after each code change.
+     - serious
+     - Not fixed yet. The trim bench still uses the behavioural oscillator. A run of vco_cal inside ngspice around the whole circuit is not built.
+     - none yet
+   * - D4
+     - vco_bias, vco_buffer, vco_prescaler and every wire between blocks are schematics with estimated loads, so there is no macro and the band rows have not been seen with real wiring.
+     - serious
+     - Not fixed yet. Those three blocks and the macro are not drawn.
+     - none yet
+   * - D5
+     - The tail's thermal noise near twice the carrier folds into the phase noise, and the estimate has no term for it.
+     - minor
+     - None. It needs the impulse sensitivity of the oscillating circuit, which ngspice cannot give from .noise.
+     - none
+   * - D6
+     - The hd flip-flop at each CLK pin drops edges or stops at ss_cold.
+     - minor
+     - None in the IP. Its clocks reach the pins with full swing, and the datasheet tells the integrator.
+     - whole bench prints flipflop_ratio and flipflop_stuck
+   * - D7
+     - The phase-noise estimate left out the tail's own noise. The mirror's gate had no filter, so the diode's flicker reached the tail multiplied by 32 (0.647 nA/rtHz at 1 MHz into the pair at tt with the benches' reference), and the tail current moves the frequency by about 27 MHz/mA at code 3, about -98 dBc/Hz at 1 MHz from that term alone.
+     - serious
+     - The mirror runs at l = 1.5 um (a 640 um output and a 20 um diode), and its gate is filtered by 22 bars of res_high_po_0p35 (about 2.5 Mohm) into the output's own 5.4 pF of gate, a corner near 12 kHz. A one-shot shorts the filter for about 150 ns after en rises (W2). The tail carries 0.072 nA/rtHz at 1 MHz at tt (tail_noise block bench, schematic, 0.071 extracted) against 0.647 before. The model adds the tail term from a drive run with the tail current stepped (-26.1 MHz/mA at tt) and .noise of vco_tail with the benches' reference, -117.2 dBc/Hz at tt, and pn_1m_dbc reads -116.0 dBc/Hz (model bench of the CI run of @@RUN@@). The filtered tail raised the stretch row pushing above 30 MHz/V at ff_hot (``doc/failures/pushing-filtered-tail.md``). The larger output device and its 4% higher current lowered code 0 by 0.56% at tt and 0.94% at ss_cold, and f_high read 2.5975 GHz at ss_hot, so the matrix was sized again for the new tail (fifth pass, with the parallel switch widened to 220 um to hold matrix_q).
+     - row phase_noise (model bench at tt, which prints the Leeson, nbias and tail terms), the tail_noise block bench, ``make iref-step`` at tt against the model's gain from iref, and rows tail_current and tail_wake of ``signoff/vco_tail.toml``
+   * - D8
+     - The trim bench took error_pct from whatever code vco_cal drove and ignored error, so a calibration that fell back to the reset code near 2.44 GHz passed at tt.
+     - minor
+     - The trim bench prints cal_error, judged by the project row trim_error (at most 0), beside error_pct of the code that vco_cal left loaded, and exits non-zero when done never rises. A calibration that raises error near the target fails trim_error; the planted fault tank_wire_unit fails both trim (16.1% at tt) and trim_error.
+     - tests/test_trim.py (done missing, a band below 2.44 GHz failing both figures); faults tank_wire_unit and tank_wire_unit_error in signoff/vco.toml
+   * - D9
+     - The tuning bench measured codes whose off branch nodes had not settled after the code change. At ff_hot code 4 read 0.123% below its value after 100 ns from its own operating point.
+     - minor
+     - Each code now starts from its own operating point and is read from 32 to 50 ns. At ff_hot, runs of 100 ns a code put every code's 32 to 50 ns reading within 0.025% of its reading at 82 to 100 ns. At tt the bias network settles more slowly after the start, and code 3 read 0.09% below its value at 100 ns.
+     - tuning bench at every corner, which prints settle_drift_pct (frequency change between the two halves of the window) and terminal_shift_v (each switch terminal's mean against its operating point)
+   * - W1
+     - An nfet enable switch in series with iref starved the mirror at ss_cold. With its gate at 1.62 V and its source at the diode's 0.81 V, body effect left it almost no overdrive, and the tail carried 0.760 mA at 0.285 V instead of 2.970 mA.
+     - serious
+     - The enable switch sits between the diode's sources and vss with the full supply on its gate. No pull-down holds the diode node, so no reference current is sunk in standby.
+     - rows rest_current and tail_current at every corner, tail_wake
+   * - W2
+     - A 1/0.15 nfet bypass across the filter resistor stopped conducting before the gate reached the mirror voltage, 40 mV short at tt and 163 mV at ss_cold, so the tail carried 65% of its current 200 ns after en rose at tt and 5.6% at ss_cold, and the oscillator could not start.
+     - serious
+     - The bypass is an lvt nfet, 10/0.15 in two fingers, and a 6 um lvt dummy driven in antiphase takes back its channel charge. Two inverters sharpen the NOR's slow edge. On the drawn tail the gate track runs between the bypass and its inverse, whose edges cancel. The tail reaches 99.83%, 100.53% and 99.66% of its settled current 200 ns after en rises (tt, ss_cold, ff_hot, extracted).
+     - rows startup and wake_startup at every corner, tail_wake (at least 99% of the settled tail current 200 ns after en rises)
+   * - W3
+     - The one-shot re-armed only through its delay resistor, so after a 60 ns standby at tt the bypass never fired and the tail stayed below 0.003% of its current for microseconds.
+     - serious
+     - An nfet gated by enb empties the delay node in standby.
+     - row tail_wake, whose bench rises en again after a 60 ns standby
+   * - W4
+     - A gate-rail switch trimmed at tt left the rail at 0.9231 vdd at ss_cold, and matrix_q at code 7 fell from 30.016 to 29.941, below the project's 30.
+     - minor
+     - The rail switch is 300 um at l = 0.18 um (13 ohm at tt), and the divider is seven near-equal pieces, four in parallel above and three in series below, so that both sides carry the same contact head per ohm and the ratio no longer drifts with temperature and resistor corner. The rail sits at 0.92516, 0.92503 and 0.92518 of vdd (tt, ss_cold, ff_hot, schematic), and matrix_q reads 30.019 at ss_cold on the extracted matrix.
+     - rows matrix_q, matrix_on_vgs and switch_stress_v at every corner
+   * - W5
+     - CI already took about 128 CPU-minutes, and starting every code of the tuning bench from its own operating point, with the wake and calshift benches, adds 40 to 85 CPU-minutes.
+     - minor
+     - The tuning bench runs 50 ns a code (400 ns against 310 ns), also for the mismatch samples and inside the model bench, because step_mismatch is held on the same bench and the model is compared with like. The wake bench runs two wakes of 185 ns, and calshift runs codes 1 to 5 for 45 ns in each state, because a bench cannot take the model's choice of code. The estimate was low: CI took 17096 s of user CPU and 44 minutes on 8 cores (873e563), against the aim of 30 minutes, and three attempts to shorten it failed (``doc/failures/ci-time.md``).
+     - CI time in the README

@@ -1,6 +1,6 @@
 # dervish-tank
 
-dervish-tank is a 2.4 GHz LC oscillator IP on SKY130 (sky130A) for the local oscillator of a low-power radio. A complementary cross-coupled pair (nfet_01v8_lvt below, pfet_01v8 above) cancels the loss of a tank made of a lumped 2 nH differential coil (Q of 10 at 2.4 GHz, outside the core) and a 3-bit series-parallel switched MIM matrix. An NMOS tail mirrors 32 times the 100 uA reference that you supply. An inverter buffer on each side drives the CLK pin of a sky130_fd_sc_hd flip-flop, the first stage of the synthesizer's divider, and a transistor prescaler divides the oscillator by 16 for the calibration that picks the band code at power-up.
+dervish-tank is a 2.4 GHz LC oscillator IP on SKY130 (sky130A) for the local oscillator of a low-power radio. A complementary cross-coupled pair (nfet_01v8_lvt below, pfet_01v8 above) cancels the loss of a tank made of a lumped 2 nH differential coil (Q of 10 at 2.4 GHz, outside the core) and a 3-bit series-parallel switched MIM matrix. An NMOS tail mirrors 32 times the 100 uA reference that you supply. An inverter buffer on each side drives the CLK pin of a sky130_fd_sc_hd flip-flop, the first stage of the synthesizer's divider, and a transistor prescaler divides the oscillator by 16 for the calibration that picks the band code at power-up. A radio that duty-cycles its local oscillator powers the IP down with en, and the prescaler runs only while the calibration counts.
 
 ```
               vdd
@@ -15,14 +15,14 @@ dervish-tank is a 2.4 GHz LC oscillator IP on SKY130 (sky130A) for the local osc
                | tail          +------------+
  iref -->[vco_tail 1:32]       | vco_matrix |<-- b0 b1 b2
                |               +------------+
-              vss
+              vss        en to every block, prescaler_en to the prescaler
 ```
 
 The matrix is the part that sets this IP apart. A two-bit bank Y = Ca + b0 c0 + b1 c1 + b0 b1 ce sits in series with a large capacitor Cs when b2 is low, and b2 shorts Cs and adds Cp. The product branch ce makes the steps within each half grow, so the frequency steps stay near uniform across a band that is wide enough to cover 2.30 to 2.60 GHz over the spread of MIM and device capacitance.
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in a fresh clone of ce56698 (the CI run), on the extracted layouts of vco_pair, vco_tail and vco_matrix (Magic, capacitance only, fingers folded) with the remaining blocks as schematics with junction areas and the estimated wire loads of vco_wires.
+The figures below come from `signoff run` on every configuration in a fresh clone of @@RUN@@ (the CI run), on the extracted layouts of vco_pair, vco_tail and vco_matrix (Magic, capacitance only, fingers folded) with the remaining blocks as schematics with junction areas and the estimated wire loads of vco_wires.
 
 Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extracted and the buffers, prescaler, vco_bias, coil and wire loads are schematics. signoff labels such a bench "schematic" in its values, because it holds schematic blocks. The matrix and rest rows simulate the matrix or the pair, bias and tail alone. The model rows come from the model's block simulations of the same cells, and the logic rows from the RTL. `doc/datasheet.md` gives every row with its minimum, typical and maximum.
 
@@ -30,67 +30,75 @@ Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extrac
 |---|---|---|---|---|---|
 | function_typical | at least 90% | 100% | tt | core extracted | whole bench |
 | function | at least 90% | 100% | every corner | core extracted | whole bench |
-| supply_current | at most 6 mA | 3.85 mA | tt | core extracted | whole bench |
-| startup | at most 200 ns | 18.2 ns | ss_cold (worst) | core extracted | startup bench |
-| f_low | at most 2.30 GHz | 2.281 GHz | ff_hot (worst) | core extracted | tuning bench |
-| f_high | at least 2.60 GHz | 2.627 GHz | ss_cold (worst) | core extracted | tuning bench |
-| step | at most 4% | 3.63% | ss_cold (worst) | core extracted | tuning bench |
-| step_mismatch | at most 4% | 3.34% | tt, 8 samples | core extracted | tuning bench |
-| pushing (stretch) | at most 30 MHz/V | 26.5 MHz/V | ss_cold (worst) | core extracted | pushing bench |
-| prescaler_ratio (own) | exactly 16 | 16 | every corner | core extracted | whole bench |
-| clock_ratio (own) | exactly 1 | 1 | every corner | core extracted | whole bench |
-| clock_swing_mismatch (own) | at least 90% | 100% | tt, 8 samples | core extracted | whole bench |
-| rest_current (own) | 2.88 to 3.52 mA | 2.915 to 3.102 mA | ss_cold, ff_hot | pair and tail extracted | rest bench |
-| switch_stress_v (own) | at most 1.95 V | 1.933 V | ff_hot (worst) | core extracted | tuning bench |
-| matrix_on_vgs (own) | at least 1.45 V | 1.498 V | ss_cold (worst) | extracted | matrix_op bench |
-| matrix_shared_v (own) | at most 0.05 V | 0.09 mV | ff_hot (worst) | extracted | matrix_op bench |
-| matrix_q (own) | at least 30 | 30.0 | ss_cold (worst) | extracted | matrix_ac bench |
-| model_agreement | at most 1.5% | 0.163% | ss_cold (worst) | model against core extracted | model bench |
-| phase_noise | at most -108 dBc/Hz | -121.6 dBc/Hz (estimate) | tt | model | model bench |
-| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -121.6 dBc/Hz (estimate) | tt | model | model bench |
-| trim | at most 2.5% | 1.50% | tt (worst) | model and RTL | trim bench |
+| supply_current | at most 6 mA | 3.99 mA (3.77 mA with the prescaler stopped, calshift bench) | tt | core extracted | whole bench |
+| startup | at most 200 ns | 61.6 ns | ss_cold (worst) | core extracted | startup bench |
+| f_low | at most 2.30 GHz | 2.292 GHz | ff_hot (worst) | core extracted | tuning bench |
+| f_high | at least 2.60 GHz | 2.631 GHz | ss_cold (worst) | core extracted | tuning bench |
+| step | at most 4% | 3.62% | ss_cold (worst) | core extracted | tuning bench |
+| step_mismatch | at most 4% | 3.40% | tt, 8 samples | core extracted | tuning bench |
+| pushing (stretch) | at most 30 MHz/V | 50.4 MHz/V, unmet (17.7 at ss_cold, 18.8 at tt) | ff_hot (worst) | core extracted | pushing bench |
+| model_agreement | at most 1.5% | 0.385% | ss_cold (worst) | model against core extracted | model bench |
+| phase_noise | at most -108 dBc/Hz | -116.0 dBc/Hz (estimate) | tt | model | model bench |
+| phase_noise_stretch (stretch) | at most -114 dBc/Hz | -116.0 dBc/Hz (estimate) | tt | model | model bench |
+| trim | at most 2.5% | 1.61% | tt (worst) | model and RTL | trim bench |
 | logic_bench | 0 failures | 0 | no corner | RTL | logic bench |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL | logic bench |
 | flow_violations | 0 | 0 | no corner | routed vco_cal | flow bench |
-| flow_setup_slack | at least 0 | 0.543 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed vco_cal | flow bench |
-| flow_hold_slack | at least 0 | 0.111 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed vco_cal | flow bench |
+| flow_setup_slack | at least 0 | 0.657 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed vco_cal | flow bench |
+| flow_hold_slack | at least 0 | 0.137 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed vco_cal | flow bench |
+| prescaler_ratio (own) | exactly 16 | 16 | every corner | core extracted | whole bench |
+| clock_ratio (own) | exactly 1 | 1 | every corner | core extracted | whole bench |
+| clock_swing_mismatch (own) | at least 90% | 100% | tt, 8 samples | core extracted | whole bench |
+| rest_current (own) | 2.88 to 3.52 mA | 3.096 to 3.205 mA | ss_cold, ff_hot | pair and tail extracted | rest bench |
+| switch_stress_v (own) | at most 1.95 V | 1.900 V | ff_hot (worst) | core extracted | tuning bench |
+| matrix_on_vgs (own) | at least 1.45 V | 1.499 V | ss_cold (worst) | extracted | matrix_op bench |
+| matrix_shared_v (own) | at most 0.05 V | 0.09 mV | ff_hot (worst) | extracted | matrix_op bench |
+| matrix_q (own) | at least 30 | 30.3 | ss_cold (worst) | extracted | matrix_ac bench |
+| trim_error (own) | 0 | 0 | every corner | model and RTL | trim bench |
+| standby_current (own) | at most 1 uA | 4.84 nA | tt | core extracted | standby bench |
+| standby_current_corners (own) | at most 3 uA | 1.01 uA | ff_hot (worst) | core extracted | standby bench |
+| standby_outputs (own) | at most 0.18 V | 74 uV | ff_hot (worst) | core extracted | standby bench |
+| wake_startup (own) | at most 200 ns | 103.0 ns | ss_cold (worst) | core extracted | wake bench |
+| calibration_shift (own) | at most 0.25% | 0.024% | tt (worst) | core extracted | calshift bench |
 
-The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 2.93 mA at every corner, matrix_q_drawn 36.2, 31.3 and 34.9, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.0 against 31.3 at ss_cold for code 7), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.6 at ss_hot, see below). The CI run took 20 minutes 50 seconds of wall time on 8 cores and about 128 CPU-minutes of ngspice, Icarus and OpenROAD. Every configuration but `signoff/crossings.toml` ended in SIGNOFF PASS.
+The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 3.054, 3.037 and 3.057 mA and tail_wake 99.83, 100.53 and 99.66%, matrix_q_drawn 36.6, 31.2 and 34.3, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.3 against 31.2 at ss_cold), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.9 at ss_hot, see below), and `signoff/vco.toml` passes with the stretch row pushing unmet at ff_hot (`doc/failures/pushing-filtered-tail.md`). @@CI_TIME@@ Every configuration but `signoff/crossings.toml` ended in SIGNOFF PASS.
 
 Code frequencies from the tuning bench (GHz, core extracted), also drawn in `doc/tuning.png` by `tools/plot_tuning.py` (`make plots` after a sign-off run):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.713 | 2.629 | 2.548 | 2.475 | 2.395 | 2.321 | 2.247 | 2.175 |
-| ss_cold | 2.627 | 2.538 | 2.453 | 2.376 | 2.293 | 2.215 | 2.139 | 2.066 |
-| ff_hot | 2.805 | 2.724 | 2.646 | 2.575 | 2.496 | 2.424 | 2.351 | 2.281 |
+| tt | 2.726 | 2.643 | 2.558 | 2.479 | 2.397 | 2.327 | 2.253 | 2.182 |
+| ss_cold | 2.631 | 2.544 | 2.456 | 2.373 | 2.290 | 2.216 | 2.141 | 2.068 |
+| ff_hot | 2.823 | 2.743 | 2.661 | 2.584 | 2.503 | 2.434 | 2.361 | 2.292 |
 
-At rest the tail sits at 0.285 V (ss_cold), 0.407 V (tt) and 0.538 V (ff_hot). The pushing figure comes mostly from vco_bias, whose replica feed follows the supply.
+At rest the tail sits at 0.276 V (ss_cold), 0.399 V (tt) and 0.529 V (ff_hot) (rest bench). nbias follows the supply through vco_bias's replica feed, and no run here has split the pushing between that and the tank's capacitances. Before the tail's gate was filtered, the tail's current rose with the supply and offset about 12 MHz/V of it at ff_hot; the filtered tail at l = 1.5 um no longer does, and pushing misses its stretch limit there (`doc/failures/pushing-filtered-tail.md`).
 
 The flip-flop at each CLK pin divides by 2 at tt and ff_hot. At ss_cold it drops edges at the code of lowest frequency and stops at the code of highest frequency, because an hd flip-flop needs CLK pulses of about 0.42 ns high and 0.54 ns low there. The whole bench prints this as flipflop_ratio and flipflop_stuck. The IP's duty ends at the CLK pin, and the calibration counts the prescaler instead.
 
 ### Crossings
 
-The main benches ran once at the twelve crossings of `benches/crossings.toml` (`make crossings`, extracted core, third sizing pass with the gate rail at 0.92 vdd), and the tuning and matrix benches again on the final sizes (fourth pass, rail 0.92 vdd), which the table gives. With the final rail of 0.925 vdd the switch stress at ss_cold_hv, ff_cold_phigh and ff_cold_plow reads 1.938, 1.936 and 1.940 V. Every crossing started within 21.3 ns, reached a clock swing of 100% with a clock ratio of 1 and a prescaler ratio of 16, and held the pair's rest current between 2.92 and 3.10 mA.
+The tuning and matrix benches ran at the twelve crossings of `benches/crossings.toml` on the final sizes (fifth sizing pass, tree of 4ca033a, `signoff sim benches/crossings.toml tuning matrix_ac`, core extracted), which the table gives. Every crossing keeps f_low at most 2.30 GHz, f_high at least 2.60 GHz, the step under 4% and the switch stress under 1.95 V.
 
 | Crossing | Process, supply, temperature, passives | f_low (GHz) | f_high (GHz) | Step (%) | Switch stress (V) | Matrix Q |
 |---|---|---|---|---|---|---|
-| ss_cold_hv | ss, 1.98 V, -40 C, high | 2.0797 | 2.6407 | 3.57 | 1.927 | 37.4 |
-| ff_hot_lv | ff, 1.62 V, 85 C, low | 2.2765 | 2.7919 | 3.11 | 1.579 | 28.0 |
-| ss_hot | ss, 1.62 V, 85 C, high | 2.0706 | 2.6130 | 3.48 | 1.579 | 21.5 |
-| ss_cold_plow | ss, 1.62 V, -40 C, low | 2.2741 | 2.8024 | 3.36 | 1.586 | 37.4 |
-| ss_hot_plow | ss, 1.62 V, 85 C, low | 2.2772 | 2.7848 | 3.21 | 1.582 | 26.9 |
-| ff_cold_phigh | ff, 1.98 V, -40 C, high | 2.0807 | 2.6494 | 3.61 | 1.926 | 48.9 |
-| ff_hot_phigh | ff, 1.98 V, 85 C, high | 2.0739 | 2.6315 | 3.58 | 1.910 | 26.4 |
-| tt_cold_plow | tt, 1.80 V, -40 C, low | 2.2831 | 2.8124 | 3.26 | 1.760 | 50.6 |
-| tt_hot_plow | tt, 1.80 V, 85 C, low | 2.2792 | 2.7931 | 3.18 | 1.758 | 33.0 |
-| tt_cold_phigh | tt, 1.80 V, -40 C, high | 2.0749 | 2.6382 | 3.58 | 1.754 | 40.2 |
-| tt_hot_phigh | tt, 1.80 V, 85 C, high | 2.0736 | 2.6214 | 3.51 | 1.752 | 26.3 |
-| ff_cold_plow | ff, 1.98 V, -40 C, low | 2.2884 | 2.8243 | 3.21 | 1.930 | 61.6 |
+| ss_cold_hv | ss, 1.98 V, -40 C, high | 2.0864 | 2.6506 | 3.56 | 1.905 | 38.0 |
+| ff_hot_lv | ff, 1.62 V, 85 C, low | 2.2839 | 2.8079 | 3.25 | 1.563 | 28.4 |
+| ss_hot | ss, 1.62 V, 85 C, high | 2.0778 | 2.6265 | 3.50 | 1.569 | 21.9 |
+| ss_cold_plow | ss, 1.62 V, -40 C, low | 2.2765 | 2.8086 | 3.42 | 1.567 | 38.1 |
+| ss_hot_plow | ss, 1.62 V, 85 C, low | 2.2822 | 2.7999 | 3.33 | 1.567 | 27.4 |
+| ff_cold_phigh | ff, 1.98 V, -40 C, high | 2.0901 | 2.6625 | 3.64 | 1.903 | 49.7 |
+| ff_hot_phigh | ff, 1.98 V, 85 C, high | 2.0880 | 2.6522 | 3.58 | 1.899 | 26.8 |
+| tt_cold_plow | tt, 1.80 V, -40 C, low | 2.2875 | 2.8217 | 3.34 | 1.736 | 51.4 |
+| tt_hot_plow | tt, 1.80 V, 85 C, low | 2.2865 | 2.8090 | 3.28 | 1.732 | 33.5 |
+| tt_cold_phigh | tt, 1.80 V, -40 C, high | 2.0807 | 2.6473 | 3.60 | 1.735 | 40.8 |
+| tt_hot_phigh | tt, 1.80 V, 85 C, high | 2.0839 | 2.6382 | 3.52 | 1.733 | 28.2 |
+| ff_cold_plow | ff, 1.98 V, -40 C, low | 2.2947 | 2.8360 | 3.30 | 1.904 | 62.4 |
 
-The trim bench ran at every crossing on the tree of 40f4efc (`make crossings`, extracted core). The calibration chose code 2 at the crossings with MIM high and code 5 at those with MIM low, and the chosen code lay between 0.09% (ff_cold_plow) and 1.38% (ff_cold_phigh) from 2.44 GHz, with no error raised. The model's band edges there agree with the tuning table above within 0.3%.
+The other main benches (rest, whole, startup, trim) ran at all twelve crossings on the final circuit (tree of 6b6d71f, `signoff sim benches/crossings.toml rest whole startup trim`, core extracted, 12 minutes on 8 cores). Every crossing started within 66.9 ns (ss_cold_plow; 57.3 ns at ss_hot), reached a clock swing of 100% with a clock ratio of 1 and a prescaler ratio of 16, and held the pair's rest current between 3.09 and 3.20 mA. The calibration chose code 2 with MIM high and code 5 with MIM low (code 3 at ff_cold_phigh), within 1.64% of 2.44 GHz, with no error raised.
 
-The shortest benches of the drawn blocks ran at ss_cold with 1.98 V and with 85 C, and at ff_hot with 1.62 V and with -40 C (extracted): pair_dc read 1.73, 3.21, 8.55 and 7.62 mA, and tail_dc 2.923 to 2.929 mA. The rows that once missed at a crossing are kept in `signoff/crossings.toml`, which CI runs: f_high at ss_hot and ff_hot_phigh, f_low at ss_cold_plow and ff_cold_plow, switch stress at ss_cold_hv and ff_cold_plow, the step at all five, start-up and matrix Q at ss_hot. The matrix Q at the hot crossings (21.6 at ss_hot) is below the project's own 30 and stays open.
+The standby bench, the shortest of the whole IP, ran at all twelve crossings on the tree of 4ca033a (core extracted): the supply current with en low was at most 1.01 uA (ff_hot_phigh), 0.51 uA at ff_hot_lv and under 0.11 uA elsewhere, with clkp, clkn and div under 74 uV.
+
+The shortest benches of the drawn and changed blocks ran at ss_cold with 1.98 V (ss_cold_hv) and with low passives (ss_cold_plow), and at ff_hot with 1.62 V (ff_hot_lv) and with high passives (ff_hot_phigh): tail_dc read 3.02 to 3.07 mA and tail_wake at least 99.35% (extracted tail), the nbias noise at 1 MHz 7.0 to 10.4 nV/rtHz, the tail noise 0.066 to 0.076 nA/rtHz, the buffer's swing at least 103.2% and the prescaler's ratio 16 (schematic). pair_dc, on the unchanged pair, read 1.73, 3.21, 8.55 and 7.62 mA at ss_cold with 1.98 V and with 85 C and at ff_hot with 1.62 V and with -40 C. The rows that once missed at a crossing are kept in `signoff/crossings.toml`, which CI runs: f_high at ss_hot and ff_hot_phigh, f_low at ss_cold_plow and ff_cold_plow, switch stress at ss_cold_hv and ff_cold_plow, the step at all five, start-up and matrix Q at ss_hot. The matrix Q at the hot crossings (21.9 at ss_hot, 26.8 to 28.4 at ff_hot_lv, ss_hot_plow, ff_hot_phigh and tt_hot_phigh) is below the project's own 30; the row at ss_hot stays open in `signoff/pending`.
 
 ## Getting started
 
@@ -114,7 +122,7 @@ Run the tests, the unit tests of the measurements and then `signoff run` on ever
 make test
 ```
 
-`make layout` draws vco_pair, vco_tail and vco_matrix with Magic (`layout/*.tcl`), extracts each with `signoff extract` and folds its parallel fingers into `build/merged/` (`tools/merge_fingers.py`), which the oscillator benches simulate. `make test` does this first. Any bench runs alone at any corner, for example `make tuning CORNER=ss_cold`. The block benches (`make buffer`, `make prescaler`, `make matrix_stress`, `make tanknoise`, `make pair_rest`, `make bias_noise`) use `benches/blocks.toml` and are not part of the sign-off. `make crossings` runs the main benches at every crossing of `benches/crossings.toml` and the tuning and matrix runs at the sign-off corners, about two CPU-hours. `make cases` turns those runs into `tools/matrix_cases.csv`, and `make search` sizes the matrix from it and writes the MIM lines of `ip/vco_matrix.spice`, which the matrix layout reads.
+`make layout` draws vco_pair, vco_tail and vco_matrix with Magic (`layout/*.tcl`), extracts each with `signoff extract` and folds its parallel fingers into `build/merged/` (`tools/merge_fingers.py`), which the oscillator benches simulate. `make test` does this first. Any bench runs alone at any corner, for example `make tuning CORNER=ss_cold`. The block benches (`make buffer`, `make prescaler`, `make matrix_stress`, `make tanknoise`, `make pair_rest`, `make bias_noise`, `make tail_noise`) use `benches/blocks.toml` and are not part of the sign-off. `make tail_dc` and `make tail_wake` run the extracted tail's own benches. `make crossings` runs the main benches at every crossing of `benches/crossings.toml` and the tuning and matrix runs at the sign-off corners, about two CPU-hours. `make cases` turns those runs into `tools/matrix_cases.csv`, and `make search` sizes the matrix from it and writes the MIM lines of `ip/vco_matrix.spice`, which the matrix layout reads.
 
 `make model` and `make trim` run the model's benches at one corner, `make logic` the calibration testbenches, and `make flow` the OpenROAD flow on vco_cal. After a sign-off run, `make plots LABEL="signoff run of 1a2b3c4"` draws the datasheet's curves from it, and `make calibration-cases LABEL=...` writes the model's code frequencies at tt, ss_cold and ff_hot into `tests/cases/`, which the calibration testbench reads.
 
@@ -126,37 +134,64 @@ Each block is one SPICE subcircuit in `ip/`. A hierarchy file holds only its own
 |---|---|---|
 | coil_2n | p n | 2 nH with 3.02 ohm in series and 40 fF from each end to substrate, the only ideal element |
 | vco_pair | vdd tankp tankn tail nbias vss | lvt nfet pair (96 um) in deep n-well with AC-coupled gates, pfet pair (240 um), drawn |
-| vco_bias | vdd nbias vss | gate bias of the nfet pair, a replica finger fed from vdd through poly |
-| vco_tail | iref tail vss | nfet_01v8 mirror 1:32 at l = 0.5 um, with dummies, drawn |
-| vco_matrix | tankp tankn b0 b1 b2 vdd vss | MIM branches, nfet_01v8 switches, bias network and gate drivers, drawn |
-| vco_buffer | in out vdd vss | AC-coupled self-biased inverter, second inverter and CLK driver |
-| vco_prescaler | inp inn div vdd vss | self-biased input stage with a dummy on inn, four TSPC divide-by-2 stages |
+| vco_bias | vdd nbias en vss | gate bias of the nfet pair, a replica finger fed from vdd through poly, cut by an hvt switch in standby |
+| vco_tail | iref tail en vdd vss | nfet_01v8 mirror 1:32 at l = 1.5 um with a filtered gate, its start-up bypass and enable, drawn |
+| vco_matrix | tankp tankn b0 b1 b2 en vdd vss | MIM branches, nfet_01v8 switches, bias network, gate drivers and their rail, drawn |
+| vco_buffer | in out en vdd vss | AC-coupled self-biased inverter with an hvt header, second inverter and CLK driver |
+| vco_prescaler | inp inn div en run vdd vss | self-biased input stage with a dummy on inn, four TSPC divide-by-2 stages, running while en and run are high |
 | vco_wires | tankp tankn tail vdd vss | estimated wire loads between the drawn blocks |
-| vco_core | vdd vss iref tankp tankn b0 b1 b2 | pair, bias, tail, matrix and wire loads |
-| vco_top | vdd vss iref tankp tankn b0 b1 b2 clkp clkn div | core, both buffers and the prescaler |
+| vco_core | vdd vss iref en tankp tankn b0 b1 b2 | pair, bias, tail, matrix and wire loads |
+| vco_top | vdd vss iref en tankp tankn b0 b1 b2 prescaler_en clkp clkn div | core, both buffers and the prescaler |
 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | in | 100 uA sunk into the tail's diode |
+| en | in | 1.8 V CMOS, high runs the oscillator, low powers it down |
 | b0, b1, b2 | in | band code, 1.8 V CMOS, code 0 is the highest frequency |
+| prescaler_en | in | 1.8 V CMOS from vco_cal, high runs the prescaler while en is high |
 | tankp, tankn | analog | tank nodes, where the coil connects |
-| clkp, clkn | out | buffered clocks to the divider flip-flops |
-| div | out | oscillator divided by 16 |
+| clkp, clkn | out | buffered clocks to the divider flip-flops, low with en low |
+| div | out | oscillator divided by 16, low while the prescaler is stopped |
 
 The pfet pair sets the tank common mode at vdd less its own VSG, and the nfet pair's gates are AC-coupled from the opposite tank node through 1 pF MIM capacitors and biased from nbias through 10 kohm. The nfet pair then follows nbias onto the tail node, so the tail mirror stays in saturation at 1.62 V and -40 C on slow transistors, where a pair cross-coupled in DC stacks both thresholds (about 1.55 V) above the tail. vco_bias places nbias one replica VGS above a poly divider's share of the supply, which rests the tail between about 0.29 V (ss_cold) and 0.53 V (ff_hot). A mirror of iref would carry the tail diode's flicker noise onto nbias, which moves the frequency by about -70 MHz/V, so the replica is fed through poly instead. The self-biased inverters of the buffer and prescaler use nfet_01v8_lvt and pfet_01v8_lvt, because standard devices have no gain at ss_cold. The matrix gate drivers run from a rail at 0.925 vdd, and off branch nodes rest at 0.41 of the supply, which keeps every switch terminal pair within 1.95 V at the top of the supply range.
 
 The MIM sizes of the matrix come from `tools/matrix_search.py`. It models each branch with its own drawable size, kit spread, switch off capacitance and met3 bottom plate, and evaluates 15 cases: the three sign-off corners, every transistor corner with MIM high and low at -40 C and 85 C, and two supply crossings. For each case `tools/fixed_capacitance.py` fits the rest of the tank as a line in the matrix's own capacitance from the tuning and matrix_ac runs of the extracted core (it falls by 3 to 8% of the matrix's capacitance, because the swing and so the pair's and inverter inputs' share change with the code), and the model is held to the extracted matrix's capacitance at every code. The search keeps 0.5% of margin on each band edge and minimizes the worst step.
+
+## Power-down and wake-up
+
+Drive en low to power the IP down. The tail's diode source opens and its output gates go to vss, the vco_bias feed is cut by an hvt switch and nbias goes to vss, the matrix's gate-rail divider and bit dividers are cut and every switch gate goes to vss, and the first inverter of each buffer and prescaler chain loses its header while its output is held at vss. clkp, clkn and div are then low. The code pins are only read while en is high, and vco_cal is not powered down by en, so a calibrated code survives a power-down.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| supply current with en low | 4.84 nA | 0.27 nA | 1.01 uA | standby bench, core extracted |
+| highest of clkp, clkn and div with en low | 74 uV (worst corner) | | | standby bench |
+| 90% of the final swing after en rises, worse of codes 0 and 7 | 71.2 ns | 103.0 ns | 51.0 ns | wake bench, core extracted |
+| tail current 200 ns after en rises, share of its settled value | 99.83% | 100.53% | 99.66% | tail_wake bench, tail extracted |
+
+The standby current is leakage. At ff_hot it comes mostly from the off standard pfets that hold the prescaler's and buffers' outputs low and from the matrix's gate drivers, and the row standby_current_corners holds it to 3 uA, about 2.5 times the sum of each block's own standby transient (1.13 uA). The standby bench starts from the operating point with en low, because a cold start would read the tank nodes creeping up to vdd through the pfet pair for tens of microseconds, and its post step fails if that operating point fell back to a transient one.
+
+The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail (a poly delay into a MIM, re-armed in standby) shorts the filter with an lvt switch for about 150 ns at tt, 184 ns at ss_cold and 115 ns at ff_hot, and a dummy switch driven in antiphase takes back its charge as it opens. A cold start with en tied to the supply behaves like a wake-up.
+
+## Prescaler enable
+
+vco_cal raises prescaler_en at the start edge and lowers it with done, so the prescaler runs only while a calibration counts. With prescaler_en low, a NAND of en and prescaler_en opens the headers of both input chains, holds their outputs and the divider's dynamic nodes low, and leaves the coupling capacitors and the dummy chain on the tank. The code is chosen with the prescaler running and used with it stopped, so the calshift bench runs codes 1 to 5 from their own operating points in both states and prints the change at the code nearest 2.44 GHz.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| frequency change when the prescaler stops, chosen code | 0.024% (code 3) | 0.017% (code 2) | 0.024% (code 5) |
+| supply current, prescaler running | 4.11 mA | 3.80 mA | 4.43 mA |
+| supply current, prescaler stopped | 3.77 mA | 3.56 mA | 3.99 mA |
 
 ## Layout
 
 | Block | Script | Size | Wiring (Magic, fF) | Picture |
 |---|---|---|---|---|
 | vco_pair | layout/vco_pair.tcl | 3752 um2 | 650 | doc/vco_pair.png |
-| vco_tail | layout/vco_tail.tcl | 470 um2 | 94 | doc/vco_tail.png |
-| vco_matrix | layout/vco_matrix.tcl | 47287 um2 | 2733 | doc/vco_matrix.png |
+| vco_tail | layout/vco_tail.tcl | 7984 um2 | 405 | doc/vco_tail.png |
+| vco_matrix | layout/vco_matrix.tcl | 49322 um2 | 3062 | doc/vco_matrix.png |
 
-Each script places the kit's device generators, draws the wires by hand, labels the ports on metal and writes `build/layout/CELL.gds`. The pair rows are in A B B A order with mirrored halves and end dummies, the lvt pair sits in deep n-well with its p-well ringed on tail, and tankp and tankn run as mirror images. The tail has its diode among the output fingers and a dummy at each end. The matrix halves mirror each other about the differential axis, the antiparallel series groups put equal bottom plates on xp and xn, each switch sits beside its branch, and the gate drive sits below a bus away from the tank spines. Each block has its own analog configuration (`signoff/vco_pair.toml`, `vco_tail.toml`, `vco_matrix.toml`) with DRC, LVS and one row on the extracted block.
+Each script places the kit's device generators, draws each wire at coordinates written in the script, labels the ports on metal and writes `build/layout/CELL.gds`. The pair rows are in A B B A order with mirrored halves and end dummies, the lvt pair sits in deep n-well with its p-well ringed on tail, and tankp and tankn run as mirror images. The tail has its diode in the middle of one row of 64 output fingers with a dummy at each end, the 24 poly bars of its gate filter and one-shot delay beside the row, and the enable, bypass and one-shot logic with the delay MIM below it. Its gate track runs between the bypass and its inverse, whose edges cancel. The matrix halves mirror each other about the differential axis, the antiparallel series groups put equal bottom plates on xp and xn, each switch sits beside its branch, and the gate drive sits below a bus away from the tank spines. Each block has its own analog configuration (`signoff/vco_pair.toml`, `vco_tail.toml`, `vco_matrix.toml`) with DRC, LVS and one row on the extracted block.
 
 Magic extracts every finger as its own device, and the oscillator benches took about 25 minutes of CPU a tuning run with 770 devices. `tools/merge_fingers.py` folds fingers that share all four nets and w and l into one instance with m, and `signoff/parts/oscillator.toml` gives that netlist as each drawn block's `extracted` view. On the tuning bench at tt, ss_cold and ff_hot the two netlists gave the same code frequencies within 0.002% (runs of the first drawn pass, outside CI), in about a sixth of the time. On matrix_ac their capacitance agrees within 1 fF at every code, and their Q within 7%, the folded netlist being the lower.
 
@@ -170,30 +205,35 @@ Magic also adds met4-over-met3 plate capacitance (84 aF/um2) across the area of 
 |---|---|---|
 | passive.sp | coil_2n, and vco_matrix at each code | differential admittance from 1.6 to 3.2 GHz |
 | active.sp | the pair side (vco_pair, vco_bias, vco_tail, vco_wires) and the load side (both vco_buffer, vco_prescaler, their flip-flops) | G(A) and C(A) of each side, driven differentially about a floating midpoint at 2.44 GHz with amplitude steps of 0.25 to 1.8 V |
-| noise.sp | the pair side at rest, its tank nodes shorted through a sense source | differential noise current of the pair near the carrier, and the noise on nbias from 10 kHz to 100 MHz |
+| noise.sp | the pair side at rest, its tank nodes shorted through a sense source, and vco_tail fed by the benches' reference mirror into a fixed tail voltage | differential noise current of the pair near the carrier, the noise on nbias, and the tail's noise current and its gain from iref, from 10 kHz to 100 MHz |
 
-The frequency of a code is where the susceptance of coil, matrix and both sides sums to zero, and its amplitude A (peak, differential) is where the pair's conductance cancels the loss of coil, matrix and loads. The two are solved in turn until they settle. The pair's capacitance rises from 0.39 to 0.54 pF with amplitude at tt, so a small-signal AC run would not do. A second drive run with nbias 20 mV higher gives the frequency's gain from nbias (K).
+The frequency of a code is where the susceptance of coil, matrix and both sides sums to zero, and its amplitude A (peak, differential) is where the pair's conductance cancels the loss of coil, matrix and loads. The two are solved in turn until they settle. The pair's capacitance rises from 0.39 to 0.54 pF with amplitude at tt, so a small-signal AC run would not do. A second drive run with nbias 20 mV higher gives the frequency's gain from nbias (K), and a third with the tail current stepped gives its gain from the tail current (K_tail).
 
-The phase noise is an estimate from Leeson's equation at the code nearest 2.44 GHz, L = 10 log[(2FkT/Ps)(1 + (f0 / 2 QL df)^2)], with Ps = A^2 / 2Rp, Rp and QL from the tank without the pair, and F = 1 + S_pair / (4kT/Rp). The FM from nbias noise, K^2 Sv / 2df^2, is added. The pair's noise is taken at rest, where every device conducts, and the upconversion of flicker noise is not modelled.
+The phase noise is an estimate from Leeson's equation at the code nearest 2.44 GHz, L = 10 log[(2FkT/Ps)(1 + (f0 / 2 QL df)^2)], with Ps = A^2 / 2Rp, Rp and QL from the tank without the pair, and F = 1 + S_pair / (4kT/Rp). The FM from nbias noise, K^2 Sv / 2df^2, and from the tail's noise current, K_tail^2 Si / 2df^2, are added, and pn_1m_dbc is the sum of the three terms. The pair's noise is taken at rest, where every device conducts, and the upconversion of flicker noise is not modelled.
 
-| Figure at tt | Model (signoff run of ce56698) | Budget of the plan |
+| Figure at tt | Model (CI run of @@RUN@@) | Budget of the plan |
 |---|---|---|
-| amplitude A | 1.22 V | 0.73 V |
-| Rp | 291 ohm | 180 ohm |
-| tank power Ps | 2.55 mW | 1 mW |
-| loaded Q | 9.19 | 6 |
-| noise factor F | 8.6 | 4 |
-| K, frequency gain from nbias | 71 MHz/V | |
-| nbias noise at 1 MHz | 8.8 nV/rtHz | |
-| Leeson term at 1 MHz | -122.9 dBc/Hz | -118.6 dBc/Hz |
-| nbias term at 1 MHz | -127.2 dBc/Hz | |
-| phase noise at 1 MHz, code 3 at 2.477 GHz | -121.6 dBc/Hz | |
+| amplitude A | 1.21 V | 0.73 V |
+| Rp | 264 ohm | 180 ohm |
+| tank power Ps | 2.77 mW | 1 mW |
+| loaded Q | 8.57 | 6 |
+| noise factor F | 8.09 | 4 |
+| K, frequency gain from nbias | 52.4 MHz/V | |
+| nbias noise at 1 MHz | 8.72 nV/rtHz | |
+| K_tail, frequency gain from the tail current | -26.1 MHz/mA | |
+| tail noise at 1 MHz | 0.075 nA/rtHz | |
+| Leeson term at 1 MHz | -123.2 dBc/Hz | -118.6 dBc/Hz |
+| nbias term at 1 MHz | -129.8 dBc/Hz | |
+| tail term at 1 MHz | -117.2 dBc/Hz | |
+| phase noise at 1 MHz, code 4, 2.401 GHz | -116.0 dBc/Hz | |
+
+The tail's noise is the benches' reference mirror's noise carried through the gate filter plus the mirror's own. Noise that your reference current carries beyond that reaches the tail multiplied by 0.295 at 1 MHz, and the model prints how much it may carry before the phase-noise row fails (iref_noise_limit_pa, 670 pA/rtHz at tt). `make iref-step` steps iref by 10 uA at code 3 on the whole oscillator (core extracted) and compares the frequency change with the model's gain from iref. At tt it read -0.864 MHz/uA on the transistors against -0.712 MHz/uA in the model (`make iref-step` on the tree of 8e1bc46, 170 s of CPU, against the model bench of the CI run of @@RUN@@ at code 4, the code nearest 2.44 GHz). The transistors give 1.7 dB more gain than the model; the step runs at code 3, 3% higher in frequency, which explains only a few percent of it.
 
 The model bench (`benches/model.py`) also runs the tuning deck on the same cells and prints each code's model and transistor frequency, f_error_pct (the largest difference) and pn_1m_dbc. With 100 fF added across the tank in both (`make shift`, `benches/shift.toml`), the model's shift and the tuning bench's shift are compared code by code. On the tree of 40f4efc at tt (extracted core) code 0 moved by -2.651% in the model and -2.621% on the transistors, code 7 by -1.835% and -1.820%, and no code differed by more than 0.037 points, so the model holds the fixed capacitance of the benches.
 
 ## Calibration
 
-vco_cal (`rtl/vco_cal.sv`) picks the band code at power-up. It counts div, the oscillator divided by 16, against the 32 MHz reference over a window of 128 reference cycles (4 us), in which 2.44 GHz gives 610 counts and one count is 0.16%. It tries codes 0 to 7 in turn and keeps the code whose count lies nearest 610, the lower code on a tie.
+vco_cal (`rtl/vco_cal.sv`) picks the band code at power-up. It counts div, the oscillator divided by 16, against the 32 MHz reference over a window of 128 reference cycles (4 us), in which 2.44 GHz gives 610 counts and one count is 0.16%. It tries codes 0 to 7 in turn and keeps the code whose count lies nearest 610, the lower code on a tie. It raises prescaler_en at the start edge and lowers it with done, so the prescaler draws current and loads the tank differently only while a calibration counts.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -204,6 +244,7 @@ vco_cal (`rtl/vco_cal.sv`) picks the band code at power-up. It counts div, the o
 | code | out | 3 | band code to b2, b1 and b0, 3 after reset |
 | done | out | 1 | high from the end of a calibration until the next start or reset |
 | error | out | 1 | high with done when the calibration failed and the reset code was loaded |
+| prescaler_en | out | 1 | high from the start edge until done, low in reset, runs the prescaler |
 
 | Step of each code | Reference cycles |
 |---|---|
@@ -216,7 +257,7 @@ vco_cal (`rtl/vco_cal.sv`) picks the band code at power-up. It counts div, the o
 
 The window enable reaches the div domain through a two-flop synchronizer, and a 12-bit saturating counter counts div while it is high. A reference-domain register clears the counter and the synchronizer asynchronously during the settle step, because a stopped div could clear neither. The count is read only after the window has closed and the synchronizer has drained, so it is static when it is sampled. A count outside 480 to 760 (1.92 to 3.04 GHz) is not an oscillator at any code. When any count lies outside that range, or the best count lies more than 15 counts (2.5%) from 610, vco_cal loads the reset code 3 and raises error with done.
 
-`benches/cal_tb.sv` checks vco_cal against a behavioural oscillator (`benches/cal_oscillator.sv`) that toggles div at each code's frequency divided by 16. Its cases are the model's code frequencies at tt, ss_cold and ff_hot, div held low, held high and divided by 3, a reset in the middle of a search, bands below and above 2.44 GHz, a tie on exact counts, the tolerance and range edges, windows one cycle short and long, and start held high. `benches/cal_reset_tb.sv` checks in Icarus that no output is unknown during and after reset, with div running, undriven and unknown. Both run in the logic bench (`make logic`). The trim bench (`benches/trim.py`) solves the model's code frequencies at the corner from its block simulations and runs one calibration on them in Icarus, and prints error_pct, the distance of the chosen code from 2.44 GHz.
+`benches/cal_tb.sv` checks vco_cal against a behavioural oscillator (`benches/cal_oscillator.sv`) that toggles div at each code's frequency divided by 16. Its cases are the model's code frequencies at tt, ss_cold and ff_hot, div held low, held high and divided by 3, a reset in the middle of a search, bands below and above 2.44 GHz, a tie on exact counts, the tolerance and range edges, windows one cycle short and long, and start held high. `benches/cal_reset_tb.sv` checks in Icarus that no output is unknown during and after reset, with div running, undriven and unknown. Both run in the logic bench (`make logic`). The trim bench (`benches/trim.py`) solves the model's code frequencies at the corner from its block simulations and runs one calibration on them in Icarus, and prints error_pct, the distance from 2.44 GHz of the code that vco_cal left loaded, and cal_error, which the row trim_error holds at 0. A calibration that never raises done fails the bench.
 
 ## Flow
 
@@ -244,13 +285,16 @@ Each slack is the worse of the slow and the fast corner. OpenSTA in openroad (`f
 |---|---|---|
 | whole | cold start at code 7, then code 0 at 100 ns, toggling flip-flops on clkp, clkn and div | clock_swing_pct, clock_ratio, idd_ma, freq_ghz, prescaler_ratio, flipflop_ratio, flipflop_stuck |
 | startup | two cold starts, at code 7 and code 0 | t90_ns, final swing |
-| tuning | code 0 for 100 ns, then codes 1 to 7 for 30 ns each | f_code*_ghz, f_low_ghz, f_high_ghz, step_max_pct, switch_stress_v |
+| tuning | each code for 50 ns from its own operating point, read from 32 to 50 ns | f_code*_ghz, f_low_ghz, f_high_ghz, step_max_pct, switch_stress_v, settle_drift_pct, terminal_shift_v |
 | pushing | code 3, supply stepped 0.1 V toward 1.8 V | mhz_per_v |
 | rest | pair, bias and tail at rest with the coil | pair_ma, tail_v, common_v, nbias_v |
+| standby | en low, from the operating point, 2 us | idd_ua, output_v, reference_ua |
+| wake | en rises at 5 ns with the supply up, at code 7 and then code 0 | t90_ns, final swing |
+| calshift | codes 1 to 5, each from its operating point with the prescaler running and then stopped | shift_pct, code, idd_running_ma, idd_stopped_ma |
 | matrix_op | operating point of the matrix at all eight codes | vgs_on_min, shared_max_v |
 | matrix_ac | differential C and Q of the matrix at 2.4 GHz | c_code*_pf, q_code*, q_min |
 | model | the model's block simulations, then the tuning deck on the same cells (command) | f_model_code*_ghz, f_transistor_code*_ghz, f_error_pct, pn_1m_dbc, amplitude_v, tank_power_mw, loaded_q, noise_factor |
-| trim | the model's code frequencies into vco_cal in Icarus (command) | f_model_code*_ghz, code, cal_error, error_pct |
+| trim | the model's code frequencies into vco_cal in Icarus (command); error_pct is the loaded code's distance, cal_error fails trim_error when vco_cal raises error, and a missing done fails the run | f_model_code*_ghz, code, cal_error, error_pct |
 | logic | cal_tb and cal_reset_tb in Icarus (command, no corners) | failures, unknown_outputs |
 | flow | the stock OpenROAD flow on vco_cal, timed at the slow and fast corners (command, no corners) | violations, setup_slack_ns, hold_slack_ns |
 
@@ -260,7 +304,7 @@ A cold start ramps vdd and iref from zero over 10 ns. A seeded trrandom current 
 
 ## Open items
 
-`signoff/pending` lists every figure not met and every part not built yet, and CI prints it before the sign-off. It holds the matrix Q at the hot crossings (21.6 at ss_hot against the project's own 30).
+`signoff/pending` lists every figure not met and every part not built yet, and CI prints it before the sign-off. It holds the matrix Q at the hot crossings (21.9 at ss_hot against the project's own 30), the stretch row pushing, which the filtered tail raised above 30 MHz/V at ff_hot (`doc/failures/pushing-filtered-tail.md`), and CI's wall time, about 45 minutes against the aim of 30 (ci.wall_time, `doc/failures/ci-time.md`). Beyond the specification, the calibration has not yet run on the transistors (design review D3), and vco_bias, the buffers, the prescaler and the wires between blocks are not drawn (D4). matrix_q rests on the sign of a zero drain voltage in the kit's model (`doc/failures/measurements.md`).
 
 ## Planted faults
 
@@ -268,8 +312,9 @@ A cold start ramps vdd and iref from zero over 10 ns. A seeded trrandom current 
 |---|---|---|
 | the tail diode's drain left unconnected in the layout | tests/faults/tail_diode_open.patch | LVS of signoff/vco_tail.toml |
 | vco_bias's feed resistor returned to vss | tests/faults/bias_feed_rail.patch | rest_current in signoff/vco.toml |
-| the tank-to-tank wire load entered as 1p for 10f, which moves every code of the model below 2.25 GHz | tests/faults/tank_wire_unit.patch | trim in signoff/vco.toml |
+| the tank-to-tank wire load entered as 1p for 10f, which moves every code of the model below 2.25 GHz | tests/faults/tank_wire_unit.patch | trim and trim_error in signoff/vco.toml (two entries) |
 | vco_cal keeps the higher code on a tie | tests/faults/cal_tie_rule.patch | logic_bench in signoff/vco.toml |
+| the buffer's first p device left on vdd beside its header, so the stage stays powered with en low | tests/faults/buffer_header_on.patch | standby_current in signoff/vco.toml |
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # dervish-tank datasheet
 
-dervish-tank is a 2.4 GHz LC oscillator for the local oscillator of a low-power radio on SKY130 (sky130A) at 1.8 V. A complementary cross-coupled pair (nfet_01v8_lvt and pfet_01v8) drives a tank made of your 2 nH differential coil and a 3-bit series-parallel switched MIM matrix, which tunes it coarsely over 2.30 to 2.60 GHz at every corner with steps of at most 4%. An NMOS tail sets the pair's current at 32 times the reference current that you supply. An inverter buffer on each side drives the CLK pin of a sky130_fd_sc_hd flip-flop, the first stage of your divider, and a transistor prescaler divides the oscillator by 16 for the calibration logic vco_cal, which picks the band code nearest 2.44 GHz at power-up.
+dervish-tank is a 2.4 GHz LC oscillator for the local oscillator of a low-power radio on SKY130 (sky130A) at 1.8 V. A complementary cross-coupled pair (nfet_01v8_lvt and pfet_01v8) drives a tank made of your 2 nH differential coil and a 3-bit series-parallel switched MIM matrix, which tunes it coarsely over 2.30 to 2.60 GHz at every corner with steps of at most 4%. An NMOS tail sets the pair's current at 32 times the reference current that you supply. An inverter buffer on each side drives the CLK pin of a sky130_fd_sc_hd flip-flop, the first stage of your divider, and a transistor prescaler divides the oscillator by 16 for the calibration logic vco_cal, which picks the band code nearest 2.44 GHz at power-up. The en pin powers the IP down between the bursts of a duty-cycled radio, and the prescaler runs only while vco_cal counts.
 
 Every figure below names the run that made it and whether it comes from the extracted layout, the schematic, the model or the RTL. "Core extracted" means that vco_pair, vco_tail and vco_matrix are simulated as extracted by Magic (capacitance only) and the buffers, prescaler, vco_bias, coil and estimated wire loads as schematics with junction areas.
 
@@ -29,12 +29,15 @@ Every figure below names the run that made it and whether it comes from the extr
 | vdd, vss | supply | 1.62 to 1.98 V for the core, buffers and prescaler |
 | iref | in | 100 uA, sunk into the tail's diode |
 | tankp, tankn | analog | tank nodes, where the coil connects |
+| en | in | 1.8 V CMOS, high runs the oscillator, low powers it down |
 | b0, b1, b2 | in | band code from vco_cal, 1.8 V CMOS, code 0 is the highest frequency |
-| clkp, clkn | out | buffered clocks, each to the CLK pin of one sky130_fd_sc_hd flip-flop |
-| div | out | oscillator divided by 16, to vco_cal |
+| prescaler_en | in | from vco_cal, 1.8 V CMOS, high runs the prescaler while en is high |
+| clkp, clkn | out | buffered clocks, each to the CLK pin of one sky130_fd_sc_hd flip-flop, low with en low |
+| div | out | oscillator divided by 16, to vco_cal, low while the prescaler is stopped |
 | ref_clk | in | 32 MHz reference of vco_cal |
 | rst_n, start | in | reset (active low) and start of vco_cal, synchronous to ref_clk |
 | done, error | out | end of a calibration, and its failure |
+| prescaler_en (vco_cal) | out | high from the start edge until done, to the prescaler_en pin |
 
 ## Operating conditions
 
@@ -49,9 +52,19 @@ Every figure below names the run that made it and whether it comes from the extr
 
 The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, MIM and resistors high) and ff_hot (ff, 1.98 V, 85 C, MIM and resistors low). Twelve crossings of process, supply, temperature and passives were run outside CI, and the rows that once missed at one are kept in a configuration of their own (crossings below).
 
+## Operating modes
+
+| Mode | en | prescaler_en | Supply current at tt | Outputs |
+|---|---|---|---|---|
+| standby | low | either | 4.84 nA | clkp, clkn and div low |
+| calibrating | high | high | 4.11 mA | clocks and div running |
+| running | high | low | 3.77 mA | clocks running, div low |
+
+With en low every bias path is open and the self-biased inverters have their headers open, so the IP draws only leakage: 4.84 nA at tt, 0.27 nA at ss_cold and 1.01 uA at ff_hot (standby bench of the CI run of @@RUN@@, core extracted). The code pins are only read while en is high, and vco_cal is not powered down by en, so the calibrated code survives a power-down. Raise en with the supply and iref already up. The oscillator then reaches 90% of its final swing within 103 ns at every corner, at the codes of lowest and highest frequency (wake bench). A one-shot shorts the tail's gate filter for the first 115 to 184 ns, so the tail is at its current within 200 ns of en rising even after a standby of only 60 ns.
+
 ## Electrical characteristics
 
-The table gives every row of the specification and the project's own rows, from `spec/values.csv` of the signoff run of ce56698 in a fresh clone (CI, 20 minutes 50 seconds of wall time on 8 cores). Min and Max are taken over the three corners (or the 8 mismatch samples at tt), and Typ at tt. The rows from prescaler_ratio on are the project's own. "Core extracted" is what signoff labels "schematic" in its values, because those benches hold schematic blocks beside the extracted ones. The logic and flow rows have no process corner and are listed at tt.
+The table gives every row of the specification and the project's own rows, from `spec/values.csv` of the CI run of @@RUN@@ in a fresh clone (@@CI_MIN@@ of wall time on 8 cores). Min and Max are taken over the three corners (or the 8 mismatch samples at tt), and Typ at tt. The rows from prescaler_ratio on are the project's own. "Core extracted" is what signoff labels "schematic" in its values, because those benches hold schematic blocks beside the extracted ones. The logic and flow rows have no process corner and are listed at tt.
 
 <!-- generated by tools/datasheet_table.py from build/signoff/vco/spec/values.csv of the signoff run of ce56698 -->
 | Row | Limit | Min | Typ (tt) | Max | Unit | Where | Source |
@@ -103,12 +116,12 @@ Code frequencies in GHz from the tuning bench (core extracted) and from the mode
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt, transistors | 2.7131 | 2.6285 | 2.5478 | 2.4746 | 2.3948 | 2.3207 | 2.2465 | 2.1752 |
-| tt, model | 2.7173 | 2.6320 | 2.5512 | 2.4766 | 2.3983 | 2.3213 | 2.2467 | 2.1733 |
-| ss_cold, transistors | 2.6272 | 2.5376 | 2.4532 | 2.3759 | 2.2927 | 2.2145 | 2.1385 | 2.0657 |
-| ss_cold, model | 2.6267 | 2.5368 | 2.4525 | 2.3728 | 2.2932 | 2.2124 | 2.1354 | 2.0623 |
-| ff_hot, transistors | 2.8046 | 2.7239 | 2.6456 | 2.5746 | 2.4958 | 2.4238 | 2.3507 | 2.2809 |
-| ff_hot, model | 2.8042 | 2.7247 | 2.6467 | 2.5750 | 2.4997 | 2.4248 | 2.3510 | 2.2814 |
+| tt, transistors | 2.7262 | 2.6426 | 2.5580 | 2.4789 | 2.3974 | 2.3269 | 2.2534 | 2.1822 |
+| tt, model | 2.7333 | 2.6488 | 2.5629 | 2.4828 | 2.4007 | 2.3285 | 2.2537 | 2.1822 |
+| ss_cold, transistors | 2.6315 | 2.5436 | 2.4556 | 2.3731 | 2.2901 | 2.2162 | 2.1405 | 2.0677 |
+| ss_cold, model | 2.6416 | 2.5518 | 2.4631 | 2.3801 | 2.2948 | 2.2208 | 2.1444 | 2.0708 |
+| ff_hot, transistors | 2.8228 | 2.7429 | 2.6607 | 2.5842 | 2.5028 | 2.4341 | 2.3614 | 2.2915 |
+| ff_hot, model | 2.8224 | 2.7437 | 2.6616 | 2.5844 | 2.5031 | 2.4344 | 2.3602 | 2.2897 |
 
 The frequency falls with the code at these corners. The calibration picks a code by its count, so it does not rely on that order.
 
@@ -116,35 +129,41 @@ The frequency falls with the code at these corners. The calibration picks a code
 
 ## Start-up
 
-The oscillator starts from a cold supply ramp (vdd and iref rising over 10 ns) within 18.2 ns to 90% of its final swing at every corner, at the codes of lowest and highest frequency.
+The oscillator starts from a cold supply ramp (vdd, iref and en rising over 10 ns) within 61.6 ns to 90% of its final swing at every corner, at the codes of lowest and highest frequency: 51.3 ns at tt, 61.6 ns at ss_cold and 50.1 ns at ff_hot (startup bench of the CI run of @@RUN@@, core extracted). The tail's gate then charges through the one-shot's bypass as at a wake-up, and the start-up takes about as long as a wake-up (wake bench, 51 to 103 ns). Before the tail's gate was filtered it took 18.2 ns.
 
 ![Start-up at the extreme codes](startup.png)
 
 ## Phase noise
 
-The phase noise is an estimate, not a simulation of the oscillating circuit, because ngspice has no periodic noise analysis. It comes from Leeson's equation with the tank's loaded Q, its loss and the swing taken from the model's block simulations of the transistors, and the noise factor from .noise of the biased pair at rest, with the FM from the noise on nbias added.
+The phase noise is an estimate, not a simulation of the oscillating circuit, because ngspice has no periodic noise analysis. It comes from Leeson's equation with the tank's loaded Q, its loss and the swing taken from the model's block simulations of the transistors, and the noise factor from .noise of the biased pair at rest. The FM from the noise on nbias and from the tail's noise current is added, each through the frequency's gain from a drive run with that quantity stepped. The tail's noise is taken from .noise of vco_tail fed by the benches' reference mirror, whose gate filter (2.5 Mohm into the output's 5.4 pF, a corner near 12 kHz) passes 0.3 of the reference's noise at 1 MHz.
 
-| Figure (model bench of the signoff run of ce56698, code nearest 2.44 GHz) | tt | ss_cold | ff_hot |
+| Figure (model bench of the CI run of @@RUN@@, code nearest 2.44 GHz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code, frequency | 3, 2.4766 GHz | 2, 2.4525 GHz | 5, 2.4248 GHz |
-| amplitude, peak differential | 1.22 V | 1.18 V | 1.13 V |
-| Rp of the tank without the pair | 291 ohm | 287 ohm | 262 ohm |
-| tank power Ps | 2.55 mW | 2.42 mW | 2.43 mW |
-| loaded Q | 9.19 | 9.14 | 8.41 |
-| noise factor F | 8.6 | 8.6 | 7.7 |
-| frequency gain from nbias | 71 MHz/V | 99 MHz/V | 48 MHz/V |
-| noise on nbias at 1 MHz | 8.8 nV/rtHz | 8.0 nV/rtHz | 9.2 nV/rtHz |
-| Leeson term at 1 MHz | -122.9 dBc/Hz | -123.9 dBc/Hz | -121.9 dBc/Hz |
-| nbias term at 1 MHz | -127.2 dBc/Hz | -125.1 dBc/Hz | -130.2 dBc/Hz |
-| phase noise at 1 MHz (estimate) | -121.6 dBc/Hz | -121.4 dBc/Hz | -121.3 dBc/Hz |
+| code, frequency | code 4, 2.401 GHz | code 2, 2.463 GHz | code 5, 2.434 GHz |
+| amplitude, peak differential | 1.21 V | 1.25 V | 1.20 V |
+| Rp of the tank without the pair | 264 ohm | 290 ohm | 263 ohm |
+| tank power Ps | 2.77 mW | 2.69 mW | 2.71 mW |
+| loaded Q | 8.57 | 9.17 | 8.43 |
+| noise factor F | 8.09 | 8.87 | 7.88 |
+| frequency gain from nbias | 52.4 MHz/V | 66.4 MHz/V | 47.4 MHz/V |
+| noise on nbias at 1 MHz | 8.72 nV/rtHz | 7.89 nV/rtHz | 9.16 nV/rtHz |
+| frequency gain from the tail current | -26.1 MHz/mA | -22.7 MHz/mA | -27.1 MHz/mA |
+| tail noise current at 1 MHz | 0.075 nA/rtHz | 0.072 nA/rtHz | 0.077 nA/rtHz |
+| Leeson term at 1 MHz | -123.2 dBc/Hz | -124.2 dBc/Hz | -122.2 dBc/Hz |
+| nbias term at 1 MHz | -129.8 dBc/Hz | -128.6 dBc/Hz | -130.3 dBc/Hz |
+| tail term at 1 MHz | -117.2 dBc/Hz | -118.8 dBc/Hz | -116.6 dBc/Hz |
+| phase noise at 1 MHz (estimate) | -116.0 dBc/Hz | -117.3 dBc/Hz | -115.4 dBc/Hz |
+| noise that iref may carry at 1 MHz | 670 pA/rtHz | 1211 pA/rtHz | 550 pA/rtHz |
 
-The specification holds the phase noise at tt only (at most -108 dBc/Hz, stretch -114). Over the eight codes at tt the estimate lies between -120.9 dBc/Hz (code 0) and -121.7 dBc/Hz (code 6).
+The specification holds the phase noise at tt only (at most -108 dBc/Hz, stretch -114). The last row is the noise current that iref may carry at 1 MHz beyond the benches' reference before the estimate reaches -108 dBc/Hz. Feed iref from a source quieter than that, because the tail mirrors it 1:32 through the filter.
+
+The model's gain from iref was checked on the transistors at tt with `make iref-step` (iref stepped by 10 uA at code 3, core extracted), which read -0.864 MHz/uA against -0.712 MHz/uA in the model (`make iref-step` on the tree of 8e1bc46, 170 s of CPU, against the model bench of the CI run of @@RUN@@ at code 4, the code nearest 2.44 GHz). The transistors give 1.7 dB more gain than the model; the step runs at code 3, 3% higher in frequency, which explains only a few percent of it.
 
 ![Phase-noise estimate](phase_noise.png)
 
 ## Calibration
 
-Assert rst_n low while the supply and the reference settle. After reset code is 3, near the middle of the band, so the oscillator runs while vco_cal waits. A rising edge of start begins a calibration. vco_cal then drives codes 0 to 7 in turn, lets each settle for 32 reference cycles, counts div for 128 reference cycles (4 us, 610 counts at 2.44 GHz, 0.16% a count) and keeps the code nearest 610, the lower one on a tie. It then drives that code and raises done about 1340 reference cycles (41.9 us) after start. If a count lies outside 480 to 760 (div stopped or not divided by 16) or the best code lies more than 2.5% from 2.44 GHz, it drives code 3 and raises error with done.
+Assert rst_n low while the supply and the reference settle. After reset code is 3, near the middle of the band, so the oscillator runs while vco_cal waits. Hold en high during a calibration. A rising edge of start begins it, and vco_cal raises prescaler_en with it, so the prescaler wakes during the first settle step. vco_cal then drives codes 0 to 7 in turn, lets each settle for 32 reference cycles, counts div for 128 reference cycles (4 us, 610 counts at 2.44 GHz, 0.16% a count) and keeps the code nearest 610, the lower one on a tie. It then drives that code, lowers prescaler_en and raises done about 1340 reference cycles (41.9 us) after start. If a count lies outside 480 to 760 (div stopped or not divided by 16) or the best code lies more than 2.5% from 2.44 GHz, it drives code 3 and raises error with done.
 
 | Step of each code | Reference cycles |
 |---|---|
@@ -157,7 +176,7 @@ The figure shows one calibration in Icarus on the model's code frequencies at tt
 
 ![One calibration at tt](calibration.png)
 
-On the model's code frequencies of that run the calibration chose code 3 at tt (1.50% from 2.44 GHz), code 2 at ss_cold (0.51%) and code 5 at ff_hot (0.62%), with no error (trim bench). At the twelve crossings, on the tree of 40f4efc, it chose code 2 with MIM high and code 5 with MIM low, within 1.38% of 2.44 GHz. The logic went through the stock OpenROAD flow on sky130hd with no routing, DRC or antenna violation, and with 0.54 ns of setup slack and 0.11 ns of hold slack at the worse of ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate (flow bench).
+On the model's code frequencies of the CI run of @@RUN@@ the calibration chose code 4 at tt (1.61% from 2.44 GHz), code 2 at ss_cold (0.95%) and code 5 at ff_hot (0.23%), with no error (trim bench). At the twelve crossings (tree of 6b6d71f) it chose code 2 with MIM high and code 5 with MIM low (code 3 at ff_cold_phigh), within 1.64% of 2.44 GHz, with no error. The logic went through the stock OpenROAD flow on sky130hd with no routing, DRC or antenna violation, and with 0.66 ns of setup slack and 0.14 ns of hold slack at the worse of ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate (flow bench).
 
 ## Layout
 
@@ -166,20 +185,23 @@ The pair, the tail and the matrix are drawn by Magic scripts from the kit's devi
 | Block | Area | Picture |
 |---|---|---|
 | vco_pair | 3752 um2 | ![vco_pair](vco_pair.png) |
-| vco_tail | 470 um2 | ![vco_tail](vco_tail.png) |
-| vco_matrix | 47287 um2 | ![vco_matrix](vco_matrix.png) |
+| vco_tail | 7984 um2 | ![vco_tail](vco_tail.png) |
+| vco_matrix | 49322 um2 | ![vco_matrix](vco_matrix.png) |
 
 ## Integration notes
 
-- The coil sits outside the core. The band was sized for a lumped 2 nH coil with Q 10 at 2.4 GHz and 20 fF to the substrate (differential), with 0.5% of margin at each band edge. Extra capacitance dC across the tank lowers every code by about dC/2C (the tank holds 1.7 to 2.7 pF at tt), and extra inductance by half its share of 2 nH, so check your coil's model against the band edges. A lower Q lowers the swing and raises the phase noise.
+- The coil sits outside the core. The band was sized for a lumped 2 nH coil with Q 10 at 2.4 GHz and 20 fF to the substrate (differential), with 0.5% of margin at each band edge in the sizing search's model. On the extracted core the band edges clear their limits by at least 1.02% (f_high) and 0.23% (f_low) at the corners and the crossing rows. Extra capacitance dC across the tank lowers every code by about dC/2C (the tank holds 1.7 to 2.7 pF at tt), and extra inductance by half its share of 2 nH, so check your coil's model against the band edges. A lower Q lowers the swing and raises the phase noise.
 - At ss_cold the flip-flop at each CLK pin cannot divide the oscillator, because an hd flip-flop needs CLK pulses of about 0.42 ns high and 0.54 ns low there. The IP's clocks reach the CLK pins with full swing at every corner, and the calibration counts the IP's own prescaler. Your divider's first stage must be faster than an hd flip-flop at that corner.
-- The pair's bias follows the supply, so the frequency moves by 24.1 to 26.5 MHz/V over the corners (pushing bench). Give vdd a quiet, regulated supply. The reference current must come from a high-impedance source, since the tail mirrors it 1:32.
+- The frequency moves with the supply by 17.7 to 50.4 MHz/V over the corners (pushing bench, 0.1 V step; the stretch limit is 30 MHz/V, missed at ff_hot, see `doc/failures/pushing-filtered-tail.md`). Give vdd a quiet, regulated supply. The reference current must come from a high-impedance source, since the tail mirrors it 1:32.
+- en and prescaler_en have no pull-up or pull-down inside the IP, so drive both at every time. Tie prescaler_en low if you run no calibration, since a running prescaler draws about 0.33 mA more and moves the frequency by up to 0.024%.
 - Drive b0 to b2 from vco_cal or through a comparable source. The matrix switch gates run from an internal rail at 0.925 vdd, and the off branch nodes rest at 0.41 vdd, which keeps every switch within 1.95 V.
 
 ## What is estimated or was not run
 
-- The phase noise is an estimate from Leeson's equation, with the pair's noise at rest. The upconversion of flicker noise and the noise of the buffers and prescaler are not in it.
+- The phase noise is an estimate from Leeson's equation, with the pair's noise at rest, plus the FM of the noise on nbias and of the tail's noise current through gains from drive runs. The upconversion of flicker noise, the tail's thermal noise near twice the carrier and the noise of the buffers and prescaler are not in it. The model's gain from iref was compared with the transistors at tt only.
 - Only the pair, the tail and the matrix are drawn and extracted, with capacitance only. The buffers, prescaler, vco_bias, coil and the wires between blocks are schematics with estimated loads. Magic extracts no inductance, and no coil was drawn.
 - Mismatch was run only at tt, with 8 fixed-seed samples.
-- The matrix Q at the hot crossings is 21.6 at ss_hot and 26 to 28 elsewhere hot, against the project's own 30. Start-up, swing and band hold there.
+- The standby current is the leakage of the operating point with en low. Wake-up was simulated from that operating point with the supply already up, at codes 0 and 7.
+- matrix_q is read from the matrix's small-signal Q at an operating point where each on switch has about 1e-17 V across it, and the kit's model gives a Q that depends on the sign of that voltage (29.99 to 32.64 at code 7 at ss_cold on the earlier sizes).
+- The matrix Q at the hot crossings is 21.9 at ss_hot and 26.8 to 28.4 elsewhere hot, against the project's own 30. The band holds there (tuning bench at the twelve crossings, tree of 4ca033a), and start-up (within 66.9 ns), clock swing, the prescaler's ratio and the rest current hold at every crossing (tree of 6b6d71f).
 - vco_cal was taken through the stock OpenROAD flow as a block of its own. It was not placed beside the oscillator, and the oscillator was never simulated with the RTL in one run. The trim row runs the RTL against the model's code frequencies with an ideal divide-by-16, which the prescaler_ratio row on the transistors supports.

@@ -10,4 +10,4 @@ The .noise contributions showed the flicker noise of the tail diode and of the m
 
 ## Fix
 
-The replica is fed from vdd through a 7.2 kohm poly resistor, with 4 kohm below it, so no MOSFET noise but the replica's own reaches nbias. nbias now carries 8.0 to 9.2 nV/rtHz at 1 MHz over the three corners (about -127 dBc/Hz through -70 MHz/V), its node resistance is 3.8 to 4.5 kohm and its time constant 9 to 14 ns (`make bias_noise CORNER=...`, schematic pair and bias with the extracted tail). The price is that the tail's rest voltage follows the supply by about 0.3 V/V, which the pushing bench measures.
+The replica is fed from vdd through a poly resistor of 10.1 kohm at tt, with 6.1 kohm below it, so no MOSFET noise but the replica's own reaches nbias. nbias now carries 8.0 to 9.2 nV/rtHz at 1 MHz over the three corners (about -127 dBc/Hz through -70 MHz/V), its node resistance is 3.8 to 4.5 kohm and its time constant 9 to 14 ns (`make bias_noise CORNER=...`, schematic pair and bias with the extracted tail). The price is that the tail's rest voltage follows the supply by about 0.3 V/V, which the pushing bench measures.
