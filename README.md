@@ -22,7 +22,7 @@ The matrix is the part that sets this IP apart. A two-bit bank Y = Ca + b0 c0 + 
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in a fresh clone of @@RUN@@ (the CI run), on the extracted layouts of vco_pair, vco_tail and vco_matrix (Magic, capacitance only, fingers folded) with the remaining blocks as schematics with junction areas and the estimated wire loads of vco_wires.
+The figures below come from `signoff run` on every configuration in a fresh clone of e9fe2e9 (the CI run), on the extracted layouts of vco_pair, vco_tail and vco_matrix (Magic, capacitance only, fingers folded) with the remaining blocks as schematics with junction areas and the estimated wire loads of vco_wires.
 
 Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extracted and the buffers, prescaler, vco_bias, coil and wire loads are schematics. signoff labels such a bench "schematic" in its values, because it holds schematic blocks. The matrix and rest rows simulate the matrix or the pair, bias and tail alone. The model rows come from the model's block simulations of the same cells, and the logic rows from the RTL. `doc/datasheet.md` gives every row with its minimum, typical and maximum.
 
@@ -61,7 +61,7 @@ Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extrac
 | wake_startup (own) | at most 200 ns | 103.0 ns | ss_cold (worst) | core extracted | wake bench |
 | calibration_shift (own) | at most 0.25% | 0.024% | tt (worst) | core extracted | calshift bench |
 
-The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 3.054, 3.037 and 3.057 mA and tail_wake 99.83, 100.53 and 99.66%, matrix_q_drawn 36.6, 31.2 and 34.3, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.3 against 31.2 at ss_cold), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.9 at ss_hot, see below), and `signoff/vco.toml` passes with the stretch row pushing unmet at ff_hot (`doc/failures/pushing-filtered-tail.md`). @@CI_TIME@@ Every configuration but `signoff/crossings.toml` ended in SIGNOFF PASS.
+The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 3.054, 3.037 and 3.057 mA and tail_wake 99.83, 100.53 and 99.66%, matrix_q_drawn 36.6, 31.2 and 34.3, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.3 against 31.2 at ss_cold), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.9 at ss_hot, see below), and `signoff/vco.toml` passes with the stretch row pushing unmet at ff_hot (`doc/failures/pushing-filtered-tail.md`). The CI run of e9fe2e9 (a fresh clone, empty HOME) took 29 minutes 5 seconds of wall time on 8 cores and 11065 s of user CPU, within the aim of 30 minutes with little to spare (`doc/failures/ci-time.md`). In that run the operating modes' benches took, in ngspice analysis time a corner, 0.2 to 0.4 s (standby), 228 to 258 s (wake) and 302 to 324 s (calshift), the trim bench 26 to 30 s, and the tuning bench, which settles every code from its own operating point, 297 to 345 s a run. Every configuration but `signoff/crossings.toml` ended in SIGNOFF PASS.
 
 Code frequencies from the tuning bench (GHz, core extracted), also drawn in `doc/tuning.png` by `tools/plot_tuning.py` (`make plots` after a sign-off run):
 
@@ -211,7 +211,7 @@ The frequency of a code is where the susceptance of coil, matrix and both sides 
 
 The phase noise is an estimate from Leeson's equation at the code nearest 2.44 GHz, L = 10 log[(2FkT/Ps)(1 + (f0 / 2 QL df)^2)], with Ps = A^2 / 2Rp, Rp and QL from the tank without the pair, and F = 1 + S_pair / (4kT/Rp). The FM from nbias noise, K^2 Sv / 2df^2, and from the tail's noise current, K_tail^2 Si / 2df^2, are added, and pn_1m_dbc is the sum of the three terms. The pair's noise is taken at rest, where every device conducts, and the upconversion of flicker noise is not modelled.
 
-| Figure at tt | Model (CI run of @@RUN@@) | Budget of the plan |
+| Figure at tt | Model (CI run of e9fe2e9) | Budget of the plan |
 |---|---|---|
 | amplitude A | 1.21 V | 0.73 V |
 | Rp | 264 ohm | 180 ohm |
@@ -227,7 +227,7 @@ The phase noise is an estimate from Leeson's equation at the code nearest 2.44 G
 | tail term at 1 MHz | -117.2 dBc/Hz | |
 | phase noise at 1 MHz, code 4, 2.401 GHz | -116.0 dBc/Hz | |
 
-The tail's noise is the benches' reference mirror's noise carried through the gate filter plus the mirror's own. Noise that your reference current carries beyond that reaches the tail multiplied by 0.295 at 1 MHz, and the model prints how much it may carry before the phase-noise row fails (iref_noise_limit_pa, 670 pA/rtHz at tt). `make iref-step` steps iref by 10 uA at code 3 on the whole oscillator (core extracted) and compares the frequency change with the model's gain from iref. At tt it read -0.864 MHz/uA on the transistors against -0.712 MHz/uA in the model (`make iref-step` on the tree of 8e1bc46, 170 s of CPU, against the model bench of the CI run of @@RUN@@ at code 4, the code nearest 2.44 GHz). The transistors give 1.7 dB more gain than the model; the step runs at code 3, 3% higher in frequency, which explains only a few percent of it.
+The tail's noise is the benches' reference mirror's noise carried through the gate filter plus the mirror's own. Noise that your reference current carries beyond that reaches the tail multiplied by 0.295 at 1 MHz, and the model prints how much it may carry before the phase-noise row fails (iref_noise_limit_pa, 670 pA/rtHz at tt). `make iref-step` steps iref by 10 uA at code 3 on the whole oscillator (core extracted) and compares the frequency change with the model's gain from iref. At tt it read -0.864 MHz/uA on the transistors against -0.712 MHz/uA in the model (`make iref-step` on the tree of 8e1bc46, 170 s of CPU, against the model bench of the CI run of e9fe2e9 at code 4, the code nearest 2.44 GHz). The transistors give 1.7 dB more gain than the model; the step runs at code 3, 3% higher in frequency, which explains only a few percent of it.
 
 The model bench (`benches/model.py`) also runs the tuning deck on the same cells and prints each code's model and transistor frequency, f_error_pct (the largest difference) and pn_1m_dbc. With 100 fF added across the tank in both (`make shift`, `benches/shift.toml`), the model's shift and the tuning bench's shift are compared code by code. On the tree of 40f4efc at tt (extracted core) code 0 moved by -2.651% in the model and -2.621% on the transistors, code 7 by -1.835% and -1.820%, and no code differed by more than 0.037 points, so the model holds the fixed capacitance of the benches.
 
@@ -304,7 +304,7 @@ A cold start ramps vdd and iref from zero over 10 ns. A seeded trrandom current 
 
 ## Open items
 
-`signoff/pending` lists every figure not met and every part not built yet, and CI prints it before the sign-off. It holds the matrix Q at the hot crossings (21.9 at ss_hot against the project's own 30), the stretch row pushing, which the filtered tail raised above 30 MHz/V at ff_hot (`doc/failures/pushing-filtered-tail.md`), and CI's wall time, about 45 minutes against the aim of 30 (ci.wall_time, `doc/failures/ci-time.md`). Beyond the specification, the calibration has not yet run on the transistors (design review D3), and vco_bias, the buffers, the prescaler and the wires between blocks are not drawn (D4). matrix_q rests on the sign of a zero drain voltage in the kit's model (`doc/failures/measurements.md`).
+`signoff/pending` lists every figure not met and every part not built yet, and CI prints it before the sign-off. It holds the matrix Q at the hot crossings (21.9 at ss_hot against the project's own 30) and the stretch row pushing, which the filtered tail raised above 30 MHz/V at ff_hot (`doc/failures/pushing-filtered-tail.md`). Beyond the specification, the calibration has not yet run on the transistors (design review D3), and vco_bias, the buffers, the prescaler and the wires between blocks are not drawn (D4). matrix_q rests on the sign of a zero drain voltage in the kit's model (`doc/failures/measurements.md`).
 
 ## Planted faults
 

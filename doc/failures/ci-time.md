@@ -1,4 +1,4 @@
-# CI time: about 45 minutes against the aim of 30
+# CI time: 44 to 46 minutes against the aim of 30 on the first runs
 
 ## What failed
 
@@ -6,7 +6,7 @@
 
 ## Cause
 
-The CPU time more than doubled, and no order of the runs brings it under 30 minutes on 8 cores:
+On those runs the CPU time more than doubled, and no order of the runs brought it under 30 minutes on 8 cores:
 - D9: the tuning bench runs every code from its own operating point for 50 ns (400 ns a run against 310 ns before, each code with its own start). It runs at three corners, for 8 mismatch samples at tt, inside the model bench at three corners and at the five corners of `signoff/crossings.toml`: 19 runs of about 500 to 600 s.
 - The wake bench (two wakes of 185 ns) and the calshift bench (codes 1 to 5, each in both prescaler states) take about 390 s and 520 s a corner.
 
@@ -20,4 +20,4 @@ The user CPU of the run of 873e563, 17096 s, spread over 8 cores with no core id
 
 ## Status
 
-Not mended, and listed in `signoff/pending` as ci.wall_time. The CI run of @@RUN@@ took @@CI_MIN@@ of wall time; the README gives the time of the last run. Cutting it under 30 minutes would take fewer tuning runs (the mismatch samples or the model's own tuning deck), which hold rows of the specification.
+The CI run of e9fe2e9 (a fresh clone, empty HOME, with nothing else running on the machine) took 29 minutes 5 seconds of wall time and 11065 s of user CPU, within the aim. Its benches are those of 873e563 but for the trim bench's error row, which takes seconds, and its figures equal those of the earlier runs, so the 35% less CPU came from outside the project: other work on the machine or a slower machine during the first runs, which was not recorded. In that run a tuning run took 297 to 345 s of ngspice analysis time, the wake bench 228 to 258 s a corner and the calshift bench 302 to 324 s. The margin is under a minute; other work on the machine puts CI over 30 minutes again, and cutting it further would take fewer tuning runs (the mismatch samples or the model's own tuning deck), which hold rows of the specification.
