@@ -71,7 +71,7 @@ Code frequencies from the tuning bench (GHz, core extracted), also drawn in `doc
 | ss_cold | 2.631 | 2.544 | 2.456 | 2.373 | 2.290 | 2.216 | 2.141 | 2.068 |
 | ff_hot | 2.823 | 2.743 | 2.661 | 2.584 | 2.503 | 2.434 | 2.361 | 2.292 |
 
-At rest the tail sits at 0.276 V (ss_cold), 0.399 V (tt) and 0.529 V (ff_hot) (rest bench). nbias follows the supply through vco_bias's replica feed, and no run here has split the pushing between that and the tank's capacitances. Before the tail's gate was filtered, the tail's current rose with the supply and offset about 12 MHz/V of it at ff_hot; the filtered tail at l = 1.5 um no longer does, and pushing misses its stretch limit there (`doc/failures/pushing-filtered-tail.md`).
+At rest the tail sits at 0.276 V (ss_cold), 0.399 V (tt) and 0.529 V (ff_hot) (rest bench of the CI run of e9fe2e9, pair and tail extracted). nbias follows the supply through vco_bias's replica feed, and no run here has split the pushing between that and the tank's capacitances. Before the tail's gate was filtered, the tail's current rose with the supply and offset about 12 MHz/V of it at ff_hot; the filtered tail at l = 1.5 um no longer does, and pushing misses its stretch limit there (`doc/failures/pushing-filtered-tail.md`).
 
 The flip-flop at each CLK pin divides by 2 at tt and ff_hot. At ss_cold it drops edges at the code of lowest frequency and stops at the code of highest frequency, because an hd flip-flop needs CLK pulses of about 0.42 ns high and 0.54 ns low there. The whole bench prints this as flipflop_ratio and flipflop_stuck. The IP's duty ends at the CLK pin, and the calibration counts the prescaler instead.
 
@@ -162,20 +162,24 @@ The MIM sizes of the matrix come from `tools/matrix_search.py`. It models each b
 
 Drive en low to power the IP down. The tail's diode source opens and its output gates go to vss, the vco_bias feed is cut by an hvt switch and nbias goes to vss, the matrix's gate-rail divider and bit dividers are cut and every switch gate goes to vss, and the first inverter of each buffer and prescaler chain loses its header while its output is held at vss. clkp, clkn and div are then low. The code pins are only read while en is high, and vco_cal is not powered down by en, so a calibrated code survives a power-down.
 
+The figures of this table come from the CI run of e9fe2e9.
+
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
 | supply current with en low | 4.84 nA | 0.27 nA | 1.01 uA | standby bench, core extracted |
-| highest of clkp, clkn and div with en low | 74 uV (worst corner) | | | standby bench |
+| highest of clkp, clkn and div with en low | 74 uV (worst corner) | | | standby bench, core extracted |
 | 90% of the final swing after en rises, worse of codes 0 and 7 | 71.2 ns | 103.0 ns | 51.0 ns | wake bench, core extracted |
 | tail current 200 ns after en rises, share of its settled value | 99.83% | 100.53% | 99.66% | tail_wake bench, tail extracted |
 
-The standby current is leakage. At ff_hot it comes mostly from the off standard pfets that hold the prescaler's and buffers' outputs low and from the matrix's gate drivers, and the row standby_current_corners holds it to 3 uA, about 2.5 times the sum of each block's own standby transient (1.13 uA). The standby bench starts from the operating point with en low, because a cold start would read the tank nodes creeping up to vdd through the pfet pair for tens of microseconds, and its post step fails if that operating point fell back to a transient one.
+The standby current is leakage. At ff_hot it comes mostly from the off standard pfets that hold the prescaler's and buffers' outputs low and from the matrix's gate drivers, and the row standby_current_corners holds it to 3 uA, about 2.5 times the sum of each block's own standby transient (1.13 uA, written beside the row in `signoff/vco.toml`; the run of those block transients was not recorded). The standby bench starts from the operating point with en low, because a cold start would read the tank nodes creeping up to vdd through the pfet pair for tens of microseconds, and its post step fails if that operating point fell back to a transient one.
 
-The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail (a poly delay into a MIM, re-armed in standby) shorts the filter with an lvt switch for about 150 ns at tt, 184 ns at ss_cold and 115 ns at ff_hot, and a dummy switch driven in antiphase takes back its charge as it opens. A cold start with en tied to the supply behaves like a wake-up.
+The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail (a poly delay into a MIM, re-armed in standby) shorts the filter with an lvt switch for 156 ns at tt, 201 ns at ss_cold and 121 ns at ff_hot (width of the bypass gate above 0.9 V on the extracted tail, the tail_wake deck with that width measured, tree of a32f42c), and a dummy switch driven in antiphase takes back its charge as it opens. A cold start with en tied to the supply behaves like a wake-up.
 
 ## Prescaler enable
 
 vco_cal raises prescaler_en at the start edge and lowers it with done, so the prescaler runs only while a calibration counts. With prescaler_en low, a NAND of en and prescaler_en opens the headers of both input chains, holds their outputs and the divider's dynamic nodes low, and leaves the coupling capacitors and the dummy chain on the tank. The code is chosen with the prescaler running and used with it stopped, so the calshift bench runs codes 1 to 5 from their own operating points in both states and prints the change at the code nearest 2.44 GHz.
+
+From the calshift bench of the CI run of e9fe2e9, core extracted:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

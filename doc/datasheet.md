@@ -60,7 +60,7 @@ The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, MIM and 
 | calibrating | high | high | 4.11 mA | clocks and div running |
 | running | high | low | 3.77 mA | clocks running, div low |
 
-With en low every bias path is open and the self-biased inverters have their headers open, so the IP draws only leakage: 4.84 nA at tt, 0.27 nA at ss_cold and 1.01 uA at ff_hot (standby bench of the CI run of e9fe2e9, core extracted). The code pins are only read while en is high, and vco_cal is not powered down by en, so the calibrated code survives a power-down. Raise en with the supply and iref already up. The oscillator then reaches 90% of its final swing within 103 ns at every corner, at the codes of lowest and highest frequency (wake bench). A one-shot shorts the tail's gate filter for the first 115 to 184 ns, so the tail is at its current within 200 ns of en rising even after a standby of only 60 ns.
+With en low every bias path is open and the self-biased inverters have their headers open, so the IP draws only leakage: 4.84 nA at tt, 0.27 nA at ss_cold and 1.01 uA at ff_hot (standby bench of the CI run of e9fe2e9, core extracted). The code pins are only read while en is high, and vco_cal is not powered down by en, so the calibrated code survives a power-down. Raise en with the supply and iref already up. The oscillator then reaches 90% of its final swing within 103 ns at every corner, at the codes of lowest and highest frequency (wake bench). A one-shot shorts the tail's gate filter for the first 121 to 201 ns (extracted tail, tree of a32f42c), so the tail is at its current within 200 ns of en rising even after a standby of only 60 ns.
 
 ## Electrical characteristics
 
@@ -135,7 +135,7 @@ The frequency falls with the code at these corners. The calibration picks a code
 
 ## Start-up
 
-The oscillator starts from a cold supply ramp (vdd, iref and en rising over 10 ns) within 61.6 ns to 90% of its final swing at every corner, at the codes of lowest and highest frequency: 51.3 ns at tt, 61.6 ns at ss_cold and 50.1 ns at ff_hot (startup bench of the CI run of e9fe2e9, core extracted). The tail's gate then charges through the one-shot's bypass as at a wake-up, and the start-up takes about as long as a wake-up (wake bench, 51 to 103 ns). Before the tail's gate was filtered it took 18.2 ns.
+The oscillator starts from a cold supply ramp (vdd, iref and en rising over 10 ns) within 61.6 ns to 90% of its final swing at every corner, at the codes of lowest and highest frequency: 51.3 ns at tt, 61.6 ns at ss_cold and 50.1 ns at ff_hot (startup bench of the CI run of e9fe2e9, core extracted). The tail's gate then charges through the one-shot's bypass as at a wake-up, and the start-up takes about as long as a wake-up (wake bench, 51 to 103 ns). Before the tail's gate was filtered it took 18.2 ns (signoff run of ce56698, core extracted).
 
 ![Start-up at the extreme codes](startup.png)
 
@@ -196,9 +196,9 @@ The pair, the tail and the matrix are drawn by Magic scripts from the kit's devi
 
 ## Integration notes
 
-- The coil sits outside the core. The band was sized for a lumped 2 nH coil with Q 10 at 2.4 GHz and 20 fF to the substrate (differential), with 0.5% of margin at each band edge in the sizing search's model. On the extracted core the band edges clear their limits by at least 1.02% (f_high) and 0.23% (f_low) at the corners and the crossing rows. Extra capacitance dC across the tank lowers every code by about dC/2C (the tank holds 1.7 to 2.7 pF at tt), and extra inductance by half its share of 2 nH, so check your coil's model against the band edges. A lower Q lowers the swing and raises the phase noise.
+- The coil sits outside the core. The band was sized for a lumped 2 nH coil with Q 10 at 2.4 GHz and 20 fF to the substrate (differential), with 0.5% of margin at each band edge in the sizing search's model. On the extracted core the band edges clear their limits by at least 1.02% (f_high) and 0.23% (f_low) at the corners and the crossing rows (CI run of e9fe2e9). Extra capacitance dC across the tank lowers every code by about dC/2C (the tank holds 1.7 to 2.7 pF at tt), and extra inductance by half its share of 2 nH, so check your coil's model against the band edges. A lower Q lowers the swing and raises the phase noise.
 - At ss_cold the flip-flop at each CLK pin cannot divide the oscillator, because an hd flip-flop needs CLK pulses of about 0.42 ns high and 0.54 ns low there. The IP's clocks reach the CLK pins with full swing at every corner, and the calibration counts the IP's own prescaler. Your divider's first stage must be faster than an hd flip-flop at that corner.
-- The frequency moves with the supply by 17.7 to 50.4 MHz/V over the corners (pushing bench, 0.1 V step; the stretch limit is 30 MHz/V, missed at ff_hot, see `doc/failures/pushing-filtered-tail.md`). Give vdd a quiet, regulated supply. The reference current must come from a high-impedance source, since the tail mirrors it 1:32.
+- The frequency moves with the supply by 17.7 to 50.4 MHz/V over the corners (pushing bench of the CI run of e9fe2e9, core extracted, 0.1 V step; the stretch limit is 30 MHz/V, missed at ff_hot, see `doc/failures/pushing-filtered-tail.md`). Give vdd a quiet, regulated supply. The reference current must come from a high-impedance source, since the tail mirrors it 1:32.
 - en and prescaler_en have no pull-up or pull-down inside the IP, so drive both at every time. Tie prescaler_en low if you run no calibration, since a running prescaler draws about 0.33 mA more and moves the frequency by up to 0.024%.
 - Drive b0 to b2 from vco_cal or through a comparable source. The matrix switch gates run from an internal rail at 0.925 vdd, and the off branch nodes rest at 0.41 vdd, which keeps every switch within 1.95 V.
 
