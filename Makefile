@@ -86,10 +86,15 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# Print each configuration's wall time, so that a slow machine shows where
+# the time goes
 signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  start=$$(date +%s); \
+	  signoff run $$config; status=$$?; \
+	  echo "$$config: $$(( $$(date +%s) - start )) s of wall time"; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
 # Size the matrix over the cases of tools/matrix_cases.csv (about 2 minutes)

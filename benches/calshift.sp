@@ -2,7 +2,6 @@ frequency change when the prescaler stops
 
 * supplies
 vdd vdd 0 {vdd}
-vflop vddflop 0 {vdd}
 vref vddref 0 {vdd}
 
 * code inputs through 1 kohm, set for each code below
@@ -16,7 +15,14 @@ vrun rundrive 0 {vdd}
 
 * reference, oscillator, coil, loads and tank noise
 .include benches/harness.spice
+.include benches/clock_loads.spice
 .include benches/tank_noise.spice
+
+* Hold the time step near 2 ps in the read window from 31 to 41 ns, as the
+* tuning bench does. The source only sets breakpoints, 10 ps apart. It starts
+* 5 ps off the tank noise's 40 ps grid, because two breakpoints a rounding
+* step apart stop the run with "Timestep too small".
+vstepgrid stepgrid 0 trrandom(2 10p 31.005n 0 0)
 
 .control
 set wr_singlescale
@@ -42,11 +48,11 @@ foreach code 1 2 3 4 5
   alter vb2 dc = $&level
 
   alter vrun dc = $supply
-  tran 5p 45n 0 5p
+  tran 5p 41n 0 5p
   wrdata calshift_running{$code}.txt v(tankp) v(tankn) i(vdd)
 
   alter vrun dc = 0
-  tran 5p 45n 0 5p
+  tran 5p 41n 0 5p
   wrdata calshift_stopped{$code}.txt v(tankp) v(tankn) i(vdd)
 end
 rusage time

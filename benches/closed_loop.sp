@@ -14,6 +14,7 @@ ven endrive 0 {vdd}
 
 * reference, oscillator, coil, loads and tank noise
 .include benches/harness.spice
+.include benches/flops.spice
 .include benches/tank_noise.spice
 
 * Reference clock with 116 ps edges through 1 kohm into an hd clock buffer,

@@ -14,12 +14,9 @@ rb2 b2drive b2 1k
 ren endrive en 1k
 rrun rundrive prescaler_en 1k
 
-* oscillator, coil and divider loads
+* oscillator and coil
 .include ip/vco_core.spice
 .include ip/vco_top.spice
 xdut vdd 0 iref en tankp tankn b0 b1 b2 prescaler_en clkp clkn div vco_top
 xcoil tankp tankn coil_2n
-xflopp clkp qbarp 0 0 vddflop vddflop qp qbarp sky130_fd_sc_hd__dfxbp_1
-xflopn clkn qbarn 0 0 vddflop vddflop qn qbarn sky130_fd_sc_hd__dfxbp_1
-xflopdiv div qbardiv 0 0 vddflop vddflop qdiv qbardiv sky130_fd_sc_hd__dfxbp_1
 cwirediv div 0 20f

@@ -14,6 +14,7 @@ vrun rundrive 0 {vdd}
 
 * reference, oscillator, coil, loads and tank noise
 .include benches/harness.spice
+.include benches/flops.spice
 .include benches/tank_noise.spice
 
 .control

@@ -20,7 +20,7 @@ TARGET = 2.44e9
 OFFSET = 1e6
 
 # Read window of each code in benches/tuning.sp, s
-TUNING_WINDOW = ["32e-9", "50e-9"]
+TUNING_WINDOW = ["36e-9", "46e-9"]
 
 # Phase-noise limit at 1 MHz, dBc/Hz
 LIMIT_DBC = -108

@@ -6,7 +6,6 @@ frequency pushing, supply stepped 0.1 V toward the middle of the range
 
 * supplies, cold start over 10 ns, step with 1 ns edges at 100 ns
 vdd vdd 0 pwl(0 0 10n {vstart} 100n {vstart} 101n {vstart + vstep})
-vflop vddflop 0 pwl(0 0 10n {vdd})
 vref vddref 0 pwl(0 0 10n {vdd})
 
 * code 3, near 2.44 GHz at tt, through 1 kohm
@@ -20,7 +19,14 @@ vrun rundrive 0 0
 
 * reference, oscillator, coil, loads and tank noise
 .include benches/harness.spice
+.include benches/clock_loads.spice
 .include benches/tank_noise.spice
+
+* Hold the time step near 2 ps from the first read window on, as the tuning
+* bench does. The source only sets breakpoints, 10 ps apart. It starts
+* 5 ps off the tank noise's 40 ps grid, because two breakpoints a rounding
+* step apart stop the run with "Timestep too small".
+vstepgrid stepgrid 0 trrandom(2 10p 70.005n 0 0)
 
 .control
 save v(tankp) v(tankn) v(vdd)

@@ -16,6 +16,7 @@ vrun rundrive 0 {vdd}
 * The tank noise is left out, because nothing oscillates and its 10 ps steps
 * would stretch this run from seconds to more than ten minutes.
 .include benches/harness.spice
+.include benches/flops.spice
 
 .control
 * hold the reference at its full current

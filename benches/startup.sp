@@ -2,7 +2,6 @@ cold start at the codes of lowest and highest frequency
 
 * supplies, cold start over 10 ns
 vdd vdd 0 pwl(0 0 10n {vdd})
-vflop vddflop 0 pwl(0 0 10n {vdd})
 vref vddref 0 pwl(0 0 10n {vdd})
 
 * code 7 first, through 1 kohm, rising with the supply
@@ -16,6 +15,7 @@ vrun rundrive 0 0
 
 * reference, oscillator, coil, loads and tank noise
 .include benches/harness.spice
+.include benches/clock_loads.spice
 .include benches/tank_noise.spice
 
 .control
@@ -25,14 +25,14 @@ set wr_vecnames
 option numdgt=7
 
 * lowest frequency, code 7
-tran 5p 150n 0 5p uic
+tran 5p 120n 0 5p uic
 wrdata startup_low.txt v(tankp) v(tankn)
 
 * highest frequency, code 0, from a new cold start
 alter vb0 pwl = [ 0 0 1 0 ]
 alter vb1 pwl = [ 0 0 1 0 ]
 alter vb2 pwl = [ 0 0 1 0 ]
-tran 5p 150n 0 5p uic
+tran 5p 120n 0 5p uic
 wrdata startup_high.txt v(tankp) v(tankn)
 rusage time
 .endc

@@ -2,7 +2,6 @@ wake from standby at the codes of lowest and highest frequency
 
 * supplies already up
 vdd vdd 0 {vdd}
-vflop vddflop 0 {vdd}
 vref vddref 0 {vdd}
 
 * code 7 first, prescaler stopped as in use after a calibration
@@ -16,6 +15,7 @@ ven endrive 0 pwl(0 0 5n 0 5.05n {vdd})
 
 * reference, oscillator, coil, loads and tank noise
 .include benches/harness.spice
+.include benches/clock_loads.spice
 .include benches/tank_noise.spice
 
 .control
@@ -28,14 +28,14 @@ option numdgt=7
 alter iset pwl = [ 0 100u 1 100u ]
 
 * lowest frequency, code 7
-tran 5p 185n 0 5p
+tran 5p 160n 0 5p
 wrdata wake_low.txt v(tankp) v(tankn)
 
 * highest frequency, code 0
 alter vb0 dc = 0
 alter vb1 dc = 0
 alter vb2 dc = 0
-tran 5p 185n 0 5p
+tran 5p 160n 0 5p
 wrdata wake_high.txt v(tankp) v(tankn)
 rusage time
 .endc

@@ -5,10 +5,10 @@ vdd vdd 0 pwl(0 0 10n {vdd})
 vflop vddflop 0 pwl(0 0 10n {vdd})
 vref vddref 0 pwl(0 0 10n {vdd})
 
-* code 7 until 100 ns, then code 0, through 1 kohm with 50 ps edges
-vb0 b0drive 0 pwl(0 0 10n {vdd} 100n {vdd} 100.05n 0)
-vb1 b1drive 0 pwl(0 0 10n {vdd} 100n {vdd} 100.05n 0)
-vb2 b2drive 0 pwl(0 0 10n {vdd} 100n {vdd} 100.05n 0)
+* code 7 until 80 ns, then code 0, through 1 kohm with 50 ps edges
+vb0 b0drive 0 pwl(0 0 10n {vdd} 80n {vdd} 80.05n 0)
+vb1 b1drive 0 pwl(0 0 10n {vdd} 80n {vdd} 80.05n 0)
+vb2 b2drive 0 pwl(0 0 10n {vdd} 80n {vdd} 80.05n 0)
 
 * enable with the supply, prescaler running as in a calibration
 ven endrive 0 pwl(0 0 10n {vdd})
@@ -16,11 +16,12 @@ vrun rundrive 0 pwl(0 0 10n {vdd})
 
 * reference, oscillator, coil, loads and tank noise
 .include benches/harness.spice
+.include benches/flops.spice
 .include benches/tank_noise.spice
 
 .control
 save v(tankp) v(tankn) v(clkp) v(clkn) v(div) v(qp) v(qn) i(vdd)
-tran 5p 170n 0 5p uic
+tran 5p 130n 0 5p uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -337,16 +337,16 @@ Each slack is the worse of the slow and the fast corner. OpenSTA in openroad (`f
 
 | Bench | What it does | Figures |
 |---|---|---|
-| whole | cold start at code 7, then code 0 at 100 ns, toggling flip-flops on clkp, clkn and div | clock_swing_pct, clock_ratio, idd_ma, freq_ghz, prescaler_ratio, flipflop_ratio, flipflop_stuck |
-| startup | two cold starts, at code 7 and code 0 | t90_ns, final swing |
-| tuning | each code for 50 ns from its own operating point, read from 32 to 50 ns | f_code*_ghz, f_low_ghz, f_high_ghz, step_max_pct, switch_stress_v, settle_drift_pct, terminal_shift_v |
-| pushing | code 3, supply stepped 0.1 V toward 1.8 V | mhz_per_v |
+| whole | cold start at code 7, read from 60 to 80 ns, then code 0 at 80 ns, read from 110 to 130 ns, toggling flip-flops on clkp, clkn and div | clock_swing_pct, clock_ratio, idd_ma, freq_ghz, prescaler_ratio, flipflop_ratio, flipflop_stuck |
+| startup | two cold starts of 120 ns, at code 7 and code 0, the final swing read from 100 to 120 ns | t90_ns, final swing |
+| tuning | each code for 46 ns from its own operating point, read from 36 to 46 ns | f_code*_ghz, f_low_ghz, f_high_ghz, step_max_pct, switch_stress_v, settle_drift_pct, terminal_shift_v |
+| pushing | code 3, supply stepped 0.1 V toward 1.8 V at 100 ns, read from 70 to 100 and 130 to 160 ns | mhz_per_v |
 | rest | pair, bias and tail at rest with the coil | pair_ma, tail_v, common_v, nbias_v |
 | standby | en low, from the operating point, 2 us | idd_ua, output_v, reference_ua |
-| wake | en rises at 5 ns with the supply up, at code 7 and then code 0 | t90_ns, final swing |
-| calshift | codes 1 to 5, each from its operating point with the prescaler running and then stopped | shift_pct, code, idd_running_ma, idd_stopped_ma |
+| wake | en rises at 5 ns with the supply up, at code 7 and then code 0, each for 160 ns, the final swing read from 140 to 160 ns | t90_ns, final swing |
+| calshift | codes 1 to 5, each for 41 ns from its operating point with the prescaler running and then stopped, read from 31 to 41 ns | shift_pct, code, idd_running_ma, idd_stopped_ma |
 | matrix_op | operating point of the matrix at all eight codes | vgs_on_min, shared_max_v |
-| matrix_ac | differential C and Q of the matrix at 2.4 GHz | c_code*_pf, q_code*, q_min |
+| matrix_ac | differential C and Q of the matrix at 2.4 GHz, each code read with every on switch's drain 0.04 to 3 mV above and then below its source, the lower Q kept | c_code*_pf, q_code*, q_min |
 | model | the model's block simulations, then the tuning deck on the same cells (command) | f_model_code*_ghz, f_transistor_code*_ghz, f_error_pct, pn_1m_dbc, amplitude_v, tank_power_mw, loaded_q, noise_factor |
 | trim | the model's code frequencies into vco_cal in Icarus (command); error_pct is the loaded code's distance, cal_error fails trim_error when vco_cal raises error, and a missing done fails the run | f_model_code*_ghz, code, cal_error, error_pct |
 | logic | cal_tb and cal_reset_tb in Icarus (command, no corners) | failures, unknown_outputs |
@@ -354,11 +354,13 @@ Each slack is the worse of the slow and the fast corner. OpenSTA in openroad (`f
 
 clock_ratio counts the clock edges at each CLK pin in every tank cycle, with the cycle boundaries half a period away from the clock's mean phase, so a divided clock or a dropped pulse reads other than 1.
 
-A cold start ramps vdd and iref from zero over 10 ns. A seeded trrandom current of 1.7 uA rms at 10 ps steps across the tank (7.7 pA/rtHz, the tank noise that `make tanknoise` prints at tt) starts the oscillation, because a symmetric circuit has no noise of its own in a transient. The reference current comes from a pfet mirror on its own supply, the code inputs come through 1 kohm with 50 ps edges, and the flip-flops have their own supply, so `idd_ma` counts the vdd pin alone. `benches/measure.py` reads the waveforms that each deck writes and prints the figures, and `tests/test_measure.py` tests it.
+A cold start ramps vdd and iref from zero over 10 ns. A seeded trrandom current of 0.86 uA rms held for 40 ps steps across the tank (7.6 pA/rtHz at 2.4 GHz, the tank noise that `make tanknoise` prints at tt) starts the oscillation, because a symmetric circuit has no noise of its own in a transient. The reference current comes from a pfet mirror on its own supply, the code inputs come through 1 kohm with 50 ps edges, and the flip-flops have their own supply, so `idd_ma` counts the vdd pin alone. The whole and standby benches load clkp, clkn and div with hd flip-flops (`benches/flops.spice`). The benches that read only the tank load them with the flip-flop's CLK capacitance instead (`benches/clock_loads.spice`), which moved no code frequency by more than 0.003% at tt.
+
+ngspice restarts its time step small after every step of the noise source, so the grid of that source sets most of a run's time points. The frequency benches read each window with a time step near 2 ps, because at 5 ps the trapezoidal rule's phase error lowers every code by about 0.03%. A second trrandom source of zero amplitude on a 10 ps grid starts at the read window and only sets breakpoints there (`vstepgrid` in tuning, calshift and pushing). `benches/measure.py` reads the waveforms that each deck writes and prints the figures, and `tests/test_measure.py` tests it.
 
 ## Open items
 
-`signoff/pending` lists every figure not met and every part not built yet, and CI prints it before the sign-off. It holds the matrix Q at the hot crossings (21.9 at ss_hot against the project's own 30) and the stretch row pushing, which the filtered tail raised above 30 MHz/V at ff_hot (`doc/failures/pushing-filtered-tail.md`). Beyond the specification, the calibration has run on the transistors only with a shortened window and outside CI (design review D3, `make closed-loop`), and vco_bias, the buffers, the prescaler and the wires between blocks are not drawn (D4). matrix_q rests on the sign of a zero drain voltage in the kit's model (`doc/failures/measurements.md`). At ss_cold the tail's filtered gate keeps settling for microseconds after the tuning bench reads each code, which lowered the frequency by up to 0.83% during the closed-loop search (`doc/failures/closed-loop.md`).
+`signoff/pending` lists every figure not met and every part not built yet, and CI prints it before the sign-off. It holds the matrix Q at the hot crossings (21.8 at ss_hot against the project's own 30, read with the drains of the on switches in both signs) and the stretch row pushing, which the filtered tail raised above 30 MHz/V at ff_hot (`doc/failures/pushing-filtered-tail.md`). Beyond the specification, the calibration has run on the transistors only with a shortened window and outside CI (design review D3, `make closed-loop`), and vco_bias, the buffers, the prescaler and the wires between blocks are not drawn (D4). At ss_cold the tail's filtered gate keeps settling for microseconds after the tuning bench reads each code, which lowered the frequency by up to 0.83% during the closed-loop search (`doc/failures/closed-loop.md`).
 
 ## Planted faults
 
