@@ -11,7 +11,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup test unit signoff layout $(BENCHES) $(TAIL_BENCHES) $(BLOCK_BENCHES) logic flow shift iref-step fm-sidebands closed-loop calibration-cases search crossings cases plots clean
+.PHONY: all setup test unit signoff layout $(BENCHES) $(TAIL_BENCHES) $(BLOCK_BENCHES) logic flow shift iref-step fm-sidebands tail-2f0 leakage closed-loop calibration-cases search crossings cases plots clean
 
 all: whole
 
@@ -69,6 +69,17 @@ iref-step: setup layout
 # Compare the FM sidebands of 1 MHz tones on iref and vco_bias's supply with the model
 fm-sidebands: setup layout
 	signoff sim benches/fm.toml fm_sidebands --corner $(CORNER) --out build/fm
+
+# Turn a 1 uA tone on the tail near twice the carrier into a phase-noise term
+# beside the model's (not part of CI, about 20 CPU-minutes)
+tail-2f0: setup layout
+	signoff sim benches/tail_2f0.toml tail_2f0 --corner $(CORNER) --out build/tail_2f0/$(CORNER)
+
+# Split the standby current among the blocks of vco_top, at ff_hot unless
+# CORNER is given (not part of CI, a few seconds)
+leakage: CORNER = ff_hot
+leakage: setup layout
+	signoff sim benches/leakage.toml leakage --corner $(CORNER) --out build/leakage/$(CORNER)
 
 # Close vco_cal around the whole oscillator in ngspice, with a short window
 # and a 67 MHz reference (not part of CI, about 115 CPU-minutes a corner)

@@ -402,6 +402,27 @@ def measure_standby(table, window, supply, outputs, reference=None):
     return figures
 
 
+def measure_leakage(table, window, whole, blocks):
+    """Supply current drawn by each lone block, in uA and in % of their sum,
+    beside the whole oscillator's"""
+    t = table["time"]
+    whole_current = -average(t, table[whole], *window)
+    if whole_current <= 0:
+        raise MeasureError(f"{whole} draws {whole_current:.4g} A, no supply current")
+    shares = {label: -average(t, table[column], *window) for label, column in blocks.items()}
+    total = sum(shares.values())
+    if total <= 0:
+        raise MeasureError(f"the blocks draw {total:.4g} A in sum, no supply current")
+    figures = {"whole_ua": whole_current * 1e6, "sum_ua": total * 1e6,
+               "difference_pct": (total - whole_current) / whole_current * 100}
+    for label, current in shares.items():
+        figures[f"{label}_ua"] = current * 1e6
+        figures[f"{label}_pct"] = current / total * 100
+        progress(f"{label}: {current * 1e6:.4g} uA, {current / total * 100:.1f}%")
+    progress(f"sum {total * 1e6:.4g} uA against {whole_current * 1e6:.4g} uA for the whole")
+    return figures
+
+
 def measure_step(tables, tank, window, delta):
     """Frequency gain from one input stepped between two runs, per unit of the step"""
     if len(tables) != 2:
@@ -437,9 +458,13 @@ def tone_fit(times, values, frequency, drift, window):
     """Phasors of values at the tone and its second harmonic, with c cos + s sin
     read as c - js, beside a polynomial drift of order drift, and the drift's
     change over the window"""
+    return angle_fit(times, values, 2 * np.pi * frequency * times, drift, window)
+
+
+def angle_fit(times, values, angle, drift, window):
+    """tone_fit with the tone's phase given at each time"""
     middle, half = (window[0] + window[1]) / 2, (window[1] - window[0]) / 2
     slow = (times - middle) / half
-    angle = 2 * np.pi * frequency * times
     columns = [slow ** order for order in range(drift + 1)]
     columns += [np.cos(angle), np.sin(angle), np.cos(2 * angle), np.sin(2 * angle)]
     matrix = np.column_stack(columns)
@@ -526,6 +551,94 @@ def measure_fm(table, tank, window, frequency, amplitude, drift=3, tracks=None):
     return figures
 
 
+# Tone near twice the carrier
+
+def matched_crossings(reference, toned, tank, window):
+    """Rising crossings of the reference run in the window, each with the
+    toned run's crossing of the same cycle"""
+    t0, t1 = window
+    with context("reference run"):
+        edges = edges_in(reference["time"], differential(reference, tank), 0.0, t0, t1,
+                         cycles=20)
+    toned_edges = crossings(toned["time"], differential(toned, tank), 0.0)
+    if toned_edges.size < 2:
+        raise MeasureError("the toned run does not oscillate")
+    index = np.clip(np.searchsorted(toned_edges, edges), 1, toned_edges.size - 1)
+    earlier = edges - toned_edges[index - 1] < toned_edges[index] - edges
+    index = np.where(earlier, index - 1, index)
+    matched = toned_edges[index]
+    period = np.median(np.diff(edges))
+    if np.any(np.abs(matched - edges) > period / 4) or np.any(np.diff(index) != 1):
+        raise MeasureError("the toned run's crossings lie a quarter cycle or more from "
+                           "the reference run's, so the tone is not a small signal")
+    return edges, matched
+
+
+def measure_injection(reference, toned, tank, window, frequency, amplitude, drift=1):
+    """Sidebands that a tone of amplitude sin(2 pi frequency t), near twice the
+    carrier, leaves on the tank.
+
+    The toned run and a reference run without the tone start from the same
+    operating point, so their difference holds the tone's effect alone and
+    the carrier's own settling cancels. At each rising crossing the tone's
+    phase against the carrier's second harmonic is known, and the phase and
+    amplitude that the tone added are fitted with it. The phasors P (phase)
+    and M (relative amplitude) give the sidebands at f0 + offset, (M + jP)/2,
+    and at f0 - offset, (M* + jP*)/2, with offset = frequency - 2 f0.
+    """
+    if frequency <= 0:
+        raise MeasureError(f"tone frequency {frequency:.4g} Hz is not positive")
+    if amplitude <= 0:
+        raise MeasureError(f"tone amplitude {amplitude:.4g} is not positive")
+    t0, t1 = window
+    check_window(toned["time"], t0, t1)
+    edges, matched = matched_crossings(reference, toned, tank, window)
+    cycles = np.arange(edges.size)
+    carrier = np.polyfit(edges - edges[0], cycles, 1)[0]
+    offset = frequency - 2 * carrier
+    periods = (t1 - t0) * abs(offset)
+    if periods < 0.99:
+        raise MeasureError(f"the window holds {periods:.3g} periods of the "
+                           f"{offset / 1e6:.4g} MHz offset, 1 needed")
+
+    # Phase that the tone added at each crossing, against its beat with the
+    # carrier's second harmonic
+    added = -2 * np.pi * carrier * (matched - edges)
+    beat = 2 * np.pi * frequency * edges - 4 * np.pi * cycles
+    phase, phase2, residual, _ = angle_fit(edges, added, beat, drift, window)
+
+    # Relative amplitude that the tone added in each cycle
+    with context("reference run"):
+        held = cycle_amplitudes(reference["time"], differential(reference, tank), edges)
+    with context("toned run"):
+        moved = cycle_amplitudes(toned["time"], differential(toned, tank), matched)
+    middles = (edges[:-1] + edges[1:]) / 2
+    middle_beat = 2 * np.pi * frequency * middles - 4 * np.pi * cycles[:-1]
+    am, *_ = angle_fit(middles, moved / held - 1, middle_beat, drift, window)
+
+    if abs(phase) == 0:
+        raise MeasureError("the tone added no phase at its offset")
+    near = (am + 1j * phase) / 2
+    far = (np.conj(am) + 1j * np.conj(phase)) / 2
+    upper, lower = (near, far) if offset > 0 else (far, near)
+    progress(f"{edges.size} crossings at {carrier / 1e9:.6f} GHz, offset "
+             f"{offset / 1e6:.4f} MHz: beta {abs(phase):.4g} rad, upper "
+             f"{20 * np.log10(abs(upper)):.2f} dBc, lower {20 * np.log10(abs(lower)):.2f} dBc")
+    return {
+        "carrier_ghz": carrier / 1e9,
+        "offset_mhz": offset / 1e6,
+        "beta_rad": abs(phase),
+        "conversion_rad_per_a": abs(phase) / amplitude,
+        "pm_sideband_dbc": 20 * np.log10(abs(phase) / 2),
+        "am_sideband_dbc": 20 * np.log10(max(abs(am), 1e-30) / 2),
+        "upper_dbc": 20 * np.log10(max(abs(upper), 1e-30)),
+        "lower_dbc": 20 * np.log10(max(abs(lower), 1e-30)),
+        "second_harmonic_db": 20 * np.log10(max(abs(phase2), 1e-30) / abs(phase)),
+        "residual_mrad": float(np.sqrt(np.mean(residual ** 2))) * 1e3,
+        "amplitude_v": float(np.mean(held)),
+    }
+
+
 def measure_pushing(table, tank, windows, rail):
     if len(windows) != 2:
         raise MeasureError("pushing needs two windows")
@@ -592,6 +705,13 @@ def parse(argv):
     standby.add_argument("--reference")
     standby.add_argument("--log", required=True)
 
+    leakage = commands.add_parser("leakage")
+    leakage.add_argument("--file", required=True)
+    leakage.add_argument("--window", required=True, nargs=2, type=float, metavar=("T0", "T1"))
+    leakage.add_argument("--whole", required=True)
+    leakage.add_argument("--block", required=True, action="append", metavar="LABEL=COLUMN")
+    leakage.add_argument("--log", required=True)
+
     step = commands.add_parser("step")
     step.add_argument("--file", required=True, action="extend", nargs="+")
     step.add_argument("--tank", **tank)
@@ -613,6 +733,14 @@ def parse(argv):
                     metavar=("FREQUENCY", "AMPLITUDE"))
     fm.add_argument("--drift", type=int, default=3)
     fm.add_argument("--track", action="append", default=[], metavar="LABEL=COLUMN")
+
+    injection = commands.add_parser("injection")
+    injection.add_argument("--reference", required=True)
+    injection.add_argument("--toned", required=True)
+    injection.add_argument("--tank", **tank)
+    injection.add_argument("--window", required=True, nargs=2, type=float, metavar=("T0", "T1"))
+    injection.add_argument("--tone", required=True, nargs=2, type=float,
+                           metavar=("FREQUENCY", "AMPLITUDE"))
 
     pushing = commands.add_parser("pushing")
     pushing.add_argument("--file", required=True)
@@ -668,6 +796,17 @@ def run(args):
         table = load(folder / args.file, columns)
         return measure_standby(table, args.window, args.supply, args.output, args.reference)
 
+    if args.command == "leakage":
+        blocks = dict(block.split("=", 1) for block in args.block if "=" in block)
+        if len(blocks) != len(args.block):
+            raise MeasureError("each --block must read LABEL=COLUMN, each label once")
+        log_path = folder / args.log
+        if not log_path.is_file():
+            raise MeasureError(f"{log_path} is missing")
+        check_operating_point(log_path.read_text(errors="replace"))
+        table = load(folder / args.file, [args.whole, *blocks.values()])
+        return measure_leakage(table, args.window, args.whole, blocks)
+
     if args.command == "step":
         tables = [load(folder / name, tank) for name in args.file]
         return measure_step(tables, tank, args.window, args.delta)
@@ -684,6 +823,13 @@ def run(args):
             raise MeasureError("each --track must read LABEL=COLUMN")
         table = load(folder / args.file, tank + list(tracks.values()))
         return measure_fm(table, tank, args.window, *args.tone, args.drift, tracks)
+
+    if args.command == "injection":
+        with context("reference run"):
+            reference = load(folder / args.reference, tank)
+        with context("toned run"):
+            toned = load(folder / args.toned, tank)
+        return measure_injection(reference, toned, tank, args.window, *args.tone)
 
     table = load(folder / args.file, tank + [args.rail])
     return measure_pushing(table, tank, args.window, args.rail)

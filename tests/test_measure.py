@@ -863,3 +863,235 @@ def test_cli_fm_failures(tmp_path, case):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "error" in result.stderr
+
+
+# Tone near twice the carrier
+
+OFFSET_HZ = 20e6
+TAIL_TONE = 1e-6
+INJECTION_WINDOW = (20e-9, 20e-9 + 1 / OFFSET_HZ)
+
+
+def injection_tables(phase, am=0.0, sign=+1, drift=0.0, stop=80e-9, dt=5e-12):
+    # Reference and toned tanks; the tone moves the toned run's phase by
+    # Re(phase e^(j beat)) and its amplitude by Re(am e^(j beat))
+    t = timeline(stop, dt)
+    carrier = 2 * np.pi * F0 * t + 2 * np.pi * drift * 30e-9 * (1 - np.exp(-t / 30e-9))
+    tone = 2 * F0 + sign * OFFSET_HZ
+    beat = 2 * np.pi * tone * t - 2 * carrier
+    held = 1.2 * np.sin(carrier)
+    moved = 1.2 * (1 + np.real(am * np.exp(1j * beat))) \
+        * np.sin(carrier + np.real(phase * np.exp(1j * beat)))
+    return ({"time": t, "p": 0.9 + held / 2, "n": 0.9 - held / 2},
+            {"time": t, "p": 0.9 + moved / 2, "n": 0.9 - moved / 2}, tone)
+
+
+def test_injection_pure_pm_gives_equal_sidebands():
+    report("phase deviation of 0.02 rad from a tail tone, no AM")
+    reference, toned, tone = injection_tables(0.02)
+    figures = measure.measure_injection(reference, toned, ["p", "n"], INJECTION_WINDOW,
+                                        tone, TAIL_TONE)
+    assert figures["carrier_ghz"] == pytest.approx(F0 / 1e9, rel=1e-7)
+    assert figures["offset_mhz"] == pytest.approx(OFFSET_HZ / 1e6, rel=1e-3)
+    assert figures["beta_rad"] == pytest.approx(0.02, rel=0.01)
+    assert figures["conversion_rad_per_a"] == pytest.approx(0.02 / TAIL_TONE, rel=0.01)
+    assert figures["pm_sideband_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["upper_dbc"] == pytest.approx(-40.0, abs=0.15)
+    assert figures["lower_dbc"] == pytest.approx(-40.0, abs=0.15)
+    assert figures["am_sideband_dbc"] < -70
+    assert figures["second_harmonic_db"] < -60
+    assert figures["amplitude_v"] == pytest.approx(1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign, upper, lower", [(+1, -34.0, None), (-1, None, -34.0)])
+def test_injection_single_sideband_lands_on_its_side(sign, upper, lower):
+    report(f"PM and AM that add on one side, tone {'above' if sign > 0 else 'below'} "
+           "twice the carrier")
+    reference, toned, tone = injection_tables(0.02, am=0.02j, sign=sign)
+    figures = measure.measure_injection(reference, toned, ["p", "n"], INJECTION_WINDOW,
+                                        tone, TAIL_TONE)
+    assert figures["offset_mhz"] == pytest.approx(sign * OFFSET_HZ / 1e6, rel=1e-3)
+    assert figures["am_sideband_dbc"] == pytest.approx(-40.0, abs=0.1)
+    strong, weak = ("upper_dbc", "lower_dbc") if upper else ("lower_dbc", "upper_dbc")
+    assert figures[strong] == pytest.approx(-34.0, abs=0.1)
+    assert figures[weak] < -60
+
+
+def test_injection_cancels_the_carrier_settling():
+    report("tail tone beside a carrier that settles by 300 kHz in both runs")
+    reference, toned, tone = injection_tables(0.02 * np.exp(1j), drift=300e3)
+    figures = measure.measure_injection(reference, toned, ["p", "n"], INJECTION_WINDOW,
+                                        tone, TAIL_TONE)
+    assert figures["beta_rad"] == pytest.approx(0.02, rel=0.02)
+
+
+def test_injection_second_harmonic():
+    report("a phase that follows the tone's square, 10% of its fundamental")
+    t = timeline(80e-9, 5e-12)
+    carrier = 2 * np.pi * F0 * t
+    tone = 2 * F0 + OFFSET_HZ
+    beat = 2 * np.pi * tone * t - 2 * carrier
+    held = 1.2 * np.sin(carrier)
+    moved = 1.2 * np.sin(carrier + 0.02 * np.cos(beat) + 0.002 * np.cos(2 * beat))
+    figures = measure.measure_injection({"time": t, "p": held, "n": 0 * t},
+                                        {"time": t, "p": moved, "n": 0 * t}, ["p", "n"],
+                                        INJECTION_WINDOW, tone, TAIL_TONE)
+    assert figures["second_harmonic_db"] == pytest.approx(-20.0, abs=0.3)
+
+
+@pytest.mark.parametrize("window, tone, amplitude, message", [
+    ((20e-9, 60e-9), 2 * F0 + OFFSET_HZ, TAIL_TONE, "periods of the"),
+    (INJECTION_WINDOW, 2 * F0 + OFFSET_HZ, 0.0, "amplitude"),
+    (INJECTION_WINDOW, -1.0, TAIL_TONE, "frequency"),
+    ((20e-9, 100e-9), 2 * F0 + OFFSET_HZ, TAIL_TONE, "outside the data"),
+])
+def test_injection_rejects_settings(window, tone, amplitude, message):
+    report(f"tail tone setting that must fail: {message}")
+    reference, toned, _ = injection_tables(0.02)
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_injection(reference, toned, ["p", "n"], window, tone, amplitude)
+
+
+def test_injection_fails_beyond_a_small_signal():
+    report("toned run a third of a cycle from the reference")
+    reference, _, tone = injection_tables(0.0)
+    t = reference["time"]
+    late = 1.2 * np.sin(2 * np.pi * F0 * t - 2.1)
+    toned = {"time": t, "p": 0.9 + late / 2, "n": 0.9 - late / 2}
+    with pytest.raises(MeasureError, match="quarter cycle"):
+        measure.measure_injection(reference, toned, ["p", "n"], INJECTION_WINDOW, tone,
+                                  TAIL_TONE)
+
+
+def test_injection_without_oscillation_fails():
+    report("toned run that does not oscillate")
+    reference, _, tone = injection_tables(0.02)
+    t = reference["time"]
+    toned = {"time": t, "p": np.full_like(t, 0.9), "n": np.full_like(t, 0.9)}
+    with pytest.raises(MeasureError, match="does not oscillate"):
+        measure.measure_injection(reference, toned, ["p", "n"], INJECTION_WINDOW, tone,
+                                  TAIL_TONE)
+
+
+def injection_command(reference, toned, tone):
+    return ["injection", "--reference", reference, "--toned", toned, "--tank", "v(tankp)",
+            "v(tankn)", "--window", str(INJECTION_WINDOW[0]), str(INJECTION_WINDOW[1]),
+            "--tone", repr(tone), str(TAIL_TONE)]
+
+
+def write_injection(folder, dt=7e-12):
+    reference, toned, tone = injection_tables(0.02, dt=dt)
+    for name, table in (("reference.txt", reference), ("toned.txt", toned)):
+        write_table(folder / name, {"time": table["time"], "v(tankp)": table["p"],
+                                    "v(tankn)": table["n"]})
+    return tone
+
+
+def test_cli_injection(tmp_path):
+    report("tail tone through the command line")
+    tone = write_injection(tmp_path)
+    result, figures = run_cli(injection_command("reference.txt", "toned.txt", tone), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["beta_rad"] == pytest.approx(0.02, rel=0.01)
+    assert figures["upper_dbc"] == pytest.approx(-40.0, abs=0.15)
+
+
+@pytest.mark.parametrize("case", ["missing file", "garbled", "toned run without the tone"])
+def test_cli_injection_failures(tmp_path, case):
+    report(f"tail tone command line failure: {case}")
+    tone = write_injection(tmp_path)
+    lines = (tmp_path / "toned.txt").read_text().splitlines()
+    lines[4000] = lines[4000].replace("e", "x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(lines) + "\n")
+    files = {"missing file": ("reference.txt", "absent.txt"),
+             "garbled": ("reference.txt", "garbled.txt"),
+             "toned run without the tone": ("toned.txt", "toned.txt")}[case]
+    result, _ = run_cli(injection_command(*files, tone), tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr
+
+
+# Leakage of each block
+
+def leakage_table(whole=-1.0e-6, blocks=(-0.6e-6, -0.3e-6, -0.1e-6)):
+    # Supply currents that settle from the operating point's values
+    t = timeline(2e-6, 10e-9)
+    table = {"time": t, "i(vdd)": np.where(t < 1e-6, 5 * whole, whole)}
+    for index, current in enumerate(blocks):
+        table[f"i(v{index})"] = np.where(t < 1e-6, 5 * current, current)
+    return table
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1)])
+def test_leakage_shares_in_either_order(order):
+    report(f"three blocks of 0.6, 0.3 and 0.1 uA listed in the order {order}")
+    currents = (-0.6e-6, -0.3e-6, -0.1e-6)
+    table = leakage_table(blocks=currents)
+    labels = ["prescaler", "matrix", "tail"]
+    blocks = {labels[k]: f"i(v{k})" for k in order}
+    figures = measure.measure_leakage(table, (1.8e-6, 2e-6), "i(vdd)", blocks)
+    assert figures["whole_ua"] == pytest.approx(1.0)
+    assert figures["sum_ua"] == pytest.approx(1.0)
+    assert figures["difference_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["prescaler_ua"] == pytest.approx(0.6)
+    assert figures["prescaler_pct"] == pytest.approx(60.0)
+    assert figures["matrix_pct"] == pytest.approx(30.0)
+    assert figures["tail_ua"] == pytest.approx(0.1)
+
+
+def test_leakage_keeps_a_block_that_returns_current():
+    report("a block that returns 0.1 uA to its supply counts against the sum")
+    table = leakage_table(whole=-0.8e-6, blocks=(-0.6e-6, -0.3e-6, 0.1e-6))
+    figures = measure.measure_leakage(table, (1.8e-6, 2e-6), "i(vdd)",
+                                      {"a": "i(v0)", "b": "i(v1)", "c": "i(v2)"})
+    assert figures["c_ua"] == pytest.approx(-0.1)
+    assert figures["sum_ua"] == pytest.approx(0.8)
+    assert figures["a_pct"] == pytest.approx(75.0)
+
+
+def test_leakage_difference_from_the_whole():
+    report("blocks whose sum misses 10% of the whole")
+    table = leakage_table(whole=-1.1e-6)
+    figures = measure.measure_leakage(table, (1.8e-6, 2e-6), "i(vdd)",
+                                      {"a": "i(v0)", "b": "i(v1)", "c": "i(v2)"})
+    assert figures["difference_pct"] == pytest.approx(-100 / 11)
+
+
+def test_leakage_without_supply_current_fails():
+    table = leakage_table(whole=0.0)
+    with pytest.raises(MeasureError, match="no supply current"):
+        measure.measure_leakage(table, (1.8e-6, 2e-6), "i(vdd)", {"a": "i(v0)"})
+
+
+def leakage_command(log="run.log", block="a=i(v0)"):
+    return ["leakage", "--file", "leakage.txt", "--window", "1.8e-6", "2e-6", "--log", log,
+            "--whole", "i(vdd)", "--block", block, "--block", "b=i(v1)"]
+
+
+def test_cli_leakage(tmp_path):
+    report("leakage through the command line")
+    write_table(tmp_path / "leakage.txt", leakage_table())
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
+    result, figures = run_cli(leakage_command(), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["a_ua"] == pytest.approx(0.6)
+    assert figures["b_pct"] == pytest.approx(100 / 3, rel=1e-5)
+
+
+@pytest.mark.parametrize("case", ["transient operating point", "missing log", "bare block",
+                                  "missing column"])
+def test_cli_leakage_failures(tmp_path, case):
+    report(f"leakage command line failure: {case}")
+    write_table(tmp_path / "leakage.txt", leakage_table())
+    log = "Note: Transient op started\n" if case == "transient operating point" \
+        else "Initial Transient Solution\n"
+    (tmp_path / "run.log").write_text(log)
+    command = {"transient operating point": leakage_command(),
+               "missing log": leakage_command(log="absent.log"),
+               "bare block": leakage_command(block="i(v0)"),
+               "missing column": leakage_command(block="a=i(v9)")}[case]
+    result, _ = run_cli(command, tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr
