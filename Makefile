@@ -71,7 +71,7 @@ fm-sidebands: setup layout
 	signoff sim benches/fm.toml fm_sidebands --corner $(CORNER) --out build/fm
 
 # Turn a 1 uA tone on the tail near twice the carrier into a phase-noise term
-# beside the model's (not part of CI, about 20 CPU-minutes)
+# beside the model's (not part of CI, about 15 CPU-minutes)
 tail-2f0: setup layout
 	signoff sim benches/tail_2f0.toml tail_2f0 --corner $(CORNER) --out build/tail_2f0/$(CORNER)
 

@@ -114,7 +114,7 @@ def tail_2f0(corner, workdir):
                          f"{TONE * 1e6:g} uA is not a small signal")
 
     # Turn the noise at 2f0 + df and at 2f0 - df into phase at df with the
-    # one conversion. A tone at 2f0 - 1 MHz converted within 0.2 dB of this
+    # one conversion. A tone at 2f0 - 1 MHz converted only 0.2 dB above this
     # one at tt, because the amplitude settles within nanoseconds.
     conversion = sidebands["conversion_rad_per_a"]
     term = conversion ** 2 * densities.mean()

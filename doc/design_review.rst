@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E5 is answered by the FM-sideband run and listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
+The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E3 is answered by the leakage run and E5 by the FM-sideband run, and both are listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +180,8 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - D5
      - The tail's thermal noise near twice the carrier folds into the phase noise, and the estimate has no term for it.
      - minor
-     - None. It needs the impulse sensitivity of the oscillating circuit, which ngspice cannot give from .noise.
-     - none
+     - Measured on the transistors instead of from the impulse sensitivity. A 1 uA tone sunk from the tail node at 2f0 + 1 MHz, at tt and code 4 (core extracted), moved the phase by 0.0102 rad against a run without it, and with the tail's noise at 2f0 from .noise of vco_tail (30.4 pA/rtHz) the term is -130.2 dBc/Hz at 1 MHz, 14.4 dB below the estimate's -115.8 dBc/Hz (tree of d86c7fc). The estimate leaves it out.
+     - ``make tail-2f0`` at tt, which prints the term beside the model's Leeson, nbias and tail terms and their sum
    * - D6
      - The hd flip-flop at each CLK pin drops edges or stops at ss_cold.
      - minor
@@ -227,6 +227,11 @@ The plan was reviewed before design work by reading the specification, the plan 
      - minor
      - The tuning bench runs 50 ns a code (400 ns against 310 ns), also for the mismatch samples and inside the model bench, because step_mismatch is held on the same bench and the model is compared with like. The wake bench runs two wakes of 185 ns, and calshift runs codes 1 to 5 for 45 ns in each state, because a bench cannot take the model's choice of code. CI took 17096 s of user CPU and 44 minutes on 8 cores on the tree of 873e563, and three attempts to shorten it failed (``doc/failures/ci-time.md``). The CI run of e9fe2e9, with nothing else running on the machine, took 11065 s of user CPU and 29 minutes 5 seconds, within the aim of 30 minutes.
      - CI time in the README
+   * - E3
+     - The leakage estimate behind the limit of standby_current_corners (1.13 uA at ff_hot, per block) had no recorded run.
+     - minor
+     - Each block of vco_top runs alone with en low and its pins held at the levels of the whole oscillator in standby, in one transient beside the whole. At ff_hot the blocks draw 1.012 uA in sum, equal to the whole oscillator: vco_prescaler 0.584, both vco_buffer 0.192, vco_matrix 0.159 (0.28 in the estimate), vco_tail 0.075, vco_pair 0.002 and vco_bias 0.0001 uA (tree of d86c7fc, core extracted). The limit of 3 uA stands.
+     - ``make leakage`` at ff_hot, tt and ss_cold, recorded in the README and beside the row in ``signoff/vco.toml``
    * - E5
      - An iref step of the whole oscillator at tt (code 3) moved the frequency by -0.864 MHz/uA against the model's -0.712 MHz/uA (code 4), 1.7 dB apart.
      - minor

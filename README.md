@@ -124,7 +124,7 @@ make test
 
 `make layout` draws vco_pair, vco_tail and vco_matrix with Magic (`layout/*.tcl`), extracts each with `signoff extract` and folds its parallel fingers into `build/merged/` (`tools/merge_fingers.py`), which the oscillator benches simulate. `make test` does this first. Any bench runs alone at any corner, for example `make tuning CORNER=ss_cold`. The block benches (`make buffer`, `make prescaler`, `make matrix_stress`, `make tanknoise`, `make pair_rest`, `make bias_noise`, `make tail_noise`) use `benches/blocks.toml` and are not part of the sign-off. `make tail_dc` and `make tail_wake` run the extracted tail's own benches. `make crossings` runs the main benches at every crossing of `benches/crossings.toml` and the tuning and matrix runs at the sign-off corners, about two CPU-hours. `make cases` turns those runs into `tools/matrix_cases.csv`, and `make search` sizes the matrix from it and writes the MIM lines of `ip/vco_matrix.spice`, which the matrix layout reads.
 
-`make model` and `make trim` run the model's benches at one corner, `make logic` the calibration testbenches, and `make flow` the OpenROAD flow on vco_cal. Three longer runs check the model and the logic on the whole oscillator outside CI, each at CORNER (tt by default): `make iref-step` (about 3 CPU-minutes), `make fm-sidebands` (about 60) and `make closed-loop` (about 115). After a sign-off run, `make plots LABEL="signoff run of 1a2b3c4"` draws the datasheet's curves from it, and `make calibration-cases LABEL=...` writes the model's code frequencies at tt, ss_cold and ff_hot into `tests/cases/`, which the calibration testbench reads.
+`make model` and `make trim` run the model's benches at one corner, `make logic` the calibration testbenches, and `make flow` the OpenROAD flow on vco_cal. Four longer runs check the model and the logic on the whole oscillator outside CI, each at CORNER (tt by default): `make iref-step` (about 3 CPU-minutes), `make tail-2f0` (about 15), `make fm-sidebands` (about 60) and `make closed-loop` (about 115). `make leakage` splits the standby current among the blocks at ff_hot in a few seconds. After a sign-off run, `make plots LABEL="signoff run of 1a2b3c4"` draws the datasheet's curves from it, and `make calibration-cases LABEL=...` writes the model's code frequencies at tt, ss_cold and ff_hot into `tests/cases/`, which the calibration testbench reads.
 
 ## Blocks
 
@@ -171,7 +171,20 @@ The figures of this table come from the CI run of e9fe2e9.
 | 90% of the final swing after en rises, worse of codes 0 and 7 | 71.2 ns | 103.0 ns | 51.0 ns | wake bench, core extracted |
 | tail current 200 ns after en rises, share of its settled value | 99.83% | 100.53% | 99.66% | tail_wake bench, tail extracted |
 
-The standby current is leakage. At ff_hot it comes mostly from the off standard pfets that hold the prescaler's and buffers' outputs low and from the matrix's gate drivers, and the row standby_current_corners holds it to 3 uA, about 2.5 times the sum of each block's own standby transient (1.13 uA, written beside the row in `signoff/vco.toml`; the run of those block transients was not recorded). The standby bench starts from the operating point with en low, because a cold start would read the tank nodes creeping up to vdd through the pfet pair for tens of microseconds, and its post step fails if that operating point fell back to a transient one.
+The standby current is leakage. At ff_hot it comes mostly from the off standard pfets that hold the prescaler's and buffers' outputs low and from the matrix's gate drivers, and the row standby_current_corners holds it to 3 uA, about 2.5 times an estimate of 1.13 uA made from each block's own standby transient. `make leakage` records that split (`benches/leakage.toml`, at ff_hot unless you give CORNER). Its deck holds the whole oscillator in standby as the standby bench does and, in the same transient, each block of vco_top alone on its own supply, with every pin held at the level that the whole oscillator gives it. Each lone block then draws what it draws inside the whole, and the lone supplies add up to the whole's. vco_wires holds only capacitors and is left out. The table gives the runs on the tree of d86c7fc (core extracted, 0.35 to 0.49 s of analysis time a corner), and `signoff/vco.toml` repeats the ff_hot column beside the row.
+
+| Block | ff_hot | Share | tt | ss_cold |
+|---|---|---|---|---|
+| vco_prescaler | 0.584 uA | 57.7% | 2.81 nA | 0.050 nA |
+| vco_buffer, both | 0.192 uA | 18.9% | 0.87 nA | 0.019 nA |
+| vco_matrix | 0.159 uA | 15.7% | 0.63 nA | 0.151 nA |
+| vco_tail | 0.075 uA | 7.5% | 0.46 nA | 0.009 nA |
+| vco_pair | 0.002 uA | 0.2% | 0.07 nA | 0.038 nA |
+| vco_bias | 0.0001 uA | 0.0% | 0.005 nA | 0.003 nA |
+| sum of the blocks | 1.012 uA | | 4.84 nA | 0.271 nA |
+| whole oscillator | 1.012 uA | | 4.84 nA | 0.271 nA |
+
+The estimate behind the limit put the matrix at 0.28 uA, and the run reads 0.159 uA, so the sum is 1.012 uA against 1.13. The whole oscillator reads as in the standby bench (1.012 uA at ff_hot). The standby bench starts from the operating point with en low, because a cold start would read the tank nodes creeping up to vdd through the pfet pair for tens of microseconds, and its post step fails if that operating point fell back to a transient one.
 
 The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail (a poly delay into a MIM, re-armed in standby) shorts the filter with an lvt switch for 156 ns at tt, 201 ns at ss_cold and 121 ns at ff_hot (width of the bypass gate above 0.9 V on the extracted tail, the tail_wake deck with that width measured, tree of a32f42c), and a dummy switch driven in antiphase takes back its charge as it opens. A cold start with en tied to the supply behaves like a wake-up.
 
@@ -241,6 +254,27 @@ The tail's noise is the benches' reference mirror's noise carried through the ga
 | 0.91 mV on vco_bias's supply | -35.1 dBc | 38.6 MHz/V | 32.9 MHz/V | 1.37 dB | -37.6 dB |
 
 On the iref run the tail carries 0.283 of the tone against 0.295 in the model's AC run, and the frequency's gain from the tail current is 27.5 against 26.1 MHz/mA. On the supply run nbias carries 0.4117 of the tone against 0.4116, and the gain from nbias is 93.7 against 80.0 MHz/V. Before the model took K with the tail's gate holding its charge, the supply's gain read 5.1 dB above the model's, with the opposite sign (`doc/failures/model-nbias-gain.md`).
+
+`make tail-2f0` measures a term that the estimate leaves out: the tail's thermal noise near twice the carrier, which the pair mixes down beside the carrier. It runs the whole oscillator at code 4 from its operating point (core extracted), first without a tone and then with 1 uA sunk from the tail node at 2f0 + 1 MHz, where f0 is the first run's carrier (`benches/tail_2f0.py`, `benches/tail_2f0.sp`). `benches/measure.py injection` pairs the two runs' zero crossings over one period of the offset, from 150 ns to 1.15 us, so the carrier's own settling cancels. It fits the phase and the amplitude that the tone added against the tone's beat with the carrier's second harmonic, and gives the sidebands at f0 + 1 MHz and f0 - 1 MHz and the conversion, the peak phase deviation per ampere of tone. .noise of vco_tail with the benches' reference, its pin held at the oscillator's mean tail voltage, gives the noise current at 2f0 - 1 MHz and 2f0 + 1 MHz (`benches/tail_2f0_noise.sp`). Noise on either side of 2f0 turns into phase at 1 MHz by the same conversion, so the term is L = S_i c^2, with S_i the mean of the two densities and c the conversion. A differential kick starts each run in place of the benches' tank noise, whose 10 ps steps would halve the time step, and the bench fails when the phase's second harmonic exceeds -20 dB of its fundamental.
+
+| Figure at tt, code 4 | `make tail-2f0` on the tree of d86c7fc |
+|---|---|
+| carrier, run without the tone | 2.3997 GHz (model 2.4007 GHz) |
+| peak differential amplitude | 1.217 V |
+| mean tail voltage | 0.507 V |
+| tone | 1 uA at 4.8005 GHz |
+| sideband at f0 + 1 MHz | -45.86 dBc |
+| sideband at f0 - 1 MHz | -45.85 dBc |
+| AM sideband | -99.3 dBc |
+| peak phase deviation, conversion | 0.0102 rad, 0.0102 rad/uA |
+| second harmonic of the phase | -41.4 dB |
+| tail noise current at 2f0 (.noise of the extracted vco_tail) | 30.4 pA/rtHz |
+| tail term at twice the carrier, 1 MHz | -130.2 dBc/Hz |
+| Leeson, nbias and tail terms of the model, 1 MHz | -123.2, -126.1 and -117.2 dBc/Hz |
+| sum of the model's terms (pn_1m_dbc) | -115.8 dBc/Hz |
+| analysis time of the two transients | 347 and 343 s |
+
+The term lies 14.4 dB below the sum, so it would move the estimate by 0.16 dB, to -115.6 dBc/Hz, and pn_1m_dbc leaves it out. The tone is almost pure PM: the two sidebands agree within 0.01 dB and the AM lies 53 dB below them. Two further runs of the same deck, not part of the target, checked the bench's choices at tt: a tone at 2f0 - 1 MHz converted 0.2 dB above the tone at 2f0 + 1 MHz, and with the time step halved to 2.5 ps (which moves the carrier by 0.95 MHz, so its offset fell to 0.81 MHz) the conversion scaled to 1 MHz agreed within 0.01 dB. The tail's noise is taken at rest, while the tail node swings at 2f0 in the oscillator.
 
 `make iref-step` steps iref by 10 uA at code 3 on the whole oscillator (core extracted) and compares the frequency change with the model's gain from iref. At tt it read -0.864 MHz/uA on the transistors against -0.712 MHz/uA in the model at code 4 (`make iref-step` on the tree of 8e1bc46, 170 s of CPU, against the model bench of the CI run of e9fe2e9). Most of that 1.7 dB lies in the codes: runs of the whole oscillator with iref 10 uA higher, each from its own operating point, read -0.783 MHz/uA at code 4 against the model's -0.712 (0.8 dB) and -0.894 at code 3 against -0.738 (1.7 dB), and at code 4 the 1 MHz tone agrees within 0.1 dB (`doc/failures/model-nbias-gain.md`).
 

@@ -60,7 +60,7 @@ The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, MIM and 
 | calibrating | high | high | 4.11 mA | clocks and div running |
 | running | high | low | 3.77 mA | clocks running, div low |
 
-With en low every bias path is open and the self-biased inverters have their headers open, so the IP draws only leakage: 4.84 nA at tt, 0.27 nA at ss_cold and 1.01 uA at ff_hot (standby bench of the CI run of e9fe2e9, core extracted). The code pins are only read while en is high, and vco_cal is not powered down by en, so the calibrated code survives a power-down. Raise en with the supply and iref already up. The oscillator then reaches 90% of its final swing within 103 ns at every corner, at the codes of lowest and highest frequency (wake bench). A one-shot shorts the tail's gate filter for the first 121 to 201 ns (extracted tail, tree of a32f42c), so the tail is at its current within 200 ns of en rising even after a standby of only 60 ns.
+With en low every bias path is open and the self-biased inverters have their headers open, so the IP draws only leakage: 4.84 nA at tt, 0.27 nA at ss_cold and 1.01 uA at ff_hot (standby bench of the CI run of e9fe2e9, core extracted). At ff_hot the prescaler draws 0.584 uA of it (58%), both buffers 0.192 uA (19%), the matrix 0.159 uA (16%) and the tail 0.075 uA (7.5%), and the pair and vco_bias together less than 0.003 uA (`make leakage` on the tree of d86c7fc, core extracted, each block alone with its pins held at the levels of the whole oscillator in standby, summing to the same 1.012 uA). The code pins are only read while en is high, and vco_cal is not powered down by en, so the calibrated code survives a power-down. Raise en with the supply and iref already up. The oscillator then reaches 90% of its final swing within 103 ns at every corner, at the codes of lowest and highest frequency (wake bench). A one-shot shorts the tail's gate filter for the first 121 to 201 ns (extracted tail, tree of a32f42c), so the tail is at its current within 200 ns of en rising even after a standby of only 60 ns.
 
 ## Electrical characteristics
 
@@ -165,6 +165,8 @@ The specification holds the phase noise at tt only (at most -108 dBc/Hz, stretch
 
 The model's FM gains were checked on the transistors at tt with `make fm-sidebands`, which runs the whole oscillator at code 4 (core extracted) with a 1 MHz tone on iref and then on the supply of vco_bias alone, and reads the FM from the tank's zero crossings. The tone on iref (3.9 uA, sidebands at -36.4 dBc) moved the frequency by 7.78 kHz/uA against 7.71 kHz/uA in the model, 0.08 dB apart. The tone on vco_bias's supply (0.91 mV, -35.1 dBc) moved it by 38.6 MHz/V against 32.9 MHz/V, 1.37 dB apart, so the nbias term on the transistors is about 1.4 dB above the model's (run of the tree of bf42672, 1741 and 1755 s of analysis time).
 
+The estimate leaves out the tail's thermal noise near twice the carrier, which the pair mixes down beside the carrier. `make tail-2f0` measured that term on the transistors at tt, code 4 (core extracted): a 1 uA tone sunk from the tail node at 2f0 + 1 MHz left sidebands of -45.86 dBc at f0 + 1 MHz and -45.85 dBc at f0 - 1 MHz, almost pure PM, which is a conversion of 0.0102 rad/uA. With the tail's noise current at 2f0 from .noise of the extracted vco_tail (30.4 pA/rtHz), the term is -130.2 dBc/Hz at 1 MHz, 14.4 dB below the estimate's -115.8 dBc/Hz, which it would move by 0.16 dB (run of the tree of d86c7fc, 347 and 343 s of analysis time for the runs without and with the tone).
+
 ![Phase-noise estimate](phase_noise.png)
 
 ## Calibration
@@ -206,7 +208,7 @@ The pair, the tail and the matrix are drawn by Magic scripts from the kit's devi
 
 ## What is estimated or was not run
 
-- The phase noise is an estimate from Leeson's equation, with the pair's noise at rest, plus the FM of the noise on nbias and of the tail's noise current through gains from drive runs. The upconversion of flicker noise, the tail's thermal noise near twice the carrier and the noise of the buffers and prescaler are not in it. The model's gains from iref and from vco_bias's supply were compared with the transistors at tt and 1 MHz only.
+- The phase noise is an estimate from Leeson's equation, with the pair's noise at rest, plus the FM of the noise on nbias and of the tail's noise current through gains from drive runs. The upconversion of flicker noise, the tail's thermal noise near twice the carrier and the noise of the buffers and prescaler are not in it. The tail's term near twice the carrier was measured apart at tt only, with the tail's noise taken at rest (`make tail-2f0`, -130.2 dBc/Hz at 1 MHz). The model's gains from iref and from vco_bias's supply were compared with the transistors at tt and 1 MHz only.
 - Only the pair, the tail and the matrix are drawn and extracted, with capacitance only. The buffers, prescaler, vco_bias, coil and the wires between blocks are schematics with estimated loads. Magic extracts no inductance, and no coil was drawn.
 - Mismatch was run only at tt, with 8 fixed-seed samples.
 - The standby current is the leakage of the operating point with en low. Wake-up was simulated from that operating point with the supply already up, at codes 0 and 7.
