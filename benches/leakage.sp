@@ -21,6 +21,7 @@ vrun rundrive 0 {vdd}
 
 * whole oscillator, reference, coil and loads, as in the standby bench
 .include benches/harness.spice
+.include benches/flops.spice
 
 * Hold every pin of the lone blocks at the level that the whole oscillator
 * gives it. Each lone block then draws from its own source what it draws
