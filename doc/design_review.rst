@@ -237,3 +237,8 @@ The plan was reviewed before design work by reading the specification, the plan 
      - minor
      - Most of the gap lies in the codes. DC steps of the transistors at code 4 read -0.783 MHz/uA (0.8 dB above the model) and at code 3 -0.894 against the model's -0.738 (1.7 dB), and a 1 MHz tone on iref at code 4 agrees with the model within 0.08 dB. The same run's tone on vco_bias's supply read 5.1 dB above the model with the opposite sign: the model's nbias step had its sign reversed, and its drive run held the tail's gate at its DC level, where the gate filter holds its charge at 1 MHz. The model now steps nbias after the operating point, and the tone reads 1.37 dB above it (``doc/failures/model-nbias-gain.md``).
      - ``make fm-sidebands`` at tt (tree of bf42672, 1741 and 1755 s of analysis time) and the model bench's pn_1m_dbc
+   * - E6
+     - matrix_q rested on rounding. matrix_ac read each on switch at about 1e-17 V of drain voltage, where the kit's model gives a different conductance for either sign, so code 7 at ss_cold read between 29.99 and 32.64 with the sign that ngspice picked, against the project's own 30.
+     - minor
+     - The bench sets the sign. An ideal 0.1 mA current source around each on switch, through the matrix's internal nodes, gives every on switch a known drain voltage (0.04 to 3 mV), and each code is read with the drains above and then below the sources. matrix_q keeps the lower Q, 30.30 at ss_cold (33.03 the other way), 34.99 at tt and 33.60 at ff_hot, and 21.8 at ss_hot, which stays open in ``signoff/pending`` (extracted matrix, tree of b676142, outside CI). With the series switches and the rest in opposite signs code 7 read 30.36 and 32.97, so one sign for all is the worst of the four.
+     - matrix_q, read the new way (``doc/failures/measurements.md``)
