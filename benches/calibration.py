@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 SOURCES = {
-    "cal_tb": ["benches/cal_tb.sv", "benches/cal_oscillator.sv", "rtl/vco_cal.sv"],
-    "cal_reset_tb": ["benches/cal_reset_tb.sv", "benches/cal_oscillator.sv", "rtl/vco_cal.sv"],
-    "cal_trim_tb": ["benches/cal_trim_tb.sv", "benches/cal_oscillator.sv", "rtl/vco_cal.sv"],
+    "cal_tb": ["rtl/cal_tb.sv", "rtl/cal_oscillator.sv", "rtl/vco_cal.sv"],
+    "cal_reset_tb": ["rtl/cal_reset_tb.sv", "rtl/cal_oscillator.sv", "rtl/vco_cal.sv"],
+    "cal_trim_tb": ["rtl/cal_trim_tb.sv", "rtl/cal_oscillator.sv", "rtl/vco_cal.sv"],
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")

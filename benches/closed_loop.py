@@ -202,7 +202,7 @@ def closed_loop(corner, workdir, vdd, settings):
     workdir.mkdir(parents=True, exist_ok=True)
     loop_dir = workdir / "loop"
     compile_bench("cal_cosim", loop_dir,
-                  sources=[ROOT / "benches" / "cal_cosim.sv", ROOT / "rtl" / "vco_cal.sv"],
+                  sources=[ROOT / "rtl" / "cal_cosim.sv", ROOT / "rtl" / "vco_cal.sv"],
                   parameters=settings.parameters())
     times = settings.times()
     progress(f"{settings.ref_hz / 1e6:g} MHz reference, {settings.settle_cycles} cycles to "

@@ -127,7 +127,7 @@ def test_logic_bench_failing_compile_exits(tmp_path):
 
 def test_logic_bench_missing_figure_exits(tmp_path):
     tree = copy_tree(tmp_path / "tree")
-    bench = tree / "benches" / "cal_reset_tb.sv"
+    bench = tree / "rtl" / "cal_reset_tb.sv"
     text = bench.read_text()
     line = '        $display("unknown_outputs = %0d", unknown_outputs);\n'
     assert line in text

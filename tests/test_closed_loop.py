@@ -152,7 +152,7 @@ def test_window_readings_count_div_and_read_the_tank():
 def test_top_compiles_with_the_short_settings(tmp_path):
     program = closed_loop.compile_bench(
         "cal_cosim", tmp_path,
-        sources=[ROOT / "benches" / "cal_cosim.sv", ROOT / "rtl" / "vco_cal.sv"],
+        sources=[ROOT / "rtl" / "cal_cosim.sv", ROOT / "rtl" / "vco_cal.sv"],
         parameters=Settings.scaled(64e6, 8, 40).parameters())
     assert program.is_file()
 
@@ -161,7 +161,7 @@ def test_top_with_an_unknown_parameter_fails(tmp_path):
     with pytest.raises(closed_loop.CalibrationError):
         closed_loop.compile_bench(
             "cal_cosim", tmp_path,
-            sources=[ROOT / "benches" / "cal_cosim.sv", ROOT / "rtl" / "vco_cal.sv"],
+            sources=[ROOT / "rtl" / "cal_cosim.sv", ROOT / "rtl" / "vco_cal.sv"],
             parameters={"WINDOW": 40})
 
 

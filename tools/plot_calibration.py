@@ -19,7 +19,7 @@ from calibration import (CalibrationError, compile_bench, parse_figures,  # noqa
 
 EVENT = re.compile(r"^(\d+\.\d+) (code|done|error|window) ([0-9x]+)$")
 COUNT = re.compile(r"^(\d+\.\d+) count ([0-7]) (\d+)$")
-CONSTANT = re.compile(r"localparam \[11:0\] (TARGET|TOLERANCE) = 12'd(\d+);")
+CONSTANT = re.compile(r"parameter int (TARGET|TOLERANCE) = (\d+)")
 
 
 def progress(message):

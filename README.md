@@ -283,11 +283,13 @@ The settle time, window, target, tolerance and count range are parameters of vco
 
 The window enable reaches the div domain through a two-flop synchronizer, and a 12-bit saturating counter counts div while it is high. A reference-domain register clears the counter and the synchronizer asynchronously during the settle step, because a stopped div could clear neither. The count is read only after the window has closed and the synchronizer has drained, so it is static when it is sampled. A count outside 480 to 760 (1.92 to 3.04 GHz) is not an oscillator at any code. When any count lies outside that range, or the best count lies more than 15 counts (2.5%) from 610, vco_cal loads the reset code 3 and raises error with done.
 
-`benches/cal_tb.sv` checks vco_cal against a behavioural oscillator (`benches/cal_oscillator.sv`) that toggles div at each code's frequency divided by 16. Its cases are the model's code frequencies at tt, ss_cold and ff_hot, div held low, held high and divided by 3, a reset in the middle of a search, bands below and above 2.44 GHz, a tie on exact counts, the tolerance and range edges, windows one cycle short and long, and start held high. `benches/cal_reset_tb.sv` checks in Icarus that no output is unknown during and after reset, with div running, undriven and unknown. Both run in the logic bench (`make logic`). The trim bench (`benches/trim.py`) solves the model's code frequencies at the corner from its block simulations and runs one calibration on them in Icarus, and prints error_pct, the distance from 2.44 GHz of the code that vco_cal left loaded, and cal_error, which the row trim_error holds at 0. A calibration that never raises done fails the bench.
+The SystemVerilog testbenches are placed beside the RTL in `rtl/`, and `benches/` holds the ngspice decks and the command benches. The flow reads `rtl/vco_cal.sv` alone.
+
+`rtl/cal_tb.sv` checks vco_cal against a behavioural oscillator (`rtl/cal_oscillator.sv`) that toggles div at each code's frequency divided by 16. Its cases are the model's code frequencies at tt, ss_cold and ff_hot, div held low, held high and divided by 3, a reset in the middle of a search, bands below and above 2.44 GHz, a tie on exact counts, the tolerance and range edges, windows one cycle short and long, and start held high. `rtl/cal_reset_tb.sv` checks in Icarus that no output is unknown during and after reset, with div running, undriven and unknown. Both run in the logic bench (`make logic`). The trim bench (`benches/trim.py`) solves the model's code frequencies at the corner from its block simulations and runs one calibration on them in Icarus, and prints error_pct, the distance from 2.44 GHz of the code that vco_cal left loaded, and cal_error, which the row trim_error holds at 0. A calibration that never raises done fails the bench.
 
 ### Closed loop on the transistors
 
-`make closed-loop` (`benches/closed_loop.toml`) runs vco_cal inside ngspice through d_cosim and Icarus, around the whole oscillator with the core extracted. The RTL drives b0 to b2 and prescaler_en through the benches' 1 kohm inputs with 50 ps edges, and counts div from the transistor prescaler, whose output the hd flip-flop load of the other benches still carries. The reference is a pulse with 116 ps edges through 1 kohm into an hd clock buffer, whose output is ref_clk. A search at the product's 32 MHz and 4 us windows would take 42 us of transient, so this run uses a 67.1 MHz reference (a period of 2^-26 s), 8 cycles (119 ns) to settle and a 40-cycle (596 ns) window, with the counts of the table above. A count is then 1.1%, against 0.16% in the product, and the whole search takes 6.6 us. The oscillator starts from the reset code's operating point with the prescaler stopped, and start rises after four reference cycles. The bench also solves the model's code frequencies and runs the tuning bench on the same cells, and prints each code's count beside the count that the model's and the tuning bench's frequencies give over the same window (`benches/closed_loop.py`, `benches/closed_loop.sp`, top `benches/cal_cosim.sv`).
+`make closed-loop` (`benches/closed_loop.toml`) runs vco_cal inside ngspice through d_cosim and Icarus, around the whole oscillator with the core extracted. The RTL drives b0 to b2 and prescaler_en through the benches' 1 kohm inputs with 50 ps edges, and counts div from the transistor prescaler, whose output the hd flip-flop load of the other benches still carries. The reference is a pulse with 116 ps edges through 1 kohm into an hd clock buffer, whose output is ref_clk. A search at the product's 32 MHz and 4 us windows would take 42 us of transient, so this run uses a 67.1 MHz reference (a period of 2^-26 s), 8 cycles (119 ns) to settle and a 40-cycle (596 ns) window, with the counts of the table above. A count is then 1.1%, against 0.16% in the product, and the whole search takes 6.6 us. The oscillator starts from the reset code's operating point with the prescaler stopped, and start rises after four reference cycles. The bench also solves the model's code frequencies and runs the tuning bench on the same cells, and prints each code's count beside the count that the model's and the tuning bench's frequencies give over the same window (`benches/closed_loop.py`, `benches/closed_loop.sp`, top `rtl/cal_cosim.sv`).
 
 Counts of the runs on the tree of 319d76b (core extracted), with the model's and the tuning bench's counts:
 
