@@ -9,7 +9,8 @@ vdd vdd 0 {vdd}
 vflop vddflop 0 {vdd}
 vref vddref 0 {vdd}
 
-* enabled, with code and prescaler enable from vco_cal below
+* enabled, with en also read by vco_cal, and code and prescaler enable from
+* vco_cal below
 ven endrive 0 {vdd}
 
 * reference, oscillator, coil, loads and tank noise
@@ -29,9 +30,9 @@ vstart startdrive 0 pwl(0 0 {start_time} 0 {start_time + 100p} {vdd}
 
 * vco_cal in Icarus, its inputs read at half the supply and its outputs
 * driven with 50 ps edges into the 1 kohm inputs of the harness
-aread [refclk rstdrive startdrive div] [ref_d rst_d start_d div_d] threshold
+aread [refclk rstdrive startdrive endrive div] [ref_d rst_d start_d en_d div_d] threshold
 .model threshold adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-acal [ref_d rst_d start_d div_d] [code2 code1 code0 done error run] calibration
+acal [ref_d rst_d start_d en_d div_d] [code2 code1 code0 done error run] calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["cal_cosim.vvp"]
 adrive [code0 code1 code2 run] [b0drive b1drive b2drive rundrive] driver
 .model driver dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E5 is answered by the FM-sideband run and listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
+The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E5 is answered by the FM-sideband run and M3 by vco_cal's en input, and both are listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,8 @@ The plan was reviewed before design work by reading the specification, the plan 
      - minor
      - Most of the gap lies in the codes. DC steps of the transistors at code 4 read -0.783 MHz/uA (0.8 dB above the model) and at code 3 -0.894 against the model's -0.738 (1.7 dB), and a 1 MHz tone on iref at code 4 agrees with the model within 0.08 dB. The same run's tone on vco_bias's supply read 5.1 dB above the model with the opposite sign: the model's nbias step had its sign reversed, and its drive run held the tail's gate at its DC level, where the gate filter holds its charge at 1 MHz. The model now steps nbias after the operating point, and the tone reads 1.37 dB above it (``doc/failures/model-nbias-gain.md``).
      - ``make fm-sidebands`` at tt (tree of bf42672, 1741 and 1755 s of analysis time) and the model bench's pn_1m_dbc
+   * - M3
+     - en low during one code's count window ended in a wrong code with no error. A 100 ns dip in the window of code 2 at tt counted 613 instead of 628 and loaded code 2 (4.84% above 2.44 GHz) with error low.
+     - minor
+     - vco_cal reads en. Two flip-flops cleared by en hold any dip until the second reference edge after en rises, and a two-flop synchronizer brings that into the ref_clk domain. en low from the start edge until done ends the calibration within 4 reference cycles with the reset code, done and error, and a start with en low is refused. A plain synchronizer would miss a dip between two reference edges, which still stops the count for up to about 230 ns while the tail restarts.
+     - logic bench (logic_bench): dips of 100 ns and 3 ns in the window of code 2 at tt, a dip at the end of the last window, a start with en low, a start 5 cycles after en rises and a dip after done

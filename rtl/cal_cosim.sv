@@ -15,6 +15,7 @@ module cal_cosim #(
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       en,
     input  logic       div,
     output logic [2:0] code,
     output logic       done,

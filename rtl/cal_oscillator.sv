@@ -8,6 +8,7 @@ module cal_oscillator #(
 ) (
     input  logic [2:0] code,
     input  logic [1:0] mode,
+    input  logic       en,
     input  logic       run,
     output logic       div
 );
@@ -22,6 +23,10 @@ module cal_oscillator #(
     integer seed = SEED;
     real next_edge;
     real start_phase;
+
+    // Time that the oscillator takes to restart after en rises, in ns
+    real restart_ns = 0.0;
+    real awake_at = 0.0;
 
     // Read eight code frequencies in Hz, code 0 first, # starts a comment line
     task automatic load(input string path);
@@ -72,10 +77,14 @@ module cal_oscillator #(
             load(FREQ_FILE);
     end
 
+    // Note when the oscillator runs again after a power-down
+    always @(posedge en)
+        awake_at = $realtime + restart_ns;
+
     // Toggle div from a random phase while the prescaler runs, and hold it
-    // low while it is stopped, as vco_prescaler does. Each edge is placed on
-    // the exact time of the ideal waveform, so rounding to the time step does
-    // not add up over a window.
+    // low while it is stopped or the oscillator is down, as vco_top does.
+    // Each edge is placed on the exact time of the ideal waveform, so
+    // rounding to the time step does not add up over a window.
     initial begin
         div = 1'b0;
         wait (loaded);
@@ -83,7 +92,7 @@ module cal_oscillator #(
         next_edge = $realtime + 1.0 + start_phase * 16.0;
         forever begin
             #(next_edge - $realtime);
-            if ($isunknown(code) || run !== 1'b1) begin
+            if ($isunknown(code) || run !== 1'b1 || en !== 1'b1 || $realtime < awake_at) begin
                 div = 1'b0;
                 next_edge = next_edge + 1.0;
             end else begin

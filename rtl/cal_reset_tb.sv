@@ -27,6 +27,7 @@ module cal_reset_tb;
         .ref_clk(ref_clk),
         .rst_n(rst_n),
         .start(start),
+        .en(1'b1),
         .div(div),
         .code(code[0]),
         .done(done[0]),
@@ -38,6 +39,7 @@ module cal_reset_tb;
         .ref_clk(ref_clk),
         .rst_n(rst_n),
         .start(start),
+        .en(1'b1),
         .div(div_open),
         .code(code[1]),
         .done(done[1]),
@@ -49,6 +51,7 @@ module cal_reset_tb;
         .ref_clk(ref_clk),
         .rst_n(rst_n),
         .start(start),
+        .en(1'b1),
         .div(div_unknown),
         .code(code[2]),
         .done(done[2]),
@@ -59,6 +62,7 @@ module cal_reset_tb;
     cal_oscillator oscillator (
         .code(code[0]),
         .mode(2'd0),
+        .en(1'b1),
         .run(prescaler_en[0]),
         .div(div)
     );

@@ -13,6 +13,11 @@ module cal_tb;
     localparam integer DONE_LIMIT = 2000;
     localparam integer QUIET_CYCLES = 2000;
 
+    // A power-down ends a calibration within this many reference cycles
+    localparam integer ABORT_CYCLES = 4;
+
+    localparam integer WINDOW_CYCLES = 128;
+
     localparam [1:0] MODE_NORMAL = 2'd0;
     localparam [1:0] MODE_LOW = 2'd1;
     localparam [1:0] MODE_HIGH = 2'd2;
@@ -21,6 +26,7 @@ module cal_tb;
     logic ref_clk = 1'b0;
     logic rst_n = 1'b0;
     logic start = 1'b0;
+    logic en = 1'b1;
     logic [1:0] mode = MODE_NORMAL;
     wire div;
     wire [2:0] code;
@@ -35,6 +41,7 @@ module cal_tb;
         .ref_clk(ref_clk),
         .rst_n(rst_n),
         .start(start),
+        .en(en),
         .div(div),
         .code(code),
         .done(done),
@@ -45,6 +52,7 @@ module cal_tb;
     cal_oscillator oscillator (
         .code(code),
         .mode(mode),
+        .en(en),
         .run(prescaler_en),
         .div(div)
     );
@@ -252,6 +260,64 @@ module cal_tb;
                         expect_code, expect_done, expect_error, QUIET_CYCLES, moved));
     endtask
 
+    // Note the last rise of done
+    realtime done_rose = 0.0;
+
+    always @(posedge done)
+        done_rose = $realtime;
+
+    // Wait for the count window of a code to open
+    task automatic wait_window(input string name, input integer value);
+        integer cycles;
+        cycles = 0;
+        while (!(code === value && dut.window === 1'b1) && cycles < DONE_LIMIT) begin
+            @(posedge ref_clk);
+            cycles = cycles + 1;
+        end
+        if (cycles >= DONE_LIMIT)
+            check({name, " reaches the window"}, 1'b0,
+                  $sformatf("the window of code %0d never opened", value));
+    endtask
+
+    // Power the oscillator down during a calibration, some cycles into the
+    // window of a code and 10 ns after a reference edge, and check that the
+    // calibration ends at once in error
+    task automatic power_down_in_search(input string name, input string file, input integer at_code,
+                                        input integer cycles_in, input real low_ns,
+                                        input real restart_ns);
+        integer cycles;
+        realtime fell;
+        realtime elapsed;
+        load(file);
+        mode = MODE_NORMAL;
+        oscillator.restart_ns = restart_ns;
+        pulse_start(1'b0);
+        wait_window(name, at_code);
+        repeat (cycles_in) @(posedge ref_clk);
+        #10;
+        en = 1'b0;
+        fell = $realtime;
+        #(low_ns);
+        en = 1'b1;
+
+        // Time the end from the fall of en
+        cycles = 0;
+        while (done !== 1'b1 && cycles < DONE_LIMIT) begin
+            @(posedge ref_clk);
+            cycles = cycles + 1;
+        end
+        #2;
+        elapsed = done_rose - fell;
+        check_result(name, done === 1'b1, RESET_CODE, 1'b1);
+        check({name, " ends at once"},
+              done === 1'b1 && done_rose >= fell && elapsed <= ABORT_CYCLES * 2.0 * REF_HALF_NS
+              && prescaler_en === 1'b0,
+              $sformatf("done %b and prescaler_en %b, done %.1f ns after en fell, expected 1 and 0 within %0d cycles",
+                        done, prescaler_en, elapsed, ABORT_CYCLES));
+        repeat (20) @(posedge ref_clk);
+        oscillator.restart_ns = 0.0;
+    endtask
+
     // Stop a hung simulation
     initial begin
         #20ms;
@@ -344,6 +410,47 @@ module cal_tb;
               "codes 0 to 7 in order with done and error low and the prescaler running");
         check_quiet("reset with start quiet", 5, 1'b1, 1'b0);
         start = 1'b0;
+
+        // Power-down during a search: a dip in the window of code 2, a
+        // glitch between reference edges with a slow restart, and a dip in
+        // the last cycle of the last window. Each would load code 2 or keep
+        // code 3 without error if the counts were used.
+        power_down_in_search("en dip in window", "cal_tt.txt", 2, 40, 100.0, 50.0);
+        power_down_in_search("en glitch in window", "cal_tt.txt", 2, 60, 3.0, 200.0);
+        power_down_in_search("en dip at last window end", "cal_tt.txt", 7, WINDOW_CYCLES - 1,
+                             100.0, 50.0);
+
+        // Start with en low is refused with error, and leaves the prescaler stopped
+        calibrate("before power-down", "cal_ss_cold.txt", MODE_NORMAL, 2, 1'b0);
+        oscillator.restart_ns = 200.0;
+        @(posedge ref_clk);
+        #7;
+        en = 1'b0;
+        repeat (10) @(posedge ref_clk);
+        pulse_start(1'b0);
+        repeat (ABORT_CYCLES) @(posedge ref_clk);
+        #2;
+        check_result("start with en low", 1'b1, RESET_CODE, 1'b1);
+        check_quiet("start with en low quiet", RESET_CODE, 1'b1, 1'b1);
+
+        // Start 5 cycles after en rises runs a full calibration
+        @(posedge ref_clk);
+        #7;
+        en = 1'b1;
+        repeat (4) @(posedge ref_clk);
+        calibrate("start after en rises", "cal_ss_cold.txt", MODE_NORMAL, 2, 1'b0);
+        oscillator.restart_ns = 0.0;
+
+        // A power-down after done keeps the code
+        fork
+            begin
+                #100;
+                en = 1'b0;
+                #1000;
+                en = 1'b1;
+            end
+            check_quiet("en dip after done", 2, 1'b1, 1'b0);
+        join
 
         $display("failures = %0d", failures);
         $finish;

@@ -22,6 +22,7 @@ module cal_trim_tb;
         .ref_clk(ref_clk),
         .rst_n(rst_n),
         .start(start),
+        .en(1'b1),
         .div(div),
         .code(code),
         .done(done),
@@ -32,6 +33,7 @@ module cal_trim_tb;
     cal_oscillator oscillator (
         .code(code),
         .mode(2'd0),
+        .en(1'b1),
         .run(prescaler_en),
         .div(div)
     );

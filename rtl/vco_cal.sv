@@ -14,6 +14,7 @@ module vco_cal #(
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       en,
     input  logic       div,
     output logic [2:0] code,
     output logic       done,
@@ -50,6 +51,9 @@ module vco_cal #(
 
     logic [1:0] reset_sync;
     logic reset_n;
+    logic [1:0] en_stretch;
+    logic [1:0] en_sync;
+    logic running;
     logic start_last;
     logic [2:0] state;
     logic [TIMER_BITS-1:0] timer;
@@ -73,6 +77,22 @@ module vco_cal #(
             reset_sync <= {reset_sync[0], 1'b1};
 
     assign reset_n = reset_sync[1];
+
+    // Catch every dip of en, however short. en clears both stages at once
+    // and they let go on the next two reference edges, so a dip between two
+    // edges, which still stops the oscillator for up to 200 ns, is held low
+    // for a full cycle.
+    always_ff @(posedge ref_clk or negedge en)
+        if (!en)
+            en_stretch <= 2'b00;
+        else
+            en_stretch <= {en_stretch[0], 1'b1};
+
+    // Synchronize the stretched enable, whose fall is asynchronous
+    always_ff @(posedge ref_clk)
+        en_sync <= {en_sync[0], en_stretch[1]};
+
+    assign running = en_sync[1];
 
     // Compare the count with the target
     always_comb
@@ -101,9 +121,24 @@ module vco_cal #(
         end else begin
             start_last <= start;
 
-            case (state)
+            // A power-down during a calibration ends it in error at once.
+            // Its counts are lost, and the radio starts again with en high.
+            if (state != IDLE && !running) begin
+                state <= IDLE;
+                window <= 1'b0;
+                count_clear <= 1'b1;
+                code <= RESET_CODE;
+                done <= 1'b1;
+                error <= 1'b1;
+                prescaler_en <= 1'b0;
+            end else case (state)
                 IDLE:
-                    if (start && !start_last) begin
+                    // Refuse a start while the oscillator is powered down
+                    if (start && !start_last && !running) begin
+                        code <= RESET_CODE;
+                        done <= 1'b1;
+                        error <= 1'b1;
+                    end else if (start && !start_last) begin
                         state <= SETTLE;
                         timer <= SETTLE_LAST;
                         count_clear <= 1'b1;

@@ -26,6 +26,12 @@ set_input_delay -clock ref_clk -min 0.0 $inputs
 set_output_delay -clock ref_clk -max [expr {$io_fraction * $ref_period}] $outputs
 set_output_delay -clock ref_clk -min 0.0 $outputs
 
+# en is the oscillator's asynchronous power-down. It only clears the two
+# stretch stages of vco_cal, whose release is resynchronized, so no path
+# from it is timed.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports en]
+set_false_path -from [get_ports en]
+
 # Derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

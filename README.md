@@ -160,7 +160,7 @@ The MIM sizes of the matrix come from `tools/matrix_search.py`. It models each b
 
 ## Power-down and wake-up
 
-Drive en low to power the IP down. The tail's diode source opens and its output gates go to vss, the vco_bias feed is cut by an hvt switch and nbias goes to vss, the matrix's gate-rail divider and bit dividers are cut and every switch gate goes to vss, and the first inverter of each buffer and prescaler chain loses its header while its output is held at vss. clkp, clkn and div are then low. The code pins are only read while en is high, and vco_cal is not powered down by en, so a calibrated code survives a power-down.
+Drive en low to power the IP down. The tail's diode source opens and its output gates go to vss, the vco_bias feed is cut by an hvt switch and nbias goes to vss, the matrix's gate-rail divider and bit dividers are cut and every switch gate goes to vss, and the first inverter of each buffer and prescaler chain loses its header while its output is held at vss. clkp, clkn and div are then low. The code pins are only read while en is high, and vco_cal is not powered down by en, so a calibrated code survives a power-down. vco_cal reads en to end a calibration that a power-down spoils (see Calibration).
 
 The figures of this table come from the CI run of e9fe2e9.
 
@@ -255,10 +255,11 @@ vco_cal (`rtl/vco_cal.sv`) picks the band code at power-up. It counts div, the o
 | ref_clk | in | 1 | 32 MHz reference clock |
 | rst_n | in | 1 | reset, active low, asserted asynchronously and released through a two-flop synchronizer |
 | start | in | 1 | a rising edge, synchronous to ref_clk, starts a calibration while idle or done |
+| en | in | 1 | the oscillator's enable (vco_top's en), asynchronous to ref_clk |
 | div | in | 1 | oscillator divided by 16, asynchronous to ref_clk |
 | code | out | 3 | band code to b2, b1 and b0, 3 after reset |
 | done | out | 1 | high from the end of a calibration until the next start or reset |
-| error | out | 1 | high with done when the calibration failed and the reset code was loaded |
+| error | out | 1 | high with done when the calibration failed or en was low, and the reset code was loaded |
 | prescaler_en | out | 1 | high from the start edge until done, low in reset, runs the prescaler |
 
 | Step of each code | Reference cycles |
@@ -283,13 +284,34 @@ The settle time, window, target, tolerance and count range are parameters of vco
 
 The window enable reaches the div domain through a two-flop synchronizer, and a 12-bit saturating counter counts div while it is high. A reference-domain register clears the counter and the synchronizer asynchronously during the settle step, because a stopped div could clear neither. The count is read only after the window has closed and the synchronizer has drained, so it is static when it is sampled. A count outside 480 to 760 (1.92 to 3.04 GHz) is not an oscillator at any code. When any count lies outside that range, or the best count lies more than 15 counts (2.5%) from 610, vco_cal loads the reset code 3 and raises error with done.
 
+### Power-down during a calibration
+
+A radio that duty-cycles its local oscillator can drive en low at any time, and a count taken across a power-down is short by the dip and by the restart that follows it. vco_cal therefore reads en, the same pin that powers down vco_top. If en is low at any time from the start edge until done, the calibration ends within 4 reference cycles (125 ns) of the fall: vco_cal loads the reset code 3, lowers prescaler_en and raises done and error, as for any other failed calibration. A start edge while en is low is refused in the same way, and the prescaler is not started. After done, en is ignored, so the calibrated code is kept through every power-down.
+
+Raise start 5 or more reference cycles (156 ns) after en rises, which is the time that en takes to pass the synchronizer, and start again once en is high after an error. The search is not resumed or repeated after a dip, because the count of the code in progress is lost, a radio that keeps powering down would never see done, and a failure that the firmware can see is safer than a longer calibration.
+
+en clears two flip-flops asynchronously, which hold their output low from the fall of en until the second reference edge after it rises. That output, whose fall is asynchronous, then passes a two-flop synchronizer into the ref_clk domain. A plain two-flop synchronizer on en would miss a dip narrower than one reference period (31.25 ns) that falls between two edges. Such a dip still stops the oscillator, and the tail takes up to about 200 ns to restart, so up to about 230 ns of one code's 4 us window (5.8%) could go uncounted and unseen. With the asynchronous clear, every dip at least as wide as the flip-flop's minimum clear pulse is caught (0.42 ns in the slow library, ss_n40C_1v60). In the design review's runs, en glitches of 3 to 7 ns already stopped the oscillator, and narrower glitches were not run.
+
+### Testbenches
+
 The SystemVerilog testbenches are placed beside the RTL in `rtl/`, and `benches/` holds the ngspice decks and the command benches. The flow reads `rtl/vco_cal.sv` alone.
 
-`rtl/cal_tb.sv` checks vco_cal against a behavioural oscillator (`rtl/cal_oscillator.sv`) that toggles div at each code's frequency divided by 16. Its cases are the model's code frequencies at tt, ss_cold and ff_hot, div held low, held high and divided by 3, a reset in the middle of a search, bands below and above 2.44 GHz, a tie on exact counts, the tolerance and range edges, windows one cycle short and long, and start held high. `rtl/cal_reset_tb.sv` checks in Icarus that no output is unknown during and after reset, with div running, undriven and unknown. Both run in the logic bench (`make logic`). The trim bench (`benches/trim.py`) solves the model's code frequencies at the corner from its block simulations and runs one calibration on them in Icarus, and prints error_pct, the distance from 2.44 GHz of the code that vco_cal left loaded, and cal_error, which the row trim_error holds at 0. A calibration that never raises done fails the bench.
+`rtl/cal_tb.sv` checks vco_cal against a behavioural oscillator (`rtl/cal_oscillator.sv`) that toggles div at each code's frequency divided by 16, and holds div low while en is low and for a set restart time after en rises. Its cases are the model's code frequencies at tt, ss_cold and ff_hot, div held low, held high and divided by 3, a reset in the middle of a search, bands below and above 2.44 GHz, a tie on exact counts, the tolerance and range edges, windows one cycle short and long, and start held high. The power-down cases are listed below. With en left unread, the first two load code 2 (4.6% above 2.44 GHz) and the third code 3, all with error low, and a plain two-flop synchronizer on en misses the second.
+
+| Case | en | Expected |
+|---|---|---|
+| en dip in window | low for 100 ns, 40 cycles into the window of code 2 at tt, with a 50 ns restart | reset code, done and error within 4 cycles |
+| en glitch in window | low for 3 ns between two reference edges, in the window of code 2 at tt, with a 200 ns restart | reset code, done and error within 4 cycles |
+| en dip at last window end | low for 100 ns from the last cycle of the window of code 7 | reset code, done and error within 4 cycles |
+| start with en low | low at the start edge, after a calibration that chose code 2 | reset code and error at once, prescaler_en stays low |
+| start after en rises | start 5 cycles after en rises, with a 200 ns restart | code 2 at ss_cold without error |
+| en dip after done | low for 1 us after that calibration | code, done and error unchanged |
+
+`rtl/cal_reset_tb.sv` checks in Icarus that no output is unknown during and after reset, with div running, undriven and unknown. Both run in the logic bench (`make logic`). The trim bench (`benches/trim.py`) solves the model's code frequencies at the corner from its block simulations and runs one calibration on them in Icarus, and prints error_pct, the distance from 2.44 GHz of the code that vco_cal left loaded, and cal_error, which the row trim_error holds at 0. A calibration that never raises done fails the bench.
 
 ### Closed loop on the transistors
 
-`make closed-loop` (`benches/closed_loop.toml`) runs vco_cal inside ngspice through d_cosim and Icarus, around the whole oscillator with the core extracted. The RTL drives b0 to b2 and prescaler_en through the benches' 1 kohm inputs with 50 ps edges, and counts div from the transistor prescaler, whose output the hd flip-flop load of the other benches still carries. The reference is a pulse with 116 ps edges through 1 kohm into an hd clock buffer, whose output is ref_clk. A search at the product's 32 MHz and 4 us windows would take 42 us of transient, so this run uses a 67.1 MHz reference (a period of 2^-26 s), 8 cycles (119 ns) to settle and a 40-cycle (596 ns) window, with the counts of the table above. A count is then 1.1%, against 0.16% in the product, and the whole search takes 6.6 us. The oscillator starts from the reset code's operating point with the prescaler stopped, and start rises after four reference cycles. The bench also solves the model's code frequencies and runs the tuning bench on the same cells, and prints each code's count beside the count that the model's and the tuning bench's frequencies give over the same window (`benches/closed_loop.py`, `benches/closed_loop.sp`, top `rtl/cal_cosim.sv`).
+`make closed-loop` (`benches/closed_loop.toml`) runs vco_cal inside ngspice through d_cosim and Icarus, around the whole oscillator with the core extracted. The RTL drives b0 to b2 and prescaler_en through the benches' 1 kohm inputs with 50 ps edges, and counts div from the transistor prescaler, whose output the hd flip-flop load of the other benches still carries. The reference is a pulse with 116 ps edges through 1 kohm into an hd clock buffer, whose output is ref_clk. A search at the product's 32 MHz and 4 us windows would take 42 us of transient, so this run uses a 67.1 MHz reference (a period of 2^-26 s), 8 cycles (119 ns) to settle and a 40-cycle (596 ns) window, with the counts of the table above. A count is then 1.1%, against 0.16% in the product, and the whole search takes 6.6 us. The oscillator starts from the reset code's operating point with the prescaler stopped, and start rises after four reference cycles. The bench also solves the model's code frequencies and runs the tuning bench on the same cells, and prints each code's count beside the count that the model's and the tuning bench's frequencies give over the same window (`benches/closed_loop.py`, `benches/closed_loop.sp`, top `rtl/cal_cosim.sv`). vco_cal reads the bench's en source, which is high for the whole run.
 
 Counts of the runs on the tree of 319d76b (core extracted), with the model's and the tuning bench's counts:
 
@@ -317,7 +339,7 @@ Every count lies within 0.88 of the model's count and equals the number of div e
 
 ## Flow
 
-The calibration logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`) on sky130hd, configured by `flow/vco_cal/config.mk` and `flow/vco_cal/constraint.sdc`. The constraints time ref_clk at 31.25 ns and div at 5.0 ns (200 MHz, above its highest rate of about 180 MHz) as asynchronous clocks, place 20% of the reference period on start, rst_n and the outputs, and derate every delay by 5% early and late. The flow repairs timing at the slow (ss_n40C_1v60) and the fast (ff_n40C_1v95) Liberty corners with 0.1 ns of setup and hold margin. At 1.6 V the slow library at -40 C is slower than the one at 100 C (setup slack 0.31 against 0.70 ns on the same routed block), and the fast one at -40 C leaves the least hold slack.
+The calibration logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`) on sky130hd, configured by `flow/vco_cal/config.mk` and `flow/vco_cal/constraint.sdc`. The constraints time ref_clk at 31.25 ns and div at 5.0 ns (200 MHz, above its highest rate of about 180 MHz) as asynchronous clocks, place 20% of the reference period on start, rst_n and the outputs, and derate every delay by 5% early and late. en is asynchronous and only clears the first two flip-flops of its synchronizer, so no path from it is timed. The flow repairs timing at the slow (ss_n40C_1v60) and the fast (ff_n40C_1v95) Liberty corners with 0.1 ns of setup and hold margin. At 1.6 V the slow library at -40 C is slower than the one at 100 C (setup slack 0.31 against 0.70 ns on the same routed block), and the fast one at -40 C leaves the least hold slack.
 
 Run the flow and its bench, about 3 minutes on 2 cores:
 
