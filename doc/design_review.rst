@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E5 is answered by the FM-sideband run and M3 by vco_cal's en input, and both are listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
+The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E5 is answered by the FM-sideband run and M3 by vco_cal's en input, and both are listed here. The review of that en input found N1 to N3. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -235,5 +235,20 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - M3
      - en low during one code's count window ended in a wrong code with no error. A 100 ns dip in the window of code 2 at tt counted 613 instead of 628 and loaded code 2 (4.84% above 2.44 GHz) with error low.
      - minor
-     - vco_cal reads en. Two flip-flops cleared by en hold any dip until the second reference edge after en rises, and a two-flop synchronizer brings that into the ref_clk domain. en low from the start edge until done ends the calibration within 4 reference cycles with the reset code, done and error, and a start with en low is refused. A plain synchronizer would miss a dip between two reference edges, which still stops the count for up to about 230 ns while the tail restarts.
-     - logic bench (logic_bench): dips of 100 ns and 3 ns in the window of code 2 at tt, a dip at the end of the last window, a start with en low, a start 5 cycles after en rises and a dip after done
+     - vco_cal reads en. Two flip-flops cleared by en or rst_n hold any dip until the second reference edge after en rises, and a two-flop synchronizer brings that into the ref_clk domain. A fall of en from the start edge until the capture of the last count, two reference cycles before done, ends the calibration within 4 reference cycles with the reset code, done and error. A start edge waits up to 6 reference cycles for en to pass the synchronizer and is refused if en is still low (N1). A plain synchronizer would miss a dip between two reference edges, which still stops the count for up to about 230 ns while the tail restarts.
+     - logic bench (logic_bench): dips of 100 ns and 3 ns in the window of code 2 at tt, a dip at the end of the last window, falls 10 ns before and after the capture of the last count, a start with en held low, a start 5 cycles after en rises and a dip after done
+   * - N1
+     - A start edge in the cycle in which en rises, or up to 3 cycles later, was refused with done, error and code 3, because the FSM sees en 4 reference edges after it rises. A radio that raises en and start in one write got an error. With start held high, releasing en and rst_n together was refused in the same way, although a start held through reset must run one calibration.
+     - minor
+     - A start edge that comes before the synchronized en is held, with done and error low, and begins the calibration when en has passed. The idle state's timer refuses it only if en is still low 6 reference cycles after the edge, which covers the 4 or 5 cycles that en takes to pass with one to spare.
+     - logic bench (logic_bench): start with en, start 1, 2, 3 and 4 cycles after en, en released with rst_n with start held high, and a start with en held low from 10 cycles before it until well after the wait. On the RTL before the fix, the first four and the reset release failed, while start 4 cycles after en and the refused start passed
+   * - N2
+     - The stretch and synchronizer stages of en had no reset, so running was unknown for the first reference edges after power-up. With rst_n released one edge after power-up and start held high, Icarus took the unknown as high and began a calibration at the first edge after reset. The reset test tied en high in every instance.
+     - minor
+     - rst_n clears the stretch stages together with en, so running is low when the synchronized reset lets go and a start waits for it as in N1. The fall of en still clears only the stretch stages, never the synchronizer or the search.
+     - logic bench (logic_reset): instances with en low through reset and released with rst_n, and with en unknown, with unknown_outputs at 0. The old RTL also read 0 there, because its running is known 4 reference edges after power-up and the reset test holds reset for 5
+   * - N3
+     - The README and datasheet said that a fall of en at any time from the start edge until done ends in error. A fall after the capture of the last count (in the evaluation of code 7 or the finish, up to 62.5 ns before done) reaches the search only after it is idle, and the calibration ends correctly without error.
+     - minor
+     - The README and datasheet say that en is read until the reference edge that captures the last count, two reference cycles before done, and that a later fall lets the calibration end as usual. The RTL is unchanged here.
+     - logic bench (logic_bench): en falls 10 ns before that edge (reset code and error) and 10 ns after it (code 5 at ff_hot without error), both on the RTL before and after N1 and N2

@@ -10,13 +10,14 @@ module cal_reset_tb;
     logic rst_n = 1'b1;
     logic start = 1'b0;
     logic div_unknown = 1'bx;
+    logic en_unknown = 1'bx;
     wire div_open;
     wire div;
 
-    wire [2:0] code [0:2];
-    wire done [0:2];
-    wire error [0:2];
-    wire prescaler_en [0:2];
+    wire [2:0] code [0:4];
+    wire done [0:4];
+    wire error [0:4];
+    wire prescaler_en [0:4];
 
     // unknown_outputs counts every output bit found X or Z, summed over the
     // instances and sample points
@@ -59,6 +60,32 @@ module cal_reset_tb;
         .prescaler_en(prescaler_en[2])
     );
 
+    // Instances with en low through reset and released with it, and with en
+    // unknown
+    vco_cal powered_with_reset (
+        .ref_clk(ref_clk),
+        .rst_n(rst_n),
+        .start(start),
+        .en(rst_n),
+        .div(div),
+        .code(code[3]),
+        .done(done[3]),
+        .error(error[3]),
+        .prescaler_en(prescaler_en[3])
+    );
+
+    vco_cal unknown_enable (
+        .ref_clk(ref_clk),
+        .rst_n(rst_n),
+        .start(start),
+        .en(en_unknown),
+        .div(div),
+        .code(code[4]),
+        .done(done[4]),
+        .error(error[4]),
+        .prescaler_en(prescaler_en[4])
+    );
+
     cal_oscillator oscillator (
         .code(code[0]),
         .mode(2'd0),
@@ -75,18 +102,28 @@ module cal_reset_tb;
         integer bit_index;
         integer seen;
         logic [5:0] outputs;
+        string codes;
+        string dones;
+        string errors;
+        string prescalers;
         seen = 0;
-        for (index = 0; index < 3; index = index + 1) begin
+        codes = "";
+        dones = "";
+        errors = "";
+        prescalers = "";
+        for (index = 0; index < 5; index = index + 1) begin
             outputs = {code[index], done[index], error[index], prescaler_en[index]};
             for (bit_index = 0; bit_index < 6; bit_index = bit_index + 1)
                 if ($isunknown(outputs[bit_index]))
                     seen = seen + 1;
+            codes = {codes, $sformatf(" %b", code[index])};
+            dones = {dones, $sformatf(" %b", done[index])};
+            errors = {errors, $sformatf(" %b", error[index])};
+            prescalers = {prescalers, $sformatf(" %b", prescaler_en[index])};
         end
         unknown_outputs = unknown_outputs + seen;
-        $display("%s: code %b %b %b, done %b %b %b, error %b %b %b, prescaler %b %b %b, %0d unknown",
-                 label, code[0], code[1], code[2], done[0], done[1], done[2],
-                 error[0], error[1], error[2], prescaler_en[0], prescaler_en[1], prescaler_en[2],
-                 seen);
+        $display("%s: code%s, done%s, error%s, prescaler%s, %0d unknown",
+                 label, codes, dones, errors, prescalers, seen);
     endtask
 
     // Assert reset between clock edges and sample while it is held

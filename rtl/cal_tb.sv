@@ -16,6 +16,9 @@ module cal_tb;
     // A power-down ends a calibration within this many reference cycles
     localparam integer ABORT_CYCLES = 4;
 
+    // A start while en is low is refused within this many reference cycles
+    localparam integer REFUSE_CYCLES = 8;
+
     localparam integer WINDOW_CYCLES = 128;
 
     localparam [1:0] MODE_NORMAL = 2'd0;
@@ -71,7 +74,7 @@ module cal_tb;
 
     always @(negedge ref_clk)
         if (armed) begin
-            if (!searching && done === 1'b0 && code === 3'd0) begin
+            if (!searching && done === 1'b0 && code === 3'd0 && prescaler_en === 1'b1) begin
                 searching = 1'b1;
                 walk_code = -1;
             end
@@ -213,17 +216,23 @@ module cal_tb;
               ended && done === 1'b1 && code === expect_code && error === expect_error, detail);
     endtask
 
-    // Run one calibration and check its code, flags, search and counts
-    task automatic calibrate(input string name, input string file, input [1:0] run_mode,
-                             input integer expect_code, input logic expect_error);
+    // Wait for a calibration and check its code, flags, search and counts
+    task automatic check_calibration(input string name, input [1:0] run_mode,
+                                     input integer expect_code, input logic expect_error);
         logic ended;
-        load(file);
-        mode = run_mode;
-        pulse_start(1'b0);
         wait_done(ended);
         check_result(name, ended, expect_code, expect_error);
         check({name, " search"}, ended && walk_ok, "codes 0 to 7 in order with done and error low and the prescaler running");
         check_counts(name, run_mode);
+    endtask
+
+    // Run one calibration and check it
+    task automatic calibrate(input string name, input string file, input [1:0] run_mode,
+                             input integer expect_code, input logic expect_error);
+        load(file);
+        mode = run_mode;
+        pulse_start(1'b0);
+        check_calibration(name, run_mode, expect_code, expect_error);
     endtask
 
     // Hold reset, with the outputs checked while it is asserted
@@ -314,6 +323,65 @@ module cal_tb;
               && prescaler_en === 1'b0,
               $sformatf("done %b and prescaler_en %b, done %.1f ns after en fell, expected 1 and 0 within %0d cycles",
                         done, prescaler_en, elapsed, ABORT_CYCLES));
+        repeat (20) @(posedge ref_clk);
+        oscillator.restart_ns = 0.0;
+    endtask
+
+    // Power the oscillator down, raise en 2 ns after a reference edge and
+    // pulse start some cycles later, or in the same cycle. The oscillator
+    // restarts 200 ns after en rises.
+    task automatic start_after_wake(input string name, input integer cycles_after);
+        load("cal_ss_cold.txt");
+        mode = MODE_NORMAL;
+        oscillator.restart_ns = 200.0;
+        @(posedge ref_clk);
+        #7;
+        en = 1'b0;
+        repeat (10) @(posedge ref_clk);
+        #2;
+        en = 1'b1;
+        if (cycles_after > 0) begin
+            repeat (cycles_after - 1) @(posedge ref_clk);
+            pulse_start(1'b0);
+        end else begin
+            armed = 1'b0;
+            start = 1'b1;
+            @(posedge ref_clk);
+            #2;
+            arm_monitor();
+            start = 1'b0;
+        end
+        check_calibration(name, MODE_NORMAL, 2, 1'b0);
+        oscillator.restart_ns = 0.0;
+    endtask
+
+    // Power the oscillator down 10 ns before or after the reference edge that
+    // captures the count of code 7
+    task automatic power_down_at_capture(input string name, input logic after_capture,
+                                         input integer expect_code, input logic expect_error);
+        integer cycles;
+        logic ended;
+        load("cal_ff_hot.txt");
+        mode = MODE_NORMAL;
+        oscillator.restart_ns = 50.0;
+        pulse_start(1'b0);
+        cycles = 0;
+        do begin
+            @(negedge ref_clk);
+            cycles = cycles + 1;
+        end while (!(code === 3'd7 && dut.state === dut.DRAIN && dut.timer === 0)
+                   && cycles < DONE_LIMIT);
+        if (after_capture) begin
+            @(posedge ref_clk);
+            #10;
+        end else
+            #(REF_HALF_NS - 10.0);
+        en = 1'b0;
+        wait_done(ended);
+        check_result(name, ended, expect_code, expect_error);
+        repeat (20) @(posedge ref_clk);
+        #2;
+        en = 1'b1;
         repeat (20) @(posedge ref_clk);
         oscillator.restart_ns = 0.0;
     endtask
@@ -420,7 +488,42 @@ module cal_tb;
         power_down_in_search("en dip at last window end", "cal_tt.txt", 7, WINDOW_CYCLES - 1,
                              100.0, 50.0);
 
-        // Start with en low is refused with error, and leaves the prescaler stopped
+        // A fall of en up to the capture of the last count ends in error,
+        // and a later one leaves the calibration to end as usual
+        power_down_at_capture("en fall before last capture", 1'b0, RESET_CODE, 1'b1);
+        power_down_at_capture("en fall after last capture", 1'b1, 5, 1'b0);
+
+        // Start with en or up to 4 cycles after it waits for the synchronizer
+        start_after_wake("start with en", 0);
+        start_after_wake("start 1 cycle after en", 1);
+        start_after_wake("start 2 cycles after en", 2);
+        start_after_wake("start 3 cycles after en", 3);
+        start_after_wake("start 4 cycles after en", 4);
+
+        // Start held high while en and rst_n are released together runs once
+        load("cal_ff_hot.txt");
+        oscillator.restart_ns = 200.0;
+        @(posedge ref_clk);
+        #2;
+        start = 1'b1;
+        @(posedge ref_clk);
+        #7;
+        rst_n = 1'b0;
+        en = 1'b0;
+        armed = 1'b0;
+        searching = 1'b0;
+        repeat (5) @(posedge ref_clk);
+        #5;
+        rst_n = 1'b1;
+        en = 1'b1;
+        arm_monitor();
+        check_calibration("en with reset release", MODE_NORMAL, 5, 1'b0);
+        check_quiet("en with reset release quiet", 5, 1'b1, 1'b0);
+        start = 1'b0;
+        oscillator.restart_ns = 0.0;
+
+        // Start with en held low past the wait is refused with error, and
+        // leaves the prescaler stopped
         calibrate("before power-down", "cal_ss_cold.txt", MODE_NORMAL, 2, 1'b0);
         oscillator.restart_ns = 200.0;
         @(posedge ref_clk);
@@ -428,9 +531,21 @@ module cal_tb;
         en = 1'b0;
         repeat (10) @(posedge ref_clk);
         pulse_start(1'b0);
-        repeat (ABORT_CYCLES) @(posedge ref_clk);
-        #2;
-        check_result("start with en low", 1'b1, RESET_CODE, 1'b1);
+        begin : refusal
+            integer cycles;
+            integer high_cycles;
+            high_cycles = 0;
+            for (cycles = 0; cycles < REFUSE_CYCLES; cycles = cycles + 1) begin
+                @(posedge ref_clk);
+                #2;
+                if (prescaler_en !== 1'b0)
+                    high_cycles = high_cycles + 1;
+            end
+            check_result("start with en low", 1'b1, RESET_CODE, 1'b1);
+            check("start with en low prescaler", high_cycles == 0,
+                  $sformatf("prescaler_en high in %0d of %0d cycles, expected none",
+                            high_cycles, REFUSE_CYCLES));
+        end
         check_quiet("start with en low quiet", RESET_CODE, 1'b1, 1'b1);
 
         // Start 5 cycles after en rises runs a full calibration

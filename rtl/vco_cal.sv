@@ -24,15 +24,22 @@ module vco_cal #(
 
     localparam int DRAIN_CYCLES = 6;
 
+    // A start edge that comes before running waits this many cycles for it.
+    // A rise of en in the cycle of the start edge reaches running 4 or 5
+    // cycles later.
+    localparam int WAKE_CYCLES = 6;
+
     // The clear lets go this many cycles before the window opens, so the
     // settle step must be longer
     localparam int CLEAR_LEAD = 4;
 
     localparam int LONGEST_STEP = SETTLE_CYCLES > WINDOW_CYCLES ? SETTLE_CYCLES : WINDOW_CYCLES;
-    localparam int TIMER_BITS = $clog2(LONGEST_STEP > DRAIN_CYCLES ? LONGEST_STEP : DRAIN_CYCLES);
+    localparam int SHORT_STEP = DRAIN_CYCLES > WAKE_CYCLES ? DRAIN_CYCLES : WAKE_CYCLES;
+    localparam int TIMER_BITS = $clog2(LONGEST_STEP > SHORT_STEP ? LONGEST_STEP : SHORT_STEP);
     localparam [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE_CYCLES - 1);
     localparam [TIMER_BITS-1:0] WINDOW_LAST = TIMER_BITS'(WINDOW_CYCLES - 1);
     localparam [TIMER_BITS-1:0] DRAIN_LAST = TIMER_BITS'(DRAIN_CYCLES - 1);
+    localparam [TIMER_BITS-1:0] WAKE_LAST = TIMER_BITS'(WAKE_CYCLES - 1);
     localparam [TIMER_BITS-1:0] CLEAR_AT = TIMER_BITS'(CLEAR_LEAD);
 
     localparam [11:0] TARGET_COUNT = 12'(TARGET);
@@ -51,10 +58,12 @@ module vco_cal #(
 
     logic [1:0] reset_sync;
     logic reset_n;
+    logic en_clear_n;
     logic [1:0] en_stretch;
     logic [1:0] en_sync;
     logic running;
     logic start_last;
+    logic start_pending;
     logic [2:0] state;
     logic [TIMER_BITS-1:0] timer;
     logic window;
@@ -81,9 +90,12 @@ module vco_cal #(
     // Catch every dip of en, however short. en clears both stages at once
     // and they let go on the next two reference edges, so a dip between two
     // edges, which still stops the oscillator for up to 200 ns, is held low
-    // for a full cycle.
-    always_ff @(posedge ref_clk or negedge en)
-        if (!en)
+    // for a full cycle. rst_n clears them as well, so running is low, not
+    // unknown, when the reset lets go.
+    assign en_clear_n = en & rst_n;
+
+    always_ff @(posedge ref_clk or negedge en_clear_n)
+        if (!en_clear_n)
             en_stretch <= 2'b00;
         else
             en_stretch <= {en_stretch[0], 1'b1};
@@ -106,6 +118,7 @@ module vco_cal #(
         if (!reset_n) begin
             // A start held high through reset starts one calibration
             start_last <= 1'b0;
+            start_pending <= 1'b0;
             state <= IDLE;
             timer <= '0;
             window <= 1'b0;
@@ -132,13 +145,11 @@ module vco_cal #(
                 error <= 1'b1;
                 prescaler_en <= 1'b0;
             end else case (state)
+                // Hold a start that comes before running, and refuse it if
+                // en is still low after the wait
                 IDLE:
-                    // Refuse a start while the oscillator is powered down
-                    if (start && !start_last && !running) begin
-                        code <= RESET_CODE;
-                        done <= 1'b1;
-                        error <= 1'b1;
-                    end else if (start && !start_last) begin
+                    if (((start && !start_last) || start_pending) && running) begin
+                        start_pending <= 1'b0;
                         state <= SETTLE;
                         timer <= SETTLE_LAST;
                         count_clear <= 1'b1;
@@ -149,6 +160,19 @@ module vco_cal #(
                         done <= 1'b0;
                         error <= 1'b0;
                         prescaler_en <= 1'b1;
+                    end else if (start_pending) begin
+                        timer <= timer - 1'b1;
+                        if (timer == '0) begin
+                            start_pending <= 1'b0;
+                            code <= RESET_CODE;
+                            done <= 1'b1;
+                            error <= 1'b1;
+                        end
+                    end else if (start && !start_last) begin
+                        start_pending <= 1'b1;
+                        timer <= WAKE_LAST;
+                        done <= 1'b0;
+                        error <= 1'b0;
                     end
 
                 SETTLE: begin

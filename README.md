@@ -254,7 +254,7 @@ vco_cal (`rtl/vco_cal.sv`) picks the band code at power-up. It counts div, the o
 |---|---|---|---|
 | ref_clk | in | 1 | 32 MHz reference clock |
 | rst_n | in | 1 | reset, active low, asserted asynchronously and released through a two-flop synchronizer |
-| start | in | 1 | a rising edge, synchronous to ref_clk, starts a calibration while idle or done |
+| start | in | 1 | a rising edge, synchronous to ref_clk, starts a calibration while idle or done, once en has passed its synchronizer |
 | en | in | 1 | the oscillator's enable (vco_top's en), asynchronous to ref_clk |
 | div | in | 1 | oscillator divided by 16, asynchronous to ref_clk |
 | code | out | 3 | band code to b2, b1 and b0, 3 after reset |
@@ -286,11 +286,11 @@ The window enable reaches the div domain through a two-flop synchronizer, and a 
 
 ### Power-down during a calibration
 
-A radio that duty-cycles its local oscillator can drive en low at any time, and a count taken across a power-down is short by the dip and by the restart that follows it. vco_cal therefore reads en, the same pin that powers down vco_top. If en is low at any time from the start edge until done, the calibration ends within 4 reference cycles (125 ns) of the fall: vco_cal loads the reset code 3, lowers prescaler_en and raises done and error, as for any other failed calibration. A start edge while en is low is refused in the same way, and the prescaler is not started. After done, en is ignored, so the calibrated code is kept through every power-down.
+A radio that duty-cycles its local oscillator can drive en low at any time, and a count taken across a power-down is short by the dip and by the restart that follows it. vco_cal therefore reads en, the same pin that powers down vco_top. en is read from the start edge until the reference edge that captures the count of code 7, two reference cycles (62.5 ns) before done. A fall of en in that time ends the calibration within 4 reference cycles (125 ns): vco_cal loads the reset code 3, lowers prescaler_en and raises done and error, as for any other failed calibration. A later fall lets the calibration end as usual, because every count was taken with the oscillator running. After done, en is ignored, so the calibrated code is kept through every power-down.
 
-Raise start 5 or more reference cycles (156 ns) after en rises, which is the time that en takes to pass the synchronizer, and start again once en is high after an error. The search is not resumed or repeated after a dip, because the count of the code in progress is lost, a radio that keeps powering down would never see done, and a failure that the firmware can see is safer than a longer calibration.
+You can raise start together with en, or hold it high through a reset that en shares. en takes 4 or 5 reference cycles to pass the synchronizer, and a start edge that comes before then is held and begins the calibration as soon as en has passed. done and error fall at the start edge, as for any start. If en is still low 6 reference cycles (188 ns) after the start edge, the start is refused: vco_cal loads code 3 and raises done and error, and the prescaler is not started. Start again once en is high after an error. The search is not resumed or repeated after a dip, because the count of the code in progress is lost, a radio that keeps powering down would never see done, and a failure that the firmware can see is safer than a longer calibration.
 
-en clears two flip-flops asynchronously, which hold their output low from the fall of en until the second reference edge after it rises. That output, whose fall is asynchronous, then passes a two-flop synchronizer into the ref_clk domain. A plain two-flop synchronizer on en would miss a dip narrower than one reference period (31.25 ns) that falls between two edges. Such a dip still stops the oscillator, and the tail takes up to about 200 ns to restart, so up to about 230 ns of one code's 4 us window (5.8%) could go uncounted and unseen. With the asynchronous clear, every dip at least as wide as the flip-flop's minimum clear pulse is caught (0.42 ns in the slow library, ss_n40C_1v60). In the design review's runs, en glitches of 3 to 7 ns already stopped the oscillator, and narrower glitches were not run.
+en clears two flip-flops asynchronously, which hold their output low from the fall of en until the second reference edge after it rises. That output, whose fall is asynchronous, then passes a two-flop synchronizer into the ref_clk domain. rst_n clears the two flip-flops as well, so the synchronized enable is low when the reset lets go, and a start waits for it as above. A plain two-flop synchronizer on en would miss a dip narrower than one reference period (31.25 ns) that falls between two edges. Such a dip still stops the oscillator, and the tail takes up to about 200 ns to restart, so up to about 230 ns of one code's 4 us window (5.8%) could go uncounted and unseen. With the asynchronous clear, every dip at least as wide as the flip-flop's minimum clear pulse is caught (0.42 ns in the slow library, ss_n40C_1v60). In the design review's runs, en glitches of 3 to 7 ns already stopped the oscillator, and narrower glitches were not run.
 
 ### Testbenches
 
@@ -303,11 +303,16 @@ The SystemVerilog testbenches are placed beside the RTL in `rtl/`, and `benches/
 | en dip in window | low for 100 ns, 40 cycles into the window of code 2 at tt, with a 50 ns restart | reset code, done and error within 4 cycles |
 | en glitch in window | low for 3 ns between two reference edges, in the window of code 2 at tt, with a 200 ns restart | reset code, done and error within 4 cycles |
 | en dip at last window end | low for 100 ns from the last cycle of the window of code 7 | reset code, done and error within 4 cycles |
-| start with en low | low at the start edge, after a calibration that chose code 2 | reset code and error at once, prescaler_en stays low |
+| en fall before last capture | falls 10 ns before the reference edge that captures the count of code 7 at ff_hot | reset code, done and error |
+| en fall after last capture | falls 10 ns after that edge | code 5 without error |
+| start with en | rises with start, 2 ns after a reference edge, with a 200 ns restart | code 2 at ss_cold without error |
+| start 1 to 4 cycles after en | as above, with start 1, 2, 3 or 4 cycles after en rises (four runs) | code 2 at ss_cold without error |
+| en with reset release | low with rst_n for 5 cycles and released with it, start held high, with a 200 ns restart | code 5 at ff_hot without error |
+| start with en held low | low from 10 cycles before the start edge, after a calibration that chose code 2 | reset code and error within 8 cycles, prescaler_en stays low |
 | start after en rises | start 5 cycles after en rises, with a 200 ns restart | code 2 at ss_cold without error |
 | en dip after done | low for 1 us after that calibration | code, done and error unchanged |
 
-`rtl/cal_reset_tb.sv` checks in Icarus that no output is unknown during and after reset, with div running, undriven and unknown. Both run in the logic bench (`make logic`). The trim bench (`benches/trim.py`) solves the model's code frequencies at the corner from its block simulations and runs one calibration on them in Icarus, and prints error_pct, the distance from 2.44 GHz of the code that vco_cal left loaded, and cal_error, which the row trim_error holds at 0. A calibration that never raises done fails the bench.
+`rtl/cal_reset_tb.sv` checks in Icarus that no output is unknown during and after reset, with div running, undriven and unknown, with en low through reset and released with rst_n, and with en unknown. Both run in the logic bench (`make logic`). The trim bench (`benches/trim.py`) solves the model's code frequencies at the corner from its block simulations and runs one calibration on them in Icarus, and prints error_pct, the distance from 2.44 GHz of the code that vco_cal left loaded, and cal_error, which the row trim_error holds at 0. A calibration that never raises done fails the bench.
 
 ### Closed loop on the transistors
 
@@ -339,7 +344,7 @@ Every count lies within 0.88 of the model's count and equals the number of div e
 
 ## Flow
 
-The calibration logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`) on sky130hd, configured by `flow/vco_cal/config.mk` and `flow/vco_cal/constraint.sdc`. The constraints time ref_clk at 31.25 ns and div at 5.0 ns (200 MHz, above its highest rate of about 180 MHz) as asynchronous clocks, place 20% of the reference period on start, rst_n and the outputs, and derate every delay by 5% early and late. en is asynchronous and only clears the first two flip-flops of its synchronizer, so no path from it is timed. The flow repairs timing at the slow (ss_n40C_1v60) and the fast (ff_n40C_1v95) Liberty corners with 0.1 ns of setup and hold margin. At 1.6 V the slow library at -40 C is slower than the one at 100 C (setup slack 0.31 against 0.70 ns on the same routed block), and the fast one at -40 C leaves the least hold slack.
+The calibration logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`) on sky130hd, configured by `flow/vco_cal/config.mk` and `flow/vco_cal/constraint.sdc`. The constraints time ref_clk at 31.25 ns and div at 5.0 ns (200 MHz, above its highest rate of about 180 MHz) as asynchronous clocks, place 20% of the reference period on start, rst_n and the outputs, and derate every delay by 5% early and late. en is asynchronous and only clears the first two flip-flops of its synchronizer, so no path from it is timed. The path from rst_n through the same clear is timed with the rest of rst_n. The flow repairs timing at the slow (ss_n40C_1v60) and the fast (ff_n40C_1v95) Liberty corners with 0.1 ns of setup and hold margin. At 1.6 V the slow library at -40 C is slower than the one at 100 C (setup slack 0.31 against 0.70 ns on the same routed block), and the fast one at -40 C leaves the least hold slack.
 
 Run the flow and its bench, about 3 minutes on 2 cores:
 

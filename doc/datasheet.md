@@ -36,7 +36,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | div | out | oscillator divided by 16, to vco_cal, low while the prescaler is stopped |
 | ref_clk | in | 32 MHz reference of vco_cal |
 | rst_n, start | in | reset (active low) and start of vco_cal, synchronous to ref_clk |
-| en (vco_cal) | in | the same en, read by vco_cal, which ends a calibration in error when en is low |
+| en (vco_cal) | in | the same en, read by vco_cal, which ends a calibration in error when en falls before its last count |
 | done, error | out | end of a calibration, and its failure |
 | prescaler_en (vco_cal) | out | high from the start edge until done, to the prescaler_en pin |
 
@@ -170,9 +170,9 @@ The model's FM gains were checked on the transistors at tt with `make fm-sideban
 
 ## Calibration
 
-Assert rst_n low while the supply and the reference settle. After reset code is 3, near the middle of the band, so the oscillator runs while vco_cal waits. Hold en high during a calibration, and raise start 5 or more reference cycles (156 ns) after en rises. A rising edge of start begins it, and vco_cal raises prescaler_en with it, so the prescaler wakes during the first settle step. vco_cal then drives codes 0 to 7 in turn, lets each settle for 32 reference cycles, counts div for 128 reference cycles (4 us, 610 counts at 2.44 GHz, 0.16% a count) and keeps the code nearest 610, the lower one on a tie. It then drives that code, lowers prescaler_en and raises done about 1340 reference cycles (41.9 us) after start. If a count lies outside 480 to 760 (div stopped or not divided by 16) or the best code lies more than 2.5% from 2.44 GHz, it drives code 3 and raises error with done.
+Assert rst_n low while the supply and the reference settle. After reset code is 3, near the middle of the band, so the oscillator runs while vco_cal waits. Hold en high during a calibration. A rising edge of start begins it, and vco_cal raises prescaler_en with it, so the prescaler wakes during the first settle step. vco_cal then drives codes 0 to 7 in turn, lets each settle for 32 reference cycles, counts div for 128 reference cycles (4 us, 610 counts at 2.44 GHz, 0.16% a count) and keeps the code nearest 610, the lower one on a tie. It then drives that code, lowers prescaler_en and raises done about 1340 reference cycles (41.9 us) after start. If a count lies outside 480 to 760 (div stopped or not divided by 16) or the best code lies more than 2.5% from 2.44 GHz, it drives code 3 and raises error with done.
 
-vco_cal reads en as well. If en falls at any time from the start edge until done, the calibration ends within 4 reference cycles (125 ns) with code 3, done and error, and prescaler_en falls. A start edge while en is low is refused in the same way, and the prescaler stays stopped. Start again once en is high. Any dip of en of at least 0.42 ns is caught, also one that falls between two reference edges, because en clears the first stages of its synchronizer directly. After done, en is ignored and the code is kept.
+vco_cal reads en as well, from the start edge until the reference edge that captures the last count, two reference cycles (62.5 ns) before done. If en falls in that time, the calibration ends within 4 reference cycles (125 ns) with code 3, done and error, and prescaler_en falls. A later fall lets the calibration end as usual with its code. You can raise start in the same write as en, or hold start high through a reset that en shares. en takes 4 or 5 reference cycles to reach the search, and vco_cal holds the start edge until then. If en is still low 6 reference cycles (188 ns) after the start edge, the start is refused with code 3, done and error, and the prescaler stays stopped. Start again once en is high. Any dip of en of at least 0.42 ns is caught, also one that falls between two reference edges, because en clears the first stages of its synchronizer directly. After done, en is ignored and the code is kept.
 
 | Step of each code | Reference cycles |
 |---|---|
