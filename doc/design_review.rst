@@ -241,7 +241,7 @@ The plan was reviewed before design work by reading the specification, the plan 
      - A start edge in the cycle in which en rises, or up to 3 cycles later, was refused with done, error and code 3, because the FSM sees en 4 reference edges after it rises. A radio that raises en and start in one write got an error. With start held high, releasing en and rst_n together was refused in the same way, although a start held through reset must run one calibration.
      - minor
      - A start edge that comes before the synchronized en is held, with done and error low, and begins the calibration when en has passed. The idle state's timer refuses it only if en is still low 6 reference cycles after the edge, which covers the 4 or 5 cycles that en takes to pass with one to spare.
-     - logic bench (logic_bench): start with en, start 1, 2, 3 and 4 cycles after en, en released with rst_n with start held high, and a start with en held low from 10 cycles before it until well after the wait. On the RTL before the fix, the first four and the reset release failed, while start 4 cycles after en and the refused start passed
+     - logic bench (logic_bench): start with en, start 1, 2, 3 and 4 cycles after en, en released with rst_n with start held high, and a start with en held low from 10 cycles before it until well after the wait. On the RTL of 7762374, the first four and the reset release failed, while start 4 cycles after en and the refused start passed
    * - N2
      - The stretch and synchronizer stages of en had no reset, so running was unknown for the first reference edges after power-up. With rst_n released one edge after power-up and start held high, Icarus took the unknown as high and began a calibration at the first edge after reset. The reset test tied en high in every instance.
      - minor

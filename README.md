@@ -364,6 +364,8 @@ Each slack is the worse of the slow and the fast corner. OpenSTA in openroad (`f
 
 `make flow` on the tree of 3673bc4, which added en, routed vco_cal with no violation and gave 0.507 ns of setup slack and 0.126 ns of hold slack, against 0.657 and 0.137 ns on the tree of 83c522a. Synthesis gave 389 cells against 405 (67 flip-flops against 66), because Yosys now keeps the state in 3 flip-flops instead of 6 one-hot. The worst setup path in both runs is the increment of the div counter, which did not change, at ss_n40C_1v60, and the worst hold check is the removal of the synchronized reset at ff_n40C_1v95.
 
+`make flow` on the tree of da8896e, which holds a start until en has passed and clears the stretch stages in reset, routed vco_cal with no violation and gave 0.837 ns of setup slack and 0.147 ns of hold slack. Synthesis gave 415 cells (68 flip-flops). The worst setup path is still the increment of the div counter at ss_n40C_1v60, and the worst hold check the removal of the synchronized reset at ff_n40C_1v95. The path from rst_n to the stretch stages meets recovery with 24.2 ns of slack at ss_n40C_1v60.
+
 ## Benches
 
 | Bench | What it does | Figures |

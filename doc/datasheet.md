@@ -185,7 +185,7 @@ The figure shows one calibration in Icarus on the model's code frequencies at tt
 
 ![One calibration at tt](calibration.png)
 
-On the model's code frequencies of the CI run of e9fe2e9 the calibration chose code 4 at tt (1.61% from 2.44 GHz), code 2 at ss_cold (0.95%) and code 5 at ff_hot (0.23%), with no error (trim bench). At the twelve crossings (tree of 6b6d71f) it chose code 2 with MIM high and code 5 with MIM low (code 3 at ff_cold_phigh), within 1.64% of 2.44 GHz, with no error. The logic went through the stock OpenROAD flow on sky130hd with no routing, DRC or antenna violation, and with 0.66 ns of setup slack and 0.14 ns of hold slack at the worse of ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate (flow bench).
+On the model's code frequencies of the CI run of e9fe2e9 the calibration chose code 4 at tt (1.61% from 2.44 GHz), code 2 at ss_cold (0.95%) and code 5 at ff_hot (0.23%), with no error (trim bench). At the twelve crossings (tree of 6b6d71f) it chose code 2 with MIM high and code 5 with MIM low (code 3 at ff_cold_phigh), within 1.64% of 2.44 GHz, with no error. The logic went through the stock OpenROAD flow on sky130hd with no routing, DRC or antenna violation, and with 0.84 ns of setup slack and 0.15 ns of hold slack at the worse of ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate (flow bench, tree of da8896e).
 
 vco_cal was also run closed around the whole oscillator in ngspice (`make closed-loop`, core extracted), with its settle time, window, target and count range set by parameters to 8 and 40 cycles of a 67.1 MHz reference, 91 counts, 2 counts and 72 to 113 counts, so that a search takes 6.6 us. The RTL drove the code pins and prescaler_en and counted the transistor prescaler. It chose code 3 at tt (1.60% from 2.44 GHz by the tuning bench), code 2 at ss_cold (0.64%) and code 5 at ff_hot (0.24%), with done raised and no error, and every count lay within 0.88 of the count that the model's frequency gives (runs on the tree of 319d76b). At tt the model puts code 4 nearer 2.44 GHz and the tuning bench code 3, 0.15% apart. At ss_cold the frequency fell by up to 0.83% against the tuning bench during the search, because the tail's filtered gate settles over microseconds after the oscillation starts and after each code change, so allow a few tenths of a percent between a code's frequency at ss_cold and the band figures of this datasheet.
 
