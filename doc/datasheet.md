@@ -36,6 +36,7 @@ Every figure below names the run that made it and whether it comes from the extr
 | div | out | oscillator divided by 16, to vco_cal, low while the prescaler is stopped |
 | ref_clk | in | 32 MHz reference of vco_cal |
 | rst_n, start | in | reset (active low) and start of vco_cal, synchronous to ref_clk |
+| en (vco_cal) | in | the same en, read by vco_cal, which ends a calibration in error when en falls before its last count |
 | done, error | out | end of a calibration, and its failure |
 | prescaler_en (vco_cal) | out | high from the start edge until done, to the prescaler_en pin |
 
@@ -173,6 +174,8 @@ The estimate leaves out the tail's thermal noise near twice the carrier, which t
 
 Assert rst_n low while the supply and the reference settle. After reset code is 3, near the middle of the band, so the oscillator runs while vco_cal waits. Hold en high during a calibration. A rising edge of start begins it, and vco_cal raises prescaler_en with it, so the prescaler wakes during the first settle step. vco_cal then drives codes 0 to 7 in turn, lets each settle for 32 reference cycles, counts div for 128 reference cycles (4 us, 610 counts at 2.44 GHz, 0.16% a count) and keeps the code nearest 610, the lower one on a tie. It then drives that code, lowers prescaler_en and raises done about 1340 reference cycles (41.9 us) after start. If a count lies outside 480 to 760 (div stopped or not divided by 16) or the best code lies more than 2.5% from 2.44 GHz, it drives code 3 and raises error with done.
 
+vco_cal reads en as well, from the start edge until the reference edge that captures the last count, two reference cycles (62.5 ns) before done. If en falls in that time, the calibration ends within 4 reference cycles (125 ns) with code 3, done and error, and prescaler_en falls. A later fall lets the calibration end as usual with its code. You can raise start in the same write as en, or hold start high through a reset that en shares. en takes 4 or 5 reference cycles to reach the search, and vco_cal holds the start edge until then. If en is still low 6 reference cycles (188 ns) after the start edge, the start is refused with code 3, done and error, and the prescaler stays stopped. Start again once en is high. Any dip of en of at least 0.42 ns is caught, also one that falls between two reference edges, because en clears the first stages of its synchronizer directly. After done, en is ignored and the code is kept.
+
 | Step of each code | Reference cycles |
 |---|---|
 | settle after the code change | 32 |
@@ -184,7 +187,7 @@ The figure shows one calibration in Icarus on the model's code frequencies at tt
 
 ![One calibration at tt](calibration.png)
 
-On the model's code frequencies of the CI run of e9fe2e9 the calibration chose code 4 at tt (1.61% from 2.44 GHz), code 2 at ss_cold (0.95%) and code 5 at ff_hot (0.23%), with no error (trim bench). At the twelve crossings (tree of 6b6d71f) it chose code 2 with MIM high and code 5 with MIM low (code 3 at ff_cold_phigh), within 1.64% of 2.44 GHz, with no error. The logic went through the stock OpenROAD flow on sky130hd with no routing, DRC or antenna violation, and with 0.66 ns of setup slack and 0.14 ns of hold slack at the worse of ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate (flow bench).
+On the model's code frequencies of the CI run of e9fe2e9 the calibration chose code 4 at tt (1.61% from 2.44 GHz), code 2 at ss_cold (0.95%) and code 5 at ff_hot (0.23%), with no error (trim bench). At the twelve crossings (tree of 6b6d71f) it chose code 2 with MIM high and code 5 with MIM low (code 3 at ff_cold_phigh), within 1.64% of 2.44 GHz, with no error. The logic went through the stock OpenROAD flow on sky130hd with no routing, DRC or antenna violation, and with 0.84 ns of setup slack and 0.15 ns of hold slack at the worse of ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate (flow bench, tree of da8896e).
 
 vco_cal was also run closed around the whole oscillator in ngspice (`make closed-loop`, core extracted), with its settle time, window, target and count range set by parameters to 8 and 40 cycles of a 67.1 MHz reference, 91 counts, 2 counts and 72 to 113 counts, so that a search takes 6.6 us. The RTL drove the code pins and prescaler_en and counted the transistor prescaler. It chose code 3 at tt (1.60% from 2.44 GHz by the tuning bench), code 2 at ss_cold (0.64%) and code 5 at ff_hot (0.24%), with done raised and no error, and every count lay within 0.88 of the count that the model's frequency gives (runs on the tree of 319d76b). At tt the model puts code 4 nearer 2.44 GHz and the tuning bench code 3, 0.15% apart. At ss_cold the frequency fell by up to 0.83% against the tuning bench during the search, because the tail's filtered gate settles over microseconds after the oscillation starts and after each code change, so allow a few tenths of a percent between a code's frequency at ss_cold and the band figures of this datasheet.
 
