@@ -48,8 +48,8 @@ xflopdiv div qbardiv 0 0 vddflop vddflop qdiv qbardiv sky130_fd_sc_hd__dfxbp_1
 cwirediv div 0 20f
 
 * One differential kick starts the oscillation. The benches' seeded tank
-* noise would halve the time step with its 10 ps steps and lay its own
-* phase noise under the sidebands.
+* noise would add time points at its steps and lay its own phase noise
+* under the sidebands.
 ikick tankp tankn pulse(0 100u 0 10p 10p 200p 1)
 
 .csparam stop={stop}

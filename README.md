@@ -255,7 +255,7 @@ The tail's noise is the benches' reference mirror's noise carried through the ga
 
 On the iref run the tail carries 0.283 of the tone against 0.295 in the model's AC run, and the frequency's gain from the tail current is 27.5 against 26.1 MHz/mA. On the supply run nbias carries 0.4117 of the tone against 0.4116, and the gain from nbias is 93.7 against 80.0 MHz/V. Before the model took K with the tail's gate holding its charge, the supply's gain read 5.1 dB above the model's, with the opposite sign (`doc/failures/model-nbias-gain.md`).
 
-`make tail-2f0` measures a term that the estimate leaves out: the tail's thermal noise near twice the carrier, which the pair mixes down beside the carrier. It runs the whole oscillator at code 4 from its operating point (core extracted), first without a tone and then with 1 uA sunk from the tail node at 2f0 + 1 MHz, where f0 is the first run's carrier (`benches/tail_2f0.py`, `benches/tail_2f0.sp`). `benches/measure.py injection` pairs the two runs' zero crossings over one period of the offset, from 150 ns to 1.15 us, so the carrier's own settling cancels. It fits the phase and the amplitude that the tone added against the tone's beat with the carrier's second harmonic, and gives the sidebands at f0 + 1 MHz and f0 - 1 MHz and the conversion, the peak phase deviation per ampere of tone. .noise of vco_tail with the benches' reference, its pin held at the oscillator's mean tail voltage, gives the noise current at 2f0 - 1 MHz and 2f0 + 1 MHz (`benches/tail_2f0_noise.sp`). Noise on either side of 2f0 turns into phase at 1 MHz by the same conversion, so the term is L = S_i c^2, with S_i the mean of the two densities and c the conversion. A differential kick starts each run in place of the benches' tank noise, whose 10 ps steps would halve the time step, and the bench fails when the phase's second harmonic exceeds -20 dB of its fundamental.
+`make tail-2f0` measures a term that the estimate leaves out: the tail's thermal noise near twice the carrier, which the pair mixes down beside the carrier. It runs the whole oscillator at code 4 from its operating point (core extracted), first without a tone and then with 1 uA sunk from the tail node at 2f0 + 1 MHz, where f0 is the first run's carrier (`benches/tail_2f0.py`, `benches/tail_2f0.sp`). `benches/measure.py injection` pairs the two runs' zero crossings over one period of the offset, from 150 ns to 1.15 us, so the carrier's own settling cancels. It fits the phase and the amplitude that the tone added against the tone's beat with the carrier's second harmonic, and gives the sidebands at f0 + 1 MHz and f0 - 1 MHz and the conversion, the peak phase deviation per ampere of tone. .noise of vco_tail with the benches' reference, its pin held at the oscillator's mean tail voltage, gives the noise current at 2f0 - 1 MHz and 2f0 + 1 MHz (`benches/tail_2f0_noise.sp`). Noise on either side of 2f0 turns into phase at 1 MHz by the same conversion, so the term is L = S_i c^2, with S_i the mean of the two densities and c the conversion. A differential kick starts each run in place of the benches' tank noise, whose steps would add time points and whose own phase noise would lie under the sidebands, and the bench fails when the phase's second harmonic exceeds -20 dB of its fundamental.
 
 | Figure at tt, code 4 | `make tail-2f0` on the tree of d86c7fc |
 |---|---|
