@@ -216,5 +216,5 @@ The pair, the tail and the matrix are drawn by Magic scripts from the kit's devi
 - Mismatch was run only at tt, with 8 fixed-seed samples.
 - The standby current is the leakage of the operating point with en low. Wake-up was simulated from that operating point with the supply already up, at codes 0 and 7.
 - matrix_q is the matrix's small-signal Q, read with every on switch's drain held 0.04 to 3 mV above its source and then below it, and the lower of the two is kept. At zero drain voltage the kit's model gives a Q that depends on the sign that ngspice's rounding picks, and in operation the switches carry the swing both ways.
-- The matrix Q at the hot crossings is 21.8 at ss_hot and 26.7 to 28.4 elsewhere hot (both drain signs read, the lower kept), against the project's own 30. The band holds there (tuning bench at the twelve crossings, tree of 4ca033a), and start-up (within 66.9 ns), clock swing, the prescaler's ratio and the rest current hold at every crossing (tree of 6b6d71f).
+- The matrix Q at the hot crossings is 21.8 at ss_hot and 26.7 to 28.4 at ff_hot_lv, ss_hot_plow, ff_hot_phigh and tt_hot_phigh (both drain signs read, the lower kept, tree of b676142), against the project's own 30. The band holds there (tuning bench at the twelve crossings, tree of 4ca033a), and start-up (within 66.9 ns), clock swing, the prescaler's ratio and the rest current hold at every crossing (tree of 6b6d71f).
 - vco_cal was taken through the stock OpenROAD flow as a block of its own and was not placed beside the oscillator. The trim row runs the RTL against the model's code frequencies with an ideal divide-by-16, which the prescaler_ratio row on the transistors supports. The RTL ran with the oscillator in one simulation only outside CI, with a window and settle time several times shorter than the product's (`make closed-loop`).
