@@ -21,3 +21,19 @@ The user CPU of the run of 873e563, 17096 s, spread over 8 cores with no core id
 ## Status
 
 The CI run of e9fe2e9 (a fresh clone, empty HOME, with nothing else running on the machine) took 29 minutes 5 seconds of wall time and 11065 s of user CPU, within the aim. Its benches are those of 873e563 but for the trim bench's error row, which takes seconds, and its figures equal those of the earlier runs, so the 35% less CPU came from outside the project: other work on the machine or a slower machine during the first runs, which was not recorded. In that run a tuning run took 297 to 345 s of ngspice analysis time, the wake bench 228 to 258 s a corner and the calshift bench 302 to 324 s. The margin is under a minute; other work on the machine puts CI over 30 minutes again, and cutting it further would take fewer tuning runs (the mismatch samples or the model's own tuning deck), which hold rows of the specification.
+
+## The same sign-off 1.7 times slower on another machine (design review E2)
+
+The tree of 044d3d4 took 29 minutes in one CI run and 47 on another machine of the same kind, every oscillator bench 1.7 times slower there, so a machine with 2 cores would take 95 to 160 minutes against the 120 that a run is given.
+
+### Cause
+
+The tuning bench's run was about 25,000 time points for 50 ns, one every 2 ps, although its maximum step is 5 ps. ngspice starts again with a small step at every breakpoint, and the tank noise changed its value every 10 ps, so each 10 ps took five steps (about 1, 1, 2, 2 and 4 ps). Every oscillator bench paid this over its whole run, start-up included. The flip-flops on clkp, clkn and div, in benches that read only the tank, took about a third of the run time.
+
+### Attempts
+
+1. The tank noise on a 40 ps grid (0.85 uA rms, the same density) over the whole run: 45% fewer time points, but the codes read 0.026 to 0.033% lower at tt, because the trapezoidal rule's phase error grows with the step.
+2. The same with a 10 ps maximum step before the window and a second noise source on a 10 ps grid in the window: code 3 read 0.115% lower. Larger steps during the start-up changed how far the bias had settled at the window, and the tuning bench reads each code while it still settles.
+3. Kept: the tank noise on a 40 ps grid at the same density, the 5 ps maximum step, and a zero-amplitude trrandom source on a 10 ps grid from the read window on, which only sets breakpoints (tuning, calshift and pushing). The whole, startup and wake benches read no frequency and keep the coarse grid throughout. The benches that read only the tank load the clocks with the flip-flop's CLK capacitance (1.8 fF). The windows shrank about their old centres (tuning 36 to 46 ns, calshift 31 to 41 ns), which moved no code by more than 0.007% in the runs of 83c522a, and whole, startup and wake end 20 to 40 ns earlier. At tt the codes then read within 0.0075% of 83c522a over the nominal run and the 8 samples.
+
+The first calshift run at ss_cold stopped at 31.04 ns with "Timestep too small": the breakpoint grid started exactly on the noise's 40 ps grid, and two breakpoints a rounding step apart stopped the run. The grid now starts 5 ps off it.
