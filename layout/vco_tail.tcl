@@ -40,6 +40,13 @@ proc put_centre {name device cx cy args} {
     select clear
 }
 
+# Place a generator cell with contacts on one side, its channel centred on
+# (cx, cy). Such a cell is not symmetric about its channel, so its bounding
+# box is centred on (cx, cy + shift).
+proc put_device {name device cx cy shift args} {
+    put_centre $name $device $cx [expr {$cy + $shift}] {*}$args
+}
+
 # Via1 on a vertical strip, both metals 0.28 wide
 proc strip_via {x y} {
     rect metal1 [expr {$x - 0.14}] [expr {$y - 0.18}] [expr {$x + 0.14}] [expr {$y + 0.18}]
@@ -373,13 +380,15 @@ proc to_net {net x y} {
 # A logic fet at w 1 or less with its generator ring. The gate pads at both
 # ends are joined by a loop on the right, the gate via sits on the loop, and
 # the ring is tapped on its left side.
-proc logic_fet {name type w cx cy nets gate} {
-    put_centre $name sky130_fd_pr__${type}fet_01v8 $cx $cy w $w l 0.15 nf 1
+proc logic_fet {name type w cx cy nets gate {l 0.15}} {
+    put_centre $name sky130_fd_pr__${type}fet_01v8 $cx $cy w $w l $l nf 1
     set pad [expr {$type eq "p" ? 0.205 : 0.16}]
     set edge [expr {$w / 2.0 + $pad}]
-    set last [expr {$cx + 0.22}]
+    set half [expr {$l / 2.0 + 0.145}]
+    set last [expr {$cx + $half}]
+    set gate_half [expr {max($l / 2.0 - 0.02, 0.145)}]
     foreach s {-1 1} {
-        rect metal1 [expr {$cx - 0.145}] [expr {$cy + $s * $edge}] [expr {$last + 0.58}] [expr {$cy + $s * ($edge + 0.23)}]
+        rect metal1 [expr {$cx - $gate_half}] [expr {$cy + $s * $edge}] [expr {$last + 0.58}] [expr {$cy + $s * ($edge + 0.23)}]
     }
     rect metal1 [expr {$last + 0.30}] [expr {$cy - $edge - 0.23}] [expr {$last + 0.58}] [expr {$cy + $edge + 0.23}]
     set gate_y [expr {$type eq "p" ? $cy - $w / 2.0 + 0.2 : $cy + $w / 2.0 - 0.2}]
@@ -387,7 +396,7 @@ proc logic_fet {name type w cx cy nets gate} {
     to_net $gate [expr {$last + 0.44}] $gate_y
 
     # Tap the ring on vdd or vss
-    set x [expr {$cx - 0.79}]
+    set x [expr {$cx - $half - 0.57}]
     rect mcon [expr {$x - 0.085}] [expr {$cy - 0.085}] [expr {$x + 0.085}] [expr {$cy + 0.085}]
     set y [expr {$type eq "p" ? $cy + 0.3 : $cy - 0.3}]
     strip_via $x $y
@@ -396,7 +405,7 @@ proc logic_fet {name type w cx cy nets gate} {
 
     # Strips
     foreach k {0 1} net $nets {
-        set sx [expr {$cx + ($k - 0.5) * 0.44}]
+        set sx [expr {$cx + (2 * $k - 1) * $half}]
         strip_via $sx $cy
         to_net $net $sx $cy
     }
@@ -410,8 +419,6 @@ set columns {
     xnorpb  {normid norout}  xnornb    0.42 {vss norout}   delayed
     xsharpp {vdd bypassb}    xsharpn   0.42 {vss bypassb}  norout
     xdrivep {vdd bypass}     xdriven   0.42 {vss bypass}   bypassb
-    -       {}               xrearm    0.42 {vss delayed}  enb
-    -       {}               xgateoff  1    {vss gate}     enb
 }
 set cx 5.0
 foreach {pname pnets nname nw nnets in} $columns {
@@ -422,6 +429,111 @@ foreach {pname pnets nname nw nnets in} $columns {
     set cx [expr {$cx + 2.6}]
 }
 rect nwell 3.9 [expr {$p_row - 1.6}] 16.5 [expr {$p_row + 1.6}]
+
+# Gate pull-down at l = 2, with room for its longer ring
+logic_fet xgateoff n 0.42 19.6 $n_row {vss gate} enb 2
+
+# Charge sensor and re-arm
+
+puts "vco_tail: placing the charge sensor"
+
+# The pfets sit in one n-well row with their gate contacts below, so that
+# each source rises straight to a vdd bar above the row. The sensor nfets
+# share their source between them and take their gates from above.
+set sense_p -28.9
+set sense_n -32.7
+foreach {name w l x} {
+    xsensediode  0.84 4    31.0
+    xsensemirror 0.42 4    37.0
+    xsensehold   0.42 0.15 40.5
+} {
+    put_device $name sky130_fd_pr__pfet_01v8 $x $sense_p -0.095 w $w l $l nf 1 guard 0 topc 0 botc 1
+}
+foreach {name x} {xsenseref 37.29 xsensegate 46.31} {
+    put_device $name sky130_fd_pr__nfet_01v8 $x $sense_n 0.155 w 0.84 l 8 nf 1 guard 0 topc 1 botc 0
+}
+rect nwell 28.2 -30.3 43.2 -27.0
+
+# Tap the n-well on vdd
+rect nsd 42.165 -29.3 42.435 -28.5
+rect locali 42.215 -29.3 42.385 -28.5
+rect nsc 42.215 -29.2 42.385 -28.6
+rect mcon 42.215 -29.2 42.385 -28.6
+
+# vdd bar over the pfet row, up to the vdd track on the left
+rect metal1 28.0 -27.65 42.6 -27.35
+foreach {x0 x1 y0} {28.74 28.97 -28.48 34.74 34.97 -28.69 40.605 40.835 -28.69 42.1 42.5 -29.4} {
+    rect metal1 $x0 $y0 $x1 -27.35
+}
+strip_via 28.2 -27.5
+to_net vdd 28.2 -27.5
+
+# sensemirror joins the diode's drain, both pfet gates and the nfet below
+rect metal1 32.9 -29.755 33.285 -28.48
+rect metal1 32.9 -29.755 35.1 -29.4
+strip_via 33.145 -29.1
+strip_via 33.145 -32.7
+rect metal2 33.005 -32.88 33.285 -28.92
+
+# lagging joins the mirror's drain, the standby hold and the sensing nfet,
+# and drives the re-arm gate
+rect metal1 39.03 -29.11 40.395 -28.69
+strip_via 39.6 -28.9
+strip_via 50.455 -32.7
+rect metal2 39.46 -30.74 39.74 -28.72
+rect metal2 39.46 -30.74 50.595 -30.46
+rect metal2 50.315 -32.88 50.595 -30.46
+
+# Standby hold gate up to the en line
+rect metal1 40.3 -30.05 40.7 -29.315
+strip_via 40.5 -29.85
+stub 40.5 -29.85 $en_y
+
+# Shared source of the sensor out to the diode's enable strap
+rect metal1 41.32 -33.12 42.28 -32.28
+strip_via 41.8 -32.7
+rect metal2 41.66 -33.39 41.94 -32.52
+rect metal2 41.66 -33.39 61.7 -33.11
+
+# iref and the tail's gate come down on metal3, from the diode's drain line
+# and from the gate bar over the mirror, to the sensor's gate contacts
+foreach {x top} {35.0 -3.15 47.0 10.52} {
+    strip_via $x -32.0
+    via2_at $x -32.0
+    via2_at $x $top
+    rect metal3 [expr {$x - 0.25}] -32.19 [expr {$x + 0.25}] [expr {$top + 0.19}]
+}
+strip_via 47.0 10.52
+
+# Substrate tap under the sensor nfets
+rect psd 34.0 -34.385 50.0 -34.215
+rect locali 34.0 -34.385 50.0 -34.215
+rect psc 34.3 -34.385 49.7 -34.215
+rect mcon 34.3 -34.385 49.7 -34.215
+rect metal1 33.9 -34.55 50.1 -34.05
+strip_via 45.0 -34.3
+to_net vss 45.0 -34.3
+
+# Re-arm, one 4 um finger between the delayed line and the ground rail.
+# Its gate pad is widened to the left for the lagging via.
+set rearm_x 53.0
+set rearm_y -38.0
+put_device xrearm sky130_fd_pr__nfet_01v8 $rearm_x $rearm_y 0.155 w 4 l 0.15 nf 1 guard 0 topc 1 botc 0
+rect metal1 52.2 -35.84 53.145 -35.5
+strip_via 52.4 -35.67
+via2_at 50.455 -35.67
+via2_at 50.455 -32.7
+rect metal3 50.265 -35.86 50.645 -32.51
+rect metal2 50.315 -35.81 52.54 -35.53
+strip_via 52.78 -39.6
+to_net vss 52.78 -39.6
+strip_via 53.22 -36.4
+via2_at 53.22 -35.6
+rect metal2 53.08 -36.58 53.36 -35.41
+rect metal3 53.03 -35.79 53.41 -34.5
+rect metal3 52.92 -35.1 53.52 -34.5
+rect via3 53.02 -35.0 53.42 -34.6
+rect metal4 52.92 -35.1 53.52 -34.5
 
 # Bypass and dummy strips up to the channel, iref out to the left
 foreach k {0 2} {
