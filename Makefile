@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := whole startup tuning pushing standby wake calshift matrix_op matrix_ac model trim
-TAIL_BENCHES := tail_dc tail_wake
+TAIL_BENCHES := tail_dc tail_wake tail_events
 BLOCK_BENCHES := buffer prescaler matrix_stress tanknoise pair_rest bias_noise tail_noise
 DRAWN := vco_pair vco_tail vco_matrix
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)

@@ -20,7 +20,9 @@ xdummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5 nf=1
 * tail by about 1%. A switch in iref would have no overdrive at ss_cold.
 xenable source en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
-* output gates held off in standby
+* Output gates held off in standby. At l = 2 the pull-down turns the tail off
+* within 80 ns of en falling, and an en glitch too short to fire the one-shot
+* (under about 0.4 ns) lowers the gate by less than a millivolt.
 xgateoff gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -71,19 +73,20 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* One-shot delay, 2 bars of 120 um (230 kohm) into 0.9 pF, a pulse of 150 ns
-* at tt, 184 ns at ss_cold and 115 ns at ff_hot once the gate is charged.
-* The delay runs from charged, so it starts only when the charge sensor
-* finds the gate near the diode's voltage.
+* One-shot delay, 2 bars of 120 um (230 kohm) into 0.9 pF. The pulse ends
+* about 150 ns (tt), 180 ns (ss_cold) and 120 ns (ff_hot) after the charge
+* sensor finds the gate charged. While xrearm holds the delay empty, en
+* feeds 6 to 9 uA into these bars.
 xdelay0 en delay1 vss sky130_fd_pr__res_high_po_0p35 l=120
 xdelay1 delay1 delayed vss sky130_fd_pr__res_high_po_0p35 l=120
 xdelaycap delayed vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * Charge sensor. Equal nfets compare the gate with the diode's voltage, and
 * the pfet mirror gives the gate's side half the reference side's current,
-* so lagging falls once the gate is within 40 to 55 mV of the diode. Their
-* l = 8 keeps the offset near 2 mV and the current near 1.2 uA. The sources
-* sit on the diode's switched source, so nothing flows in standby.
+* so lagging falls once the gate is within 40 to 55 mV of the diode. The
+* nfets at l = 8 and the pfets at l = 4 keep the offset near 2 mV and the
+* current near 1.2 uA. The sources sit on the diode's switched source, so
+* nothing flows in standby.
 xsenseref sensemirror iref source vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsensegate lagging gate source vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1
@@ -97,10 +100,11 @@ xsensehold lagging en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Re-arm. Empty the delay while lagging is high, so that the pulse lasts
 * until the gate is charged and starts again after an en glitch, a late
-* reference or a slow supply ramp. At 4 um it takes the 0.9 pF below the
-* NOR's threshold within a 2 ns glitch, before xgateoff has drained the gate.
+* reference or a slow supply ramp. At 4 um it empties the 0.9 pF within a
+* 2 ns glitch, so that every glitch is followed by a full pulse.
 xrearm delayed lagging vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * bypass = NOR(enb, delayed), minimum gates
 xnorpa normid enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
