@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E5 is answered by the FM-sideband run and listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
+The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E5 is answered by the FM-sideband run, and M1 and M2, two of its mode changes, by a charge sensor in vco_tail. They are listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,13 @@ The plan was reviewed before design work by reading the specification, the plan 
      - minor
      - Most of the gap lies in the codes. DC steps of the transistors at code 4 read -0.783 MHz/uA (0.8 dB above the model) and at code 3 -0.894 against the model's -0.738 (1.7 dB), and a 1 MHz tone on iref at code 4 agrees with the model within 0.08 dB. The same run's tone on vco_bias's supply read 5.1 dB above the model with the opposite sign: the model's nbias step had its sign reversed, and its drive run held the tail's gate at its DC level, where the gate filter holds its charge at 1 MHz. The model now steps nbias after the operating point, and the tone reads 1.37 dB above it (``doc/failures/model-nbias-gain.md``).
      - ``make fm-sidebands`` at tt (tree of bf42672, 1741 and 1755 s of analysis time) and the model bench's pn_1m_dbc
+   * - M1
+     - A cold start with en tied to the supply failed when the supply ramped over about 300 ns or more, and so did iref arriving after en. The one-shot fired during the ramp, or before there was a reference, and the gate then charged through 2.5 Mohm. The tail alone carried 0.00 to 0.27% of its current 200 ns after a 1 us ramp, and 0.00% 200 ns after iref rose 1 us after en (schematic).
+     - serious
+     - A charge sensor (two equal 0.84/8 nfets on the gate and on the diode, over a pfet mirror at 2:1) holds the one-shot's delay empty while the gate lags the diode by more than 40 to 55 mV, so the bypass stays on until the gate is charged and fires again when the gate falls behind. It draws 1.1 to 1.3 uA in operation and nothing in standby. The tail reaches 99.97, 99.90 and 99.78% of its current (tt, ss_cold, ff_hot, extracted, ``doc/failures/vco_tail-wake-up.md``).
+     - row tail_ramp of ``signoff/vco_tail.toml`` (tail_events bench, extracted tail)
+   * - M2
+     - A low glitch of 3 to 7 ns on en starved the tail for tens of microseconds, because the gate pull-down emptied the gate faster than the 0.42 um re-arm device emptied the delay. The tail alone kept 15 to 27% of its current 200 ns after a 2 ns glitch (schematic).
+     - serious
+     - A pfet gated by en holds the sensor's output high while en is low, which empties the delay through a 4 um re-arm device within 2 ns, and the gate pull-down is 0.42/2 so that a shorter glitch takes little from the gate. The tail keeps at least 99.72% of its current 200 ns after glitches of 2 to 10 ns (extracted). A re-arm device narrowed back to 0.42 um is no longer caught (99.75% at worst), so the planted fault leaves out the hold instead.
+     - row tail_glitch of ``signoff/vco_tail.toml``; planted fault tail_hold_missing, caught at 67.4%

@@ -122,7 +122,7 @@ Run the tests, the unit tests of the measurements and then `signoff run` on ever
 make test
 ```
 
-`make layout` draws vco_pair, vco_tail and vco_matrix with Magic (`layout/*.tcl`), extracts each with `signoff extract` and folds its parallel fingers into `build/merged/` (`tools/merge_fingers.py`), which the oscillator benches simulate. `make test` does this first. Any bench runs alone at any corner, for example `make tuning CORNER=ss_cold`. The block benches (`make buffer`, `make prescaler`, `make matrix_stress`, `make tanknoise`, `make pair_rest`, `make bias_noise`, `make tail_noise`) use `benches/blocks.toml` and are not part of the sign-off. `make tail_dc` and `make tail_wake` run the extracted tail's own benches. `make crossings` runs the main benches at every crossing of `benches/crossings.toml` and the tuning and matrix runs at the sign-off corners, about two CPU-hours. `make cases` turns those runs into `tools/matrix_cases.csv`, and `make search` sizes the matrix from it and writes the MIM lines of `ip/vco_matrix.spice`, which the matrix layout reads.
+`make layout` draws vco_pair, vco_tail and vco_matrix with Magic (`layout/*.tcl`), extracts each with `signoff extract` and folds its parallel fingers into `build/merged/` (`tools/merge_fingers.py`), which the oscillator benches simulate. `make test` does this first. Any bench runs alone at any corner, for example `make tuning CORNER=ss_cold`. The block benches (`make buffer`, `make prescaler`, `make matrix_stress`, `make tanknoise`, `make pair_rest`, `make bias_noise`, `make tail_noise`) use `benches/blocks.toml` and are not part of the sign-off. `make tail_dc`, `make tail_wake` and `make tail_events` run the extracted tail's own benches. `make crossings` runs the main benches at every crossing of `benches/crossings.toml` and the tuning and matrix runs at the sign-off corners, about two CPU-hours. `make cases` turns those runs into `tools/matrix_cases.csv`, and `make search` sizes the matrix from it and writes the MIM lines of `ip/vco_matrix.spice`, which the matrix layout reads.
 
 `make model` and `make trim` run the model's benches at one corner, `make logic` the calibration testbenches, and `make flow` the OpenROAD flow on vco_cal. Three longer runs check the model and the logic on the whole oscillator outside CI, each at CORNER (tt by default): `make iref-step` (about 3 CPU-minutes), `make fm-sidebands` (about 60) and `make closed-loop` (about 115). After a sign-off run, `make plots LABEL="signoff run of 1a2b3c4"` draws the datasheet's curves from it, and `make calibration-cases LABEL=...` writes the model's code frequencies at tt, ss_cold and ff_hot into `tests/cases/`, which the calibration testbench reads.
 
@@ -135,7 +135,7 @@ Each block is one SPICE subcircuit in `ip/`. A hierarchy file holds only its own
 | coil_2n | p n | 2 nH with 3.02 ohm in series and 40 fF from each end to substrate, the only ideal element |
 | vco_pair | vdd tankp tankn tail nbias vss | lvt nfet pair (96 um) in deep n-well with AC-coupled gates, pfet pair (240 um), drawn |
 | vco_bias | vdd nbias en vss | gate bias of the nfet pair, a replica finger fed from vdd through poly, cut by an hvt switch in standby |
-| vco_tail | iref tail en vdd vss | nfet_01v8 mirror 1:32 at l = 1.5 um with a filtered gate, its start-up bypass and enable, drawn |
+| vco_tail | iref tail en vdd vss | nfet_01v8 mirror 1:32 at l = 1.5 um with a filtered gate, its start-up bypass with a charge sensor, and enable, drawn |
 | vco_matrix | tankp tankn b0 b1 b2 en vdd vss | MIM branches, nfet_01v8 switches, bias network, gate drivers and their rail, drawn |
 | vco_buffer | in out en vdd vss | AC-coupled self-biased inverter with an hvt header, second inverter and CLK driver |
 | vco_prescaler | inp inn div en run vdd vss | self-biased input stage with a dummy on inn, four TSPC divide-by-2 stages, running while en and run are high |
@@ -173,7 +173,7 @@ The figures of this table come from the CI run of e9fe2e9.
 
 The standby current is leakage. At ff_hot it comes mostly from the off standard pfets that hold the prescaler's and buffers' outputs low and from the matrix's gate drivers, and the row standby_current_corners holds it to 3 uA, about 2.5 times the sum of each block's own standby transient (1.13 uA, written beside the row in `signoff/vco.toml`; the run of those block transients was not recorded). The standby bench starts from the operating point with en low, because a cold start would read the tank nodes creeping up to vdd through the pfet pair for tens of microseconds, and its post step fails if that operating point fell back to a transient one.
 
-The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail (a poly delay into a MIM, re-armed in standby) shorts the filter with an lvt switch for 156 ns at tt, 201 ns at ss_cold and 121 ns at ff_hot (width of the bypass gate above 0.9 V on the extracted tail, the tail_wake deck with that width measured, tree of a32f42c), and a dummy switch driven in antiphase takes back its charge as it opens. A cold start with en tied to the supply behaves like a wake-up.
+The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail (a poly delay into a MIM) shorts the filter with an lvt switch, and a dummy switch driven in antiphase takes back its charge as it opens. A charge sensor compares the tail's gate with the diode's voltage and holds the one-shot's delay empty while the gate lags by more than 40 to 55 mV, and while en is low. The bypass therefore stays on until the gate is charged and about 150 ns (tt), 180 ns (ss_cold) or 120 ns (ff_hot) more, and fires again after any en glitch or whenever the gate falls behind. en may rise before, with or after the supply and iref: the tail reaches at least 99.78% of its current 200 ns after a 1 us supply ramp with en tied to the supply or after iref rises 1 us after en, and at least 99.72% 200 ns after an en glitch of 2 to 10 ns (rows tail_ramp and tail_glitch of `signoff/vco_tail.toml`, extracted tail, tree of 12198a2). The sensor draws about 1.2 uA in operation, and while it holds the delay, en feeds 6 to 9 uA into the delay resistor (`doc/failures/vco_tail-wake-up.md`).
 
 ## Prescaler enable
 
@@ -195,7 +195,7 @@ From the calshift bench of the CI run of e9fe2e9, core extracted:
 | vco_tail | layout/vco_tail.tcl | 7984 um2 | 405 | doc/vco_tail.png |
 | vco_matrix | layout/vco_matrix.tcl | 49322 um2 | 3062 | doc/vco_matrix.png |
 
-Each script places the kit's device generators, draws each wire at coordinates written in the script, labels the ports on metal and writes `build/layout/CELL.gds`. The pair rows are in A B B A order with mirrored halves and end dummies, the lvt pair sits in deep n-well with its p-well ringed on tail, and tankp and tankn run as mirror images. The tail has its diode in the middle of one row of 64 output fingers with a dummy at each end, the 24 poly bars of its gate filter and one-shot delay beside the row, and the enable, bypass and one-shot logic with the delay MIM below it. Its gate track runs between the bypass and its inverse, whose edges cancel. The matrix halves mirror each other about the differential axis, the antiparallel series groups put equal bottom plates on xp and xn, each switch sits beside its branch, and the gate drive sits below a bus away from the tank spines. Each block has its own analog configuration (`signoff/vco_pair.toml`, `vco_tail.toml`, `vco_matrix.toml`) with DRC, LVS and one row on the extracted block.
+Each script places the kit's device generators, draws each wire at coordinates written in the script, labels the ports on metal and writes `build/layout/CELL.gds`. The pair rows are in A B B A order with mirrored halves and end dummies, the lvt pair sits in deep n-well with its p-well ringed on tail, and tankp and tankn run as mirror images. The tail has its diode in the middle of one row of 64 output fingers with a dummy at each end, the 24 poly bars of its gate filter and one-shot delay beside the row, and the enable, bypass, charge sensor and one-shot logic with the delay MIM below it. Its gate track runs between the bypass and its inverse, whose edges cancel. The matrix halves mirror each other about the differential axis, the antiparallel series groups put equal bottom plates on xp and xn, each switch sits beside its branch, and the gate drive sits below a bus away from the tank spines. Each block has its own analog configuration (`signoff/vco_pair.toml`, `vco_tail.toml`, `vco_matrix.toml`) with DRC, LVS and one row on the extracted block.
 
 Magic extracts every finger as its own device, and the oscillator benches took about 25 minutes of CPU a tuning run with 770 devices. `tools/merge_fingers.py` folds fingers that share all four nets and w and l into one instance with m, and `signoff/parts/oscillator.toml` gives that netlist as each drawn block's `extracted` view. On the tuning bench at tt, ss_cold and ff_hot the two netlists gave the same code frequencies within 0.002% (runs of the first drawn pass, outside CI), in about a sixth of the time. On matrix_ac their capacitance agrees within 1 fF at every code, and their Q within 7%, the folded netlist being the lower.
 
@@ -365,6 +365,7 @@ A cold start ramps vdd and iref from zero over 10 ns. A seeded trrandom current 
 | Fault | Patch | Caught by |
 |---|---|---|
 | the tail diode's drain left unconnected in the layout | tests/faults/tail_diode_open.patch | LVS of signoff/vco_tail.toml |
+| the pfet that holds vco_tail's charge sensor high with en low left out, so a short en glitch does not re-arm the one-shot | tests/faults/tail_hold_missing.patch | tail_glitch in signoff/vco_tail.toml |
 | vco_bias's feed resistor returned to vss | tests/faults/bias_feed_rail.patch | rest_current in signoff/vco.toml |
 | the tank-to-tank wire load entered as 1p for 10f, which moves every code of the model below 2.25 GHz | tests/faults/tank_wire_unit.patch | trim and trim_error in signoff/vco.toml (two entries) |
 | vco_cal keeps the higher code on a tie | tests/faults/cal_tie_rule.patch | logic_bench in signoff/vco.toml |
