@@ -1,9 +1,10 @@
 tail mirror start-up in any order and after en glitches
 
-* Supply ramps from 0 over 1 us with en tied to it through 1 kohm. The dc
-* values hold everything up for the settled operating point.
+* Supply ramps from 0 over 1 us with en tied to it through 1 kohm, and the
+* reference mirror's supply is up. The dc values hold everything up for the
+* settled operating point.
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-vref vddref 0 {vdd}
+vref vddref 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 * reference current from the benches' pfet mirror, on from the start
 iset refgate 0 dc 100u pwl(0 100u 1 100u)
@@ -76,9 +77,22 @@ let tail_current = -i(vtail)
 meas tran late find tail_current at=1.205u
 let late_pct = 100 * late / $settled_value
 echo "late_pct = $&late_pct"
+set late_value = $&late_pct
 
-* lower of the two start-up cases
-let tail_ramp_pct = min($ramp_value, late_pct)
+* Ramp the supply again with the reference mirror's supply ramping beside
+* it, which at ff_hot leaves the tail lower than a reference already up
+alter vdd pwl = [ 0 0 1u $supply_value ]
+alter vref pwl = [ 0 0 1u $supply_value ]
+alter ven pwl = [ 0 0 1u $supply_value ]
+alter iset pwl = [ 0 100u 1 100u ]
+tran 1n 1.25u
+let tail_current = -i(vtail)
+meas tran together find tail_current at=1.2u
+let together_pct = 100 * together / $settled_value
+echo "together_pct = $&together_pct"
+
+* lowest of the start-up cases
+let tail_ramp_pct = min(together_pct, min($ramp_value, $late_value))
 echo "tail_ramp_pct = $&tail_ramp_pct"
 rusage time
 .endc
