@@ -173,7 +173,7 @@ The figures of this table come from the CI run of e9fe2e9.
 
 The standby current is leakage. At ff_hot it comes mostly from the off standard pfets that hold the prescaler's and buffers' outputs low and from the matrix's gate drivers, and the row standby_current_corners holds it to 3 uA, about 2.5 times the sum of each block's own standby transient (1.13 uA, written beside the row in `signoff/vco.toml`; the run of those block transients was not recorded). The standby bench starts from the operating point with en low, because a cold start would read the tank nodes creeping up to vdd through the pfet pair for tens of microseconds, and its post step fails if that operating point fell back to a transient one.
 
-The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail (a poly delay into a MIM) shorts the filter with an lvt switch, and a dummy switch driven in antiphase takes back its charge as it opens. A charge sensor compares the tail's gate with the diode's voltage and holds the one-shot's delay empty while the gate lags by more than 40 to 55 mV, and while en is low. The bypass therefore stays on until the gate is charged and about 150 ns (tt), 180 ns (ss_cold) or 120 ns (ff_hot) more, and fires again after any en glitch or whenever the gate falls behind. en may rise before, with or after the supply and iref: the tail reaches at least 99.78% of its current 200 ns after a 1 us supply ramp with en tied to the supply or after iref rises 1 us after en, and at least 99.72% 200 ns after an en glitch of 2 to 10 ns (rows tail_ramp and tail_glitch of `signoff/vco_tail.toml`, extracted tail, tree of 12198a2). The sensor draws about 1.2 uA in operation, and while it holds the delay, en feeds 6 to 9 uA into the delay resistor (`doc/failures/vco_tail-wake-up.md`).
+The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail (a poly delay into a MIM) shorts the filter with an lvt switch, and a dummy switch driven in antiphase takes back its charge as it opens. A charge sensor compares the tail's gate with the diode's voltage and holds the one-shot's delay empty while the gate lags by more than 40 to 55 mV, and while en is low. The bypass therefore stays on until the gate is charged and about 150 ns (tt), 180 ns (ss_cold) or 120 ns (ff_hot) more, and fires again after any en glitch or whenever the gate falls behind. en may rise before, with or after the supply and iref: the tail reaches at least 99.27% of its current 200 ns after a 1 us supply ramp with en tied to the supply or after iref rises 1 us after en, and at least 99.72% 200 ns after an en glitch of 2 to 10 ns (rows tail_ramp and tail_glitch of `signoff/vco_tail.toml`, extracted tail, tree of 943c43a). The sensor draws about 1.2 uA in operation, and while it holds the delay, en feeds 6 to 9 uA into the delay resistor (`doc/failures/vco_tail-wake-up.md`).
 
 ## Prescaler enable
 

@@ -34,10 +34,12 @@ The rows of `signoff/vco_tail.toml` hold the fix on the extracted tail at every 
 | Row | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | tail_wake | 200 ns after en rises, from standby and after 60 ns of standby | 100.01% | 99.96% | 99.77% |
-| tail_ramp | 200 ns after a 1 us supply ramp with en tied to the supply, and 200 ns after iref rises 1 us after en, the lower | 99.97% | 99.90% | 99.78% |
+| tail_ramp | 200 ns after a 1 us supply ramp with en tied to the supply, with the reference mirror's supply up and with it ramping beside, and 200 ns after iref rises 1 us after en, the lowest | 99.88% | 99.90% | 99.27% |
 | tail_glitch | 200 ns after en falls for 2, 4, 6, 8 and 10 ns, the least | 99.93% | 100.02% | 99.72% |
 
-The figures come from `signoff run signoff/vco_tail.toml` on the tree of 12198a2 (extracted tail). tail_current read 3.054, 3.038 and 3.058 mA there, against 3.054, 3.037 and 3.057 mA before the sensor, and the tail's supply current with en low 0.47 nA, 0.011 nA and 75.4 nA (tail_wake bench) against 0.46 nA, 0.009 nA and 75.4 nA before. The whole oscillator with the new tail started within 63.1 ns, woke within 103.1 ns and drew 1.01 uA in standby at ff_hot (startup, wake and standby benches of `signoff/vco.toml` by `signoff sim`, core extracted, tree of 71d3921). The tail_events bench takes 2.3, 2.7 and 1.8 s of analysis time at tt, ss_cold and ff_hot on the extracted tail.
+The figures come from `signoff run signoff/vco_tail.toml` on the tree of 943c43a (extracted tail). tail_current read 3.054, 3.038 and 3.058 mA there, against 3.054, 3.037 and 3.057 mA before the sensor, and the tail's supply current with en low 0.47 nA, 0.011 nA and 75.4 nA (tail_wake bench) against 0.46 nA, 0.009 nA and 75.4 nA before. The whole oscillator with the new tail started within 63.1 ns, woke within 103.1 ns and drew 1.01 uA in standby at ff_hot (startup, wake and standby benches of `signoff/vco.toml` by `signoff sim`, core extracted, tree of 71d3921). The tail_events bench takes 3.0, 3.0 and 2.8 s of analysis time at tt, ss_cold and ff_hot on the extracted tail, against 1.2, 0.8 and 1.0 s for tail_wake.
+
+The reference mirror's supply ramping beside the supply is the lowest start-up case at ff_hot. The pulse there ends before the ramp does, and the bench's pfet mirror then still raises iref a little as its own supply rises, which the filtered gate follows only over microseconds.
 
 The planted fault tail_hold_missing leaves out the standby hold, and tail_glitch catches it at 67.4 to 69.4%. The patch `tests/faults/tail_rearm_narrow.patch`, which draws the re-arm device at 0.42 um again, is not caught and is not listed as a fault. With it tail_glitch still reads 99.75%, 100.01% and 99.77% (extracted), because the standby hold and the slower gate pull-down leave a short glitch little to undo, and the narrow device only shortens the pulse that follows (91 to 151 ns at ss_cold, schematic).
 
