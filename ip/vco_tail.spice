@@ -73,13 +73,15 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* One-shot delay, 2 bars of 120 um (230 kohm) into 0.9 pF. The pulse ends
-* about 150 ns (tt), 180 ns (ss_cold) and 120 ns (ff_hot) after the charge
-* sensor finds the gate charged. While xrearm holds the delay empty, en
-* feeds 6 to 9 uA into these bars.
+* One-shot delay, 2 bars of 120 um (230 kohm) into 1.5 pF. The pulse ends
+* about 240 ns (tt), 290 ns (ss_cold) and 190 ns (ff_hot) after the charge
+* sensor finds the gate charged. At 0.9 pF it ended before a supply ramp of
+* 1 us did at ff_hot, while the benches' reference still rose with its own
+* supply, and the tail settled up to 1% low. While xrearm holds the delay
+* empty, en feeds 6 to 9 uA into these bars.
 xdelay0 en delay1 vss sky130_fd_pr__res_high_po_0p35 l=120
 xdelay1 delay1 delayed vss sky130_fd_pr__res_high_po_0p35 l=120
-xdelaycap delayed vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xdelaycap delayed vss sky130_fd_pr__cap_mim_m3_1 w=30 l=24
 
 * Charge sensor. Equal nfets compare the gate with the diode's voltage, and
 * the pfet mirror gives the gate's side half the reference side's current,
@@ -100,7 +102,7 @@ xsensehold lagging en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Re-arm. Empty the delay while lagging is high, so that the pulse lasts
 * until the gate is charged and starts again after an en glitch, a late
-* reference or a slow supply ramp. At 4 um it empties the 0.9 pF within a
+* reference or a slow supply ramp. At 4 um it empties the 1.5 pF within a
 * 2 ns glitch, so that every glitch is followed by a full pulse.
 xrearm delayed lagging vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58

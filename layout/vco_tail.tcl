@@ -560,14 +560,15 @@ to_net en 22.4 $en_y
 # Delay capacitor, top plate on delayed, bottom plate on vss
 
 puts "vco_tail: placing the delay capacitor"
-set mim_x 102.0
-set mim_y -47.6
-put_corner xdelaycap sky130_fd_pr__cap_mim_m3_1 $mim_x $mim_y {} w 21 l 21
+set mim_x 93.0
+set mim_y -48.6
+put_corner xdelaycap sky130_fd_pr__cap_mim_m3_1 $mim_x $mim_y {} w 30 l 24
 
-# Take the top plate out on metal4, up to the via stack at the delay bar
-# and left to the channel
-rect metal4 121.5 -26.8 122.5 -25.3
-rect metal4 121.5 -25.8 129.25 -25.3
+# Take the top plate out on metal4 over the capacitor's top edge, clear of
+# the bottom plate's metal4 strip on the right, to the via stack at the
+# delay bar, and left to the channel
+rect metal4 121.5 -26.8 122.5 -23.4
+rect metal4 121.5 -23.9 129.25 -23.4
 rect metal4 22.9 -35.0 [expr {$mim_x + 1.4}] -34.6
 rect via3 22.95 -35.0 23.35 -34.6
 lappend track_x(delayed) 23.15
