@@ -235,10 +235,10 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - M1
      - A cold start with en tied to the supply failed when the supply ramped over about 300 ns or more, and so did iref arriving after en. The one-shot fired during the ramp, or before there was a reference, and the gate then charged through 2.5 Mohm. The tail alone carried 0.00 to 0.27% of its current 200 ns after a 1 us ramp, and 0.00% 200 ns after iref rose 1 us after en (schematic).
      - serious
-     - A charge sensor (two equal 0.84/8 nfets on the gate and on the diode, over a pfet mirror at 2:1) holds the one-shot's delay empty while the gate lags the diode by more than 40 to 55 mV, so the bypass stays on until the gate is charged and fires again when the gate falls behind. It draws 1.1 to 1.3 uA in operation and nothing in standby. The tail reaches 99.88, 99.90 and 99.27% of its current (tt, ss_cold, ff_hot, extracted, the lowest of a ramp with the reference's supply up, one with it ramping beside and a late reference, ``doc/failures/vco_tail-wake-up.md``).
+     - A charge sensor (two equal 0.84/8 nfets on the gate and on the diode, over a pfet mirror at 2:1) holds the one-shot's delay empty while the gate lags the diode by more than 40 to 55 mV, so the bypass stays on until the gate is charged and fires again when the gate falls behind. It draws 1.1 to 1.3 uA in operation and nothing in standby. A 1.5 pF delay capacitor ends the pulse later in a 1 us ramp, while the benches' reference still rises with its own supply. The tail reaches 99.84, 99.90 and 99.60% of its current (tt, ss_cold, ff_hot, extracted, the lowest of a ramp with the reference's supply up, one with it ramping beside and a late reference, ``doc/failures/vco_tail-wake-up.md``).
      - row tail_ramp of ``signoff/vco_tail.toml`` (tail_events bench, extracted tail)
    * - M2
      - A low glitch of 3 to 7 ns on en starved the tail for tens of microseconds, because the gate pull-down emptied the gate faster than the 0.42 um re-arm device emptied the delay. The tail alone kept 15 to 27% of its current 200 ns after a 2 ns glitch (schematic).
      - serious
-     - A pfet gated by en holds the sensor's output high while en is low, which empties the delay through a 4 um re-arm device within 2 ns, and the gate pull-down is 0.42/2 so that a shorter glitch takes little from the gate. The tail keeps at least 99.72% of its current 200 ns after glitches of 2 to 10 ns (extracted). A re-arm device narrowed back to 0.42 um is no longer caught (99.75% at worst), so the planted fault leaves out the hold instead.
-     - row tail_glitch of ``signoff/vco_tail.toml``; planted fault tail_hold_missing, caught at 67.4%
+     - A pfet gated by en holds the sensor's output high while en is low, which empties the delay through a 4 um re-arm device within 2 ns, and the gate pull-down is 0.42/2 so that a shorter glitch takes little from the gate. The tail keeps at least 99.91% of its current 200 ns after glitches of 2 to 10 ns (extracted). A re-arm device narrowed back to 0.42 um is no longer caught (99.91% at worst), so the planted fault leaves out the hold instead.
+     - row tail_glitch of ``signoff/vco_tail.toml``; planted fault tail_hold_missing, caught at 67.5%

@@ -75,10 +75,10 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 
 * One-shot delay, 2 bars of 120 um (230 kohm) into 1.5 pF. The pulse ends
 * about 240 ns (tt), 290 ns (ss_cold) and 190 ns (ff_hot) after the charge
-* sensor finds the gate charged. At 0.9 pF it ended before a supply ramp of
-* 1 us did at ff_hot, while the benches' reference still rose with its own
-* supply, and the tail settled up to 1% low. While xrearm holds the delay
-* empty, en feeds 6 to 9 uA into these bars.
+* sensor finds the gate charged. At 0.9 pF it ended 180 ns before a supply
+* ramp of 1 us did at ff_hot, while the benches' reference still rose with
+* its own supply, and the tail settled up to 1% low. While xrearm holds the
+* delay empty, en feeds 6 to 9 uA into these bars.
 xdelay0 en delay1 vss sky130_fd_pr__res_high_po_0p35 l=120
 xdelay1 delay1 delayed vss sky130_fd_pr__res_high_po_0p35 l=120
 xdelaycap delayed vss sky130_fd_pr__cap_mim_m3_1 w=30 l=24

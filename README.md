@@ -173,7 +173,7 @@ The figures of this table come from the CI run of e9fe2e9.
 
 The standby current is leakage. At ff_hot it comes mostly from the off standard pfets that hold the prescaler's and buffers' outputs low and from the matrix's gate drivers, and the row standby_current_corners holds it to 3 uA, about 2.5 times the sum of each block's own standby transient (1.13 uA, written beside the row in `signoff/vco.toml`; the run of those block transients was not recorded). The standby bench starts from the operating point with en low, because a cold start would read the tank nodes creeping up to vdd through the pfet pair for tens of microseconds, and its post step fails if that operating point fell back to a transient one.
 
-The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail (a poly delay into a MIM) shorts the filter with an lvt switch, and a dummy switch driven in antiphase takes back its charge as it opens. A charge sensor compares the tail's gate with the diode's voltage and holds the one-shot's delay empty while the gate lags by more than 40 to 55 mV, and while en is low. The bypass therefore stays on until the gate is charged and about 150 ns (tt), 180 ns (ss_cold) or 120 ns (ff_hot) more, and fires again after any en glitch or whenever the gate falls behind. en may rise before, with or after the supply and iref: the tail reaches at least 99.27% of its current 200 ns after a 1 us supply ramp with en tied to the supply or after iref rises 1 us after en, and at least 99.72% 200 ns after an en glitch of 2 to 10 ns (rows tail_ramp and tail_glitch of `signoff/vco_tail.toml`, extracted tail, tree of 943c43a). The sensor draws about 1.2 uA in operation, and while it holds the delay, en feeds 6 to 9 uA into the delay resistor (`doc/failures/vco_tail-wake-up.md`).
+The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail (a poly delay into a MIM) shorts the filter with an lvt switch, and a dummy switch driven in antiphase takes back its charge as it opens. A charge sensor compares the tail's gate with the diode's voltage and holds the one-shot's delay empty while the gate lags by more than 40 to 55 mV, and while en is low. The bypass therefore stays on until the gate is charged and about 240 ns (tt), 290 ns (ss_cold) or 190 ns (ff_hot) more, and fires again after any en glitch or whenever the gate falls behind. en may rise before, with or after the supply and iref: the tail reaches at least 99.60% of its current 200 ns after a 1 us supply ramp with en tied to the supply or after iref rises 1 us after en, and at least 99.91% 200 ns after an en glitch of 2 to 10 ns (rows tail_ramp and tail_glitch of `signoff/vco_tail.toml`, extracted tail, tree of b0cab8a). The sensor draws about 1.2 uA in operation, and while it holds the delay, en feeds 6 to 9 uA into the delay resistor (`doc/failures/vco_tail-wake-up.md`).
 
 ## Prescaler enable
 
@@ -192,7 +192,7 @@ From the calshift bench of the CI run of e9fe2e9, core extracted:
 | Block | Script | Size | Wiring (Magic, fF) | Picture |
 |---|---|---|---|---|
 | vco_pair | layout/vco_pair.tcl | 3752 um2 | 650 | doc/vco_pair.png |
-| vco_tail | layout/vco_tail.tcl | 7984 um2 | 405 | doc/vco_tail.png |
+| vco_tail | layout/vco_tail.tcl | 8118 um2 | 461 | doc/vco_tail.png |
 | vco_matrix | layout/vco_matrix.tcl | 49322 um2 | 3062 | doc/vco_matrix.png |
 
 Each script places the kit's device generators, draws each wire at coordinates written in the script, labels the ports on metal and writes `build/layout/CELL.gds`. The pair rows are in A B B A order with mirrored halves and end dummies, the lvt pair sits in deep n-well with its p-well ringed on tail, and tankp and tankn run as mirror images. The tail has its diode in the middle of one row of 64 output fingers with a dummy at each end, the 24 poly bars of its gate filter and one-shot delay beside the row, and the enable, bypass, charge sensor and one-shot logic with the delay MIM below it. Its gate track runs between the bypass and its inverse, whose edges cancel. The matrix halves mirror each other about the differential axis, the antiparallel series groups put equal bottom plates on xp and xn, each switch sits beside its branch, and the gate drive sits below a bus away from the tank spines. Each block has its own analog configuration (`signoff/vco_pair.toml`, `vco_tail.toml`, `vco_matrix.toml`) with DRC, LVS and one row on the extracted block.
