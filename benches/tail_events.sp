@@ -1,26 +1,19 @@
 tail mirror start-up in any order and after en glitches
 
-* Supply ramps from 0 over 1 us with en tied to it through 1 kohm, and the
-* reference mirror's supply is up. The dc values hold everything up for the
-* settled operating point.
+* Supply ramps from 0 with en tied to it through 1 kohm, while the reference
+* mirror's supply is up or ramps beside it. The dc values hold everything up
+* for the settled operating point.
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vref vddref 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
-* reference current from the benches' pfet mirror, on from the start
+* reference current from the benches' pfet mirror
 iset refgate 0 dc 100u pwl(0 100u 1 100u)
 xrefdiode refgate refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrefout iref refgate vddref vddref sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* en follows the ramp, then glitches low for 2, 4, 6, 8 and 10 ns every
-* 500 ns from 1.5 us, each with 50 ps edges
-ven endrive 0 dc {vdd} pwl(0 0 1u {vdd}
-+ 1.5u {vdd} 1.50005u 0 1.502u 0 1.50205u {vdd}
-+ 2.0u {vdd} 2.00005u 0 2.004u 0 2.00405u {vdd}
-+ 2.5u {vdd} 2.50005u 0 2.506u 0 2.50605u {vdd}
-+ 3.0u {vdd} 3.00005u 0 3.008u 0 3.00805u {vdd}
-+ 3.5u {vdd} 3.50005u 0 3.510u 0 3.51005u {vdd})
+ven endrive 0 dc {vdd} pwl(0 0 1u {vdd})
 ren endrive en 1k
 
 * tail pin held at 0.3 V
@@ -40,60 +33,87 @@ echo "settled_ma = $&settled_ma"
 let supply = v(vdd)
 set supply_value = $&supply
 save i(vtail)
+set lowest_value = 200
 
-* Ramp the supply, then glitch en. Each reading is 200 ns after the ramp
-* ends or after en falls, and the least over the glitches is kept.
-tran 1n 3.75u
-let tail_current = -i(vtail)
-meas tran ramp find tail_current at=1.2u
-meas tran glitch2 find tail_current at=1.7u
-meas tran glitch4 find tail_current at=2.2u
-meas tran glitch6 find tail_current at=2.7u
-meas tran glitch8 find tail_current at=3.2u
-meas tran glitch10 find tail_current at=3.7u
-let ramp_pct = 100 * ramp / $settled_value
-let glitch2_pct = 100 * glitch2 / $settled_value
-let glitch4_pct = 100 * glitch4 / $settled_value
-let glitch6_pct = 100 * glitch6 / $settled_value
-let glitch8_pct = 100 * glitch8 / $settled_value
-let glitch10_pct = 100 * glitch10 / $settled_value
-echo "ramp_pct = $&ramp_pct"
-echo "glitch2_pct = $&glitch2_pct"
-echo "glitch4_pct = $&glitch4_pct"
-echo "glitch6_pct = $&glitch6_pct"
-echo "glitch8_pct = $&glitch8_pct"
-echo "glitch10_pct = $&glitch10_pct"
-let tail_glitch_pct = min(min(glitch2_pct, glitch4_pct), min(glitch6_pct, min(glitch8_pct, glitch10_pct)))
-echo "tail_glitch_pct = $&tail_glitch_pct"
-set ramp_value = $&ramp_pct
+* Ramp the supply over 1, 2, 5 and 10 us with en tied to it, first with the
+* reference mirror's supply up, then with it ramping beside. Each reading
+* is 200 ns after the ramp ends.
+foreach beside 0 1
+  foreach ramp 1 2 5 10
+    let ramp_end = $ramp * 1e-6
+    set ramp_end = $&ramp_end
+    let reading_time = ramp_end + 200e-9
+    set reading_time = $&reading_time
+    let stop = reading_time + 10e-9
+    set stop = $&stop
+    alter vdd pwl = [ 0 0 $ramp_end $supply_value ]
+    alter ven pwl = [ 0 0 $ramp_end $supply_value ]
+    if $beside eq 1
+      alter vref pwl = [ 0 0 $ramp_end $supply_value ]
+    else
+      alter vref pwl = [ 0 $supply_value 1 $supply_value ]
+    end
+    tran 2n $stop 0 5n
+    let tail_current = -i(vtail)
+    meas tran reading find tail_current at=$reading_time
+    let reading_pct = 100 * reading / $settled_value
+    echo "supply_ramp_us = $ramp beside = $beside pct = $&reading_pct"
+    let lowest = min($lowest_value, reading_pct)
+    set lowest_value = $&lowest
+  end
+end
 
-* Start again from standby with the supply up and no reference. en rises at
-* 5 ns and iref 1 us later, over 10 ns.
+* Start from standby with the supply up. en rises at 5 ns and iref ramps
+* from 0 to 100 uA over 0.2 to 10 us from 100 ns, or over 10 ns from 1 us.
 alter vdd pwl = [ 0 $supply_value 1 $supply_value ]
+alter vref pwl = [ 0 $supply_value 1 $supply_value ]
 alter ven pwl = [ 0 0 5n 0 5.05n $supply_value ]
-alter iset pwl = [ 0 0 1.005u 0 1.015u 100u ]
-tran 1n 1.25u
-let tail_current = -i(vtail)
-meas tran late find tail_current at=1.205u
-let late_pct = 100 * late / $settled_value
-echo "late_pct = $&late_pct"
-set late_value = $&late_pct
-
-* Ramp the supply again with the reference mirror's supply ramping beside
-* it, which at ff_hot leaves the tail lower than a reference already up
-alter vdd pwl = [ 0 0 1u $supply_value ]
-alter vref pwl = [ 0 0 1u $supply_value ]
-alter ven pwl = [ 0 0 1u $supply_value ]
-alter iset pwl = [ 0 100u 1 100u ]
-tran 1n 1.25u
-let tail_current = -i(vtail)
-meas tran together find tail_current at=1.2u
-let together_pct = 100 * together / $settled_value
-echo "together_pct = $&together_pct"
+foreach ramp 0.01 0.2 0.5 0.7 1 2 5 10
+  let ramp_start = 100e-9
+  if $ramp eq 0.01
+    let ramp_start = 1.005e-6
+  end
+  set ramp_start = $&ramp_start
+  let ramp_end = ramp_start + $ramp * 1e-6
+  set ramp_end = $&ramp_end
+  let reading_time = ramp_end + 200e-9
+  set reading_time = $&reading_time
+  let stop = reading_time + 10e-9
+  set stop = $&stop
+  alter iset pwl = [ 0 0 $ramp_start 0 $ramp_end 100u ]
+  tran 2n $stop 0 5n
+  let tail_current = -i(vtail)
+  meas tran reading find tail_current at=$reading_time
+  let reading_pct = 100 * reading / $settled_value
+  echo "iref_ramp_us = $ramp pct = $&reading_pct"
+  let lowest = min($lowest_value, reading_pct)
+  set lowest_value = $&lowest
+end
 
 * lowest of the start-up cases
-let tail_ramp_pct = min(together_pct, min($ramp_value, $late_value))
+let tail_ramp_pct = $lowest_value
 echo "tail_ramp_pct = $&tail_ramp_pct"
+
+* Glitch en low for 0.3 to 10 ns from 50 ns, each from the settled
+* operating point with the bypass open, and read 200 ns after en falls
+alter iset pwl = [ 0 100u 1 100u ]
+set least_value = 200
+foreach width 0.3 0.5 0.7 1 2 4 6 8 10
+  let rise = 50e-9 + $width * 1e-9
+  set rise = $&rise
+  let rise_end = rise + 50e-12
+  set rise_end = $&rise_end
+  alter ven pwl = [ 0 $supply_value 50n $supply_value 50.05n 0 $rise 0 $rise_end $supply_value ]
+  tran 0.2n 260n
+  let tail_current = -i(vtail)
+  meas tran reading find tail_current at=250n
+  let reading_pct = 100 * reading / $settled_value
+  echo "glitch_ns = $width pct = $&reading_pct"
+  let least = min($least_value, reading_pct)
+  set least_value = $&least
+end
+let tail_glitch_pct = $least_value
+echo "tail_glitch_pct = $&tail_glitch_pct"
 rusage time
 .endc
 .end

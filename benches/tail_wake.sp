@@ -33,6 +33,8 @@ let settled = -i(vtail)
 set settled_value = $&settled
 let settled_ma = settled * 1e3
 echo "settled_ma = $&settled_ma"
+let half = v(vdd) / 2
+set half = $&half
 
 * Start from standby. Currents in standby come from the transient, because
 * a failed operating point would quietly become a transient one.
@@ -43,13 +45,29 @@ meas tran first find tail_current at=205n
 meas tran second find tail_current at=665n
 meas tran standby avg i(vdd) from=1n to=4n
 meas tran reference avg i(vrefsense) from=1n to=4n
-
-* current 200 ns after each rising edge against the settled current
-let tail_wake_pct = 100 * min(first, second) / $settled_value
+let woken = min(first, second)
+set woken = $&woken
 let standby_na = -standby * 1e9
 let reference_na = reference * 1e9
-echo "tail_wake_pct = $&tail_wake_pct"
 echo "standby_na = $&standby_na"
 echo "reference_na = $&reference_na"
+
+* Run on until the bypass has opened, and read 1 us later with the filter
+* alone holding the gate
+save i(vtail) v(xdut.bypass)
+tran 5n 16u
+let tail_current = -i(vtail)
+meas tran opened when v(xdut.bypass)=$half fall=last
+let bypass_us = (opened - 465e-9) * 1e6
+echo "bypass_us = $&bypass_us"
+let reading_time = opened + 1e-6
+set reading_time = $&reading_time
+meas tran open find tail_current at=$reading_time
+
+* current 200 ns after each rising edge and 1 us after the bypass opens,
+* against the settled current
+let tail_wake_pct = 100 * min($woken, open) / $settled_value
+echo "tail_wake_pct = $&tail_wake_pct"
+rusage time
 .endc
 .end

@@ -67,44 +67,42 @@ xbypass iref bypass gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 xbypassdummy gate bypassb gate vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* invert the enable
-xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+* Invert the enable. The pfet at l = 1 slows the rise of enb, so an en
+* glitch too short for xrearm to empty the delay barely turns xgateoff on.
+* At l = 0.15 a glitch of 0.4 to 0.7 ns left the tail up to 2% low, with no
+* pulse to restore it.
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* One-shot delay, 2 bars of 120 um (230 kohm) into 1.5 pF. The pulse ends
-* about 240 ns (tt), 290 ns (ss_cold) and 190 ns (ff_hot) after the charge
-* sensor finds the gate charged. At 0.9 pF it ended 180 ns before a supply
-* ramp of 1 us did at ff_hot, while the benches' reference still rose with
-* its own supply, and the tail settled up to 1% low. While xrearm holds the
-* delay empty, en feeds 6 to 9 uA into these bars.
-xdelay0 en delay1 vss sky130_fd_pr__res_high_po_0p35 l=120
-xdelay1 delay1 delayed vss sky130_fd_pr__res_high_po_0p35 l=120
+* One-shot delay. A current mirrored from the diode charges 1.5 pF, so the
+* pulse lasts until a set charge of iref has arrived, 9 to 12 us after a
+* wake, and a reference that rises slowly lengthens it by itself. The mirror
+* needs a pfet's VSG and the reference nfet's VDS, so the delay stands still
+* until the supply passes 0.96 V (ff_hot) to 1.16 V (ss_cold), and a supply
+* ramp of up to 10 us ends well before the pulse does.
 xdelaycap delayed vss sky130_fd_pr__cap_mim_m3_1 w=30 l=24
 
-* Charge sensor. Equal nfets compare the gate with the diode's voltage, and
-* the pfet mirror gives the gate's side half the reference side's current,
-* so lagging falls once the gate is within 40 to 55 mV of the diode. The
-* nfets at l = 8 and the pfets at l = 4 keep the offset near 2 mV and the
-* current near 1.2 uA. The sources sit on the diode's switched source, so
-* nothing flows in standby.
-xsenseref sensemirror iref source vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsensegate lagging gate source vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsensediode sensemirror sensemirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 nf=1
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsensemirror lagging sensemirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
+* Delay current, 0.1 to 0.16 uA, from a branch of 0.3 to 0.5 uA that flows
+* while en is high. Its source on the diode's switched source.
+xtimerref timerbias iref source vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Hold lagging high while en is low, in standby and through an en glitch
-xsensehold lagging en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
+* Ratio by length, about 1:3. At 0.42 um a pfet's threshold moves with its
+* width, and a ratio of widths of 1:4 gave about 1:1.6.
+xtimerdiode timerbias timerbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Re-arm. Empty the delay while lagging is high, so that the pulse lasts
-* until the gate is charged and starts again after an en glitch, a late
-* reference or a slow supply ramp. At 4 um it empties the 1.5 pF within a
-* 2 ns glitch, so that every glitch is followed by a full pulse.
-xrearm delayed lagging vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
+xtimer delayed timerbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Re-arm. clear is en inverted, and the 4 um xrearm empties the 1.5 pF
+* within a 2 ns en glitch, so a full pulse follows every glitch.
+xclearp clear en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak, only lets clear fall once en is up
+xclearn clear en source vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrearm delayed clear vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bypass = NOR(enb, delayed), minimum gates

@@ -166,16 +166,15 @@ foreach x {-1.0 127.0} {
     rect via1 [expr {$x - 0.13}] [expr {$vss_bottom + 0.12}] [expr {$x + 0.13}] [expr {$vss_top - 0.12}]
 }
 
-# Gate filter and delay bars
+# Gate filter bars
 
-puts "vco_tail: placing the filter and delay bars"
+puts "vco_tail: placing the filter bars"
 
-# Twenty-four bars of 120 um turned along x, 0.83 apart, bar 0 on top.
-# Bars 0 to 21 are the filter, 22 and 23 the one-shot delay.
+# Twenty-two bars of 120 um turned along x, 0.83 apart, bar 0 on top
 set bars_left 0.9
 set bars_top -4.0
-put_corner xbars sky130_fd_pr__res_high_po_0p35 $bars_left [expr {$bars_top - 19.44}] \
-    {{clockwise 90}} l 120 nx 24 guard 0
+put_corner xbars sky130_fd_pr__res_high_po_0p35 $bars_left [expr {$bars_top - 17.78}] \
+    {{clockwise 90}} l 120 nx 22 guard 0
 set head_left [expr {$bars_left + 0.03}]
 set head_right [expr {$bars_left + 124.13}]
 proc head {k} {
@@ -198,7 +197,6 @@ for {set k 0} {$k <= 20} {incr k} {
     if {$k == 10} continue
     link $k [expr {$k % 2 ? "left" : "right"}]
 }
-link 22 left
 
 # Hold switch beside the break
 puts "vco_tail: placing the switches"
@@ -220,22 +218,6 @@ rect metal1 127.2 -14.6 127.55 -13.55
 rect via1 127.25 -14.5 127.51 -14.24
 rect metal2 125.9 -14.6 127.6 -14.15
 rect metal2 125.9 -24.85 126.3 -14.15
-
-# Delay input on the en line
-lassign [head 22] low high
-rect metal1 [expr {$head_right - 0.2}] [expr {$low - 0.04}] 126.35 [expr {$high + 0.04}]
-rect via1 125.97 [expr {$low - 0.005}] 126.23 [expr {$high + 0.005}]
-
-# Delay output through a via stack to metal4 on the right
-lassign [head 23] low high
-rect metal1 [expr {$head_right - 0.2}] [expr {$low - 0.01}] 127.7 [expr {$high + 0.04}]
-rect metal1 127.2 -23.45 127.7 -23.05
-rect via1 127.32 -23.38 127.58 -23.12
-rect metal2 127.25 -23.45 128.6 -23.05
-rect via2 128.2 -23.39 128.48 -23.11
-rect metal3 128.1 -23.5 129.3 -23.0
-rect via3 128.75 -23.45 129.15 -23.05
-rect metal4 128.65 -25.8 129.25 -22.95
 
 # Filter input from iref at bar 0, left end
 lassign [head 0] low high
@@ -411,46 +393,49 @@ proc logic_fet {name type w cx cy nets gate {l 0.15}} {
     }
 }
 
-# Columns of a pfet over an nfet with one input, given as the pfet and its
-# strip nets, the nfet with its width and strip nets, then the input
+# Columns of a pfet over an nfet with one input, given as the pfet with its
+# width, length and strip nets, the nfet with its width and strip nets, then
+# the input
 set columns {
-    xinvp   {vdd enb}        xinvn     0.42 {vss enb}      en
-    xnorpa  {vdd normid}     xnorna    0.42 {vss norout}   enb
-    xnorpb  {normid norout}  xnornb    0.42 {vss norout}   delayed
-    xsharpp {vdd bypassb}    xsharpn   0.42 {vss bypassb}  norout
-    xdrivep {vdd bypass}     xdriven   0.42 {vss bypass}   bypassb
+    xinvp   1    1    {vdd enb}        xinvn     0.42 {vss enb}      en
+    xnorpa  1    0.15 {vdd normid}     xnorna    0.42 {vss norout}   enb
+    xnorpb  1    0.15 {normid norout}  xnornb    0.42 {vss norout}   delayed
+    xsharpp 1    0.15 {vdd bypassb}    xsharpn   0.42 {vss bypassb}  norout
+    xdrivep 1    0.15 {vdd bypass}     xdriven   0.42 {vss bypass}   bypassb
 }
 set cx 5.0
-foreach {pname pnets nname nw nnets in} $columns {
+foreach {pname pw pl pnets nname nw nnets in} $columns {
+    # A longer pfet moves left, keeping its right strip over the nfet's
+    # and clear of the nfet's gate stub
     if {$pname ne "-"} {
-        logic_fet $pname p 1 $cx $p_row $pnets $in
+        logic_fet $pname p $pw [expr {$cx + 0.075 - $pl / 2.0}] $p_row $pnets $in $pl
     }
     logic_fet $nname n $nw $cx $n_row $nnets $in
     set cx [expr {$cx + 2.6}]
 }
-rect nwell 3.9 [expr {$p_row - 1.6}] 16.5 [expr {$p_row + 1.6}]
+rect nwell 3.0 [expr {$p_row - 1.6}] 16.5 [expr {$p_row + 1.6}]
 
 # Gate pull-down at l = 2, with room for its longer ring
 logic_fet xgateoff n 0.42 19.6 $n_row {vss gate} enb 2
 
-# Charge sensor and re-arm
+# Delay current and re-arm
 
-puts "vco_tail: placing the charge sensor"
+puts "vco_tail: placing the delay current and re-arm"
 
 # The pfets sit in one n-well row with their gate contacts below, so that
-# each source rises straight to a vdd bar above the row. The sensor nfets
-# share their source between them and take their gates from above.
-set sense_p -28.9
-set sense_n -32.7
+# each source rises straight to a vdd bar above the row. The nfets share
+# their source between them and take their gates from above.
+set timer_p -28.9
+set timer_n -32.7
 foreach {name w l x} {
-    xsensediode  0.84 4    31.0
-    xsensemirror 0.42 4    37.0
-    xsensehold   0.42 0.15 40.5
+    xtimerdiode 0.42 1.5  32.25
+    xtimer      0.42 4    37.0
+    xclearp     0.42 0.15 40.5
 } {
-    put_device $name sky130_fd_pr__pfet_01v8 $x $sense_p -0.095 w $w l $l nf 1 guard 0 topc 0 botc 1
+    put_device $name sky130_fd_pr__pfet_01v8 $x $timer_p -0.095 w $w l $l nf 1 guard 0 topc 0 botc 1
 }
-foreach {name x} {xsenseref 37.29 xsensegate 46.31} {
-    put_device $name sky130_fd_pr__nfet_01v8 $x $sense_n 0.155 w 0.84 l 8 nf 1 guard 0 topc 1 botc 0
+foreach {name w x} {xtimerref 0.42 37.29 xclearn 0.84 46.31} {
+    put_device $name sky130_fd_pr__nfet_01v8 $x $timer_n 0.155 w $w l 8 nf 1 guard 0 topc 1 botc 0
 }
 rect nwell 28.2 -30.3 43.2 -27.0
 
@@ -462,50 +447,63 @@ rect mcon 42.215 -29.2 42.385 -28.6
 
 # vdd bar over the pfet row, up to the vdd track on the left
 rect metal1 28.0 -27.65 42.6 -27.35
-foreach {x0 x1 y0} {28.74 28.97 -28.48 34.74 34.97 -28.69 40.605 40.835 -28.69 42.1 42.5 -29.4} {
+foreach {x0 x1 y0} {31.24 31.47 -28.69 34.74 34.97 -28.69 40.165 40.395 -28.69 42.1 42.5 -29.4} {
     rect metal1 $x0 $y0 $x1 -27.35
 }
 strip_via 28.2 -27.5
 to_net vdd 28.2 -27.5
 
-# sensemirror joins the diode's drain, both pfet gates and the nfet below
-rect metal1 32.9 -29.755 33.285 -28.48
-rect metal1 32.9 -29.755 35.1 -29.4
+# timerbias joins the diode's drain, both pfet gates and the nfet below
+rect metal1 32.9 -29.755 33.285 -28.69
+rect metal1 31.7 -29.755 35.1 -29.4
 strip_via 33.145 -29.1
 strip_via 33.145 -32.7
 rect metal2 33.005 -32.88 33.285 -28.92
 
-# lagging joins the mirror's drain, the standby hold and the sensing nfet,
-# and drives the re-arm gate
-rect metal1 39.03 -29.11 40.395 -28.69
+# delayed from the timer's drain down on metal3 to the capacitor's line
+rect metal1 39.03 -29.11 39.8 -28.69
 strip_via 39.6 -28.9
+via2_at 39.6 -29.3
+rect metal2 39.46 -29.49 39.74 -28.72
+rect metal3 39.41 -35.1 39.79 -29.11
+rect metal3 39.3 -35.1 39.9 -34.5
+rect via3 39.4 -35.0 39.8 -34.6
+rect metal4 39.3 -35.1 39.9 -34.5
+
+# clear joins the re-arm pfet's right strip, the nfet below and the re-arm
+# gate
+strip_via 40.72 -28.9
+rect metal2 40.58 -29.08 41.34 -28.72
+rect metal2 41.06 -30.74 41.34 -28.72
+rect metal2 41.06 -30.74 50.595 -30.46
 strip_via 50.455 -32.7
-rect metal2 39.46 -30.74 39.74 -28.72
-rect metal2 39.46 -30.74 50.595 -30.46
 rect metal2 50.315 -32.88 50.595 -30.46
 
-# Standby hold gate up to the en line
+# Re-arm pfet gate up to the en line on metal3, clear of the clear strap
 rect metal1 40.3 -30.05 40.7 -29.315
 strip_via 40.5 -29.85
-stub 40.5 -29.85 $en_y
+via2_at 40.5 -29.85
+rect metal3 40.31 -30.04 40.69 [expr {$en_y + 0.19}]
+via2_at 40.5 $en_y
 
-# Shared source of the sensor out to the diode's enable strap
-rect metal1 41.32 -33.12 42.28 -32.28
+# Shared source of the nfets out to the diode's enable strap
+rect metal1 41.32 -33.12 42.28 -32.52
 strip_via 41.8 -32.7
 rect metal2 41.66 -33.39 41.94 -32.52
 rect metal2 41.66 -33.39 61.7 -33.11
 
-# iref and the tail's gate come down on metal3, from the diode's drain line
-# and from the gate bar over the mirror, to the sensor's gate contacts
-foreach {x top} {35.0 -3.15 47.0 10.52} {
-    strip_via $x -32.0
-    via2_at $x -32.0
-    via2_at $x $top
-    rect metal3 [expr {$x - 0.25}] -32.19 [expr {$x + 0.25}] [expr {$top + 0.19}]
-}
-strip_via 47.0 10.52
+# iref comes down on metal3 from the diode's drain line to the timer
+# reference's gate, and en on metal3 from its line to the re-arm nfet's gate
+strip_via 35.0 -32.21
+via2_at 35.0 -32.21
+via2_at 35.0 -3.15
+rect metal3 34.75 -32.4 35.25 -2.96
+strip_via 47.0 -32.0
+via2_at 47.0 -32.0
+via2_at 47.0 $en_y
+rect metal3 46.75 -32.19 47.25 [expr {$en_y + 0.19}]
 
-# Substrate tap under the sensor nfets
+# Substrate tap under the nfets
 rect psd 34.0 -34.385 50.0 -34.215
 rect locali 34.0 -34.385 50.0 -34.215
 rect psc 34.3 -34.385 49.7 -34.215
@@ -515,7 +513,7 @@ strip_via 45.0 -34.3
 to_net vss 45.0 -34.3
 
 # Re-arm, one 4 um finger between the delayed line and the ground rail.
-# Its gate pad is widened to the left for the lagging via.
+# Its gate pad is widened to the left for the clear via.
 set rearm_x 53.0
 set rearm_y -38.0
 put_device xrearm sky130_fd_pr__nfet_01v8 $rearm_x $rearm_y 0.155 w 4 l 0.15 nf 1 guard 0 topc 1 botc 0
@@ -564,11 +562,7 @@ set mim_x 93.0
 set mim_y -48.6
 put_corner xdelaycap sky130_fd_pr__cap_mim_m3_1 $mim_x $mim_y {} w 30 l 24
 
-# Take the top plate out on metal4 over the capacitor's top edge, clear of
-# the bottom plate's metal4 strip on the right, to the via stack at the
-# delay bar, and left to the channel
-rect metal4 121.5 -26.8 122.5 -23.4
-rect metal4 121.5 -23.9 129.25 -23.4
+# Take the top plate out on metal4 left to the channel, past the timer's drain
 rect metal4 22.9 -35.0 [expr {$mim_x + 1.4}] -34.6
 rect via3 22.95 -35.0 23.35 -34.6
 lappend track_x(delayed) 23.15
