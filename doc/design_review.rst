@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E5 is answered by the FM-sideband run, and M1 and M2, two of its mode changes, by a charge sensor in vco_tail. They are listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
+The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E5 is answered by the FM-sideband run, and M1 and M2, two of its mode changes, by a charge sensor in vco_tail. A review of that sensor on the extracted tail found slow supply and reference ramps that it did not cover (P1 and P2), answered by a delay that integrates the reference. They are listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,13 @@ The plan was reviewed before design work by reading the specification, the plan 
      - serious
      - A pfet gated by en holds the sensor's output high while en is low, which empties the delay through a 4 um re-arm device within 2 ns, and the gate pull-down is 0.42/2 so that a shorter glitch takes little from the gate. The tail keeps at least 99.91% of its current 200 ns after glitches of 2 to 10 ns (extracted). A re-arm device narrowed back to 0.42 um is no longer caught (99.91% at worst), so the planted fault leaves out the hold instead.
      - row tail_glitch of ``signoff/vco_tail.toml``; planted fault tail_hold_missing, caught at 67.5%
+   * - P1
+     - With en tied to a supply that ramped slowly, the charge sensor ended the pulse with the supply near 1.2 V and the weakly driven bypass left the gate 39 mV short, which the sensor never corrects. 200 ns after the ramp the extracted tail read 78.4% (ff_hot, 5 us ramp), 74.1% (tt, 10 us) and 96.0% (ss_cold, 10 us), and at ff_hot it reached 99% only 51 us after the ramp began.
+     - serious
+     - The sensor is replaced by a delay current mirrored from the diode (0.42/8 nfet, pfet mirror 0.42/1.5 to 0.42/4) into the 1.5 pF delay capacitor. It needs a pfet's VSG and the nfet's VDS, so the delay stands still until the supply passes 0.96 to 1.16 V, and the pulse then lasts 9.2 to 11.9 us, longer than any ramp of up to 10 us. The tail reads 99.99 to 100.05% 200 ns after supply ramps of 1 to 10 us (extracted, ``doc/failures/vco_tail-wake-up.md``).
+     - row tail_ramp of ``signoff/vco_tail.toml`` with supply ramps of 1, 2, 5 and 10 us, the reference mirror's supply up and ramping beside; planted fault tail_timer_equal, caught at 77.2%
+   * - P2
+     - With iref ramping in after en, the gate followed iref through the bypass, the sensor saw no lag and the pulse ended part way up the ramp. 200 ns after the ramp the extracted tail read 66.1% (tt, 2 us), 66.9% (ss_cold, 7 us) and 65.3% (ff_hot, 4 us), and ramps of 0.5 to 0.7 us read 64 to 98.8%.
+     - serious
+     - The same delay integrates iref, so a reference that rises slowly lengthens the pulse by itself. A 10 us ramp ends 3.3 us or more before the pulse at every corner (schematic), and the tail reads 99.99 to 100.05% 200 ns after ramps of 0.2 to 10 us (extracted). The tail draws 0.29 to 0.58 uA from vdd in operation (operating point, schematic, leakage included), against the sensor's 1.1 to 1.3 uA, and nothing beyond leakage in standby. The enable inverter's pfet is 1/1, so that an en glitch of 0.4 to 0.7 ns, too short to empty the larger charge on the delay, no longer leaves the tail 1 to 1.3% low.
+     - row tail_ramp with iref ramps of 0.2, 0.5, 0.7, 1, 2, 5 and 10 us from 100 ns; row tail_glitch with glitches of 0.3 to 10 ns; row tail_wake read also 1 us after the bypass opens

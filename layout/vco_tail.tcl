@@ -479,7 +479,7 @@ rect metal2 41.06 -30.74 50.595 -30.46
 strip_via 50.455 -32.7
 rect metal2 50.315 -32.88 50.595 -30.46
 
-# Re-arm pfet gate up to the en line on metal3, clear of the clear strap
+# Re-arm pfet gate up to the en line on metal3, beside the clear strap
 rect metal1 40.3 -30.05 40.7 -29.315
 strip_via 40.5 -29.85
 via2_at 40.5 -29.85

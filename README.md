@@ -61,7 +61,7 @@ Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extrac
 | wake_startup (own) | at most 200 ns | 103.0 ns | ss_cold (worst) | core extracted | wake bench |
 | calibration_shift (own) | at most 0.25% | 0.024% | tt (worst) | core extracted | calshift bench |
 
-The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 3.054, 3.037 and 3.057 mA and tail_wake 99.83, 100.53 and 99.66%, matrix_q_drawn 36.6, 31.2 and 34.3, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.3 against 31.2 at ss_cold), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.9 at ss_hot, see below), and `signoff/vco.toml` passes with the stretch row pushing unmet at ff_hot (`doc/failures/pushing-filtered-tail.md`). The CI run of e9fe2e9 (a fresh clone, empty HOME) took 29 minutes 5 seconds of wall time on 8 cores and 11065 s of user CPU, within the aim of 30 minutes with little to spare (`doc/failures/ci-time.md`). In that run the operating modes' benches took, in ngspice analysis time a corner, 0.2 to 0.4 s (standby), 228 to 258 s (wake) and 302 to 324 s (calshift), the trim bench 26 to 30 s, and the tuning bench, which settles every code from its own operating point, 297 to 345 s a run. Every configuration but `signoff/crossings.toml` ended in SIGNOFF PASS.
+The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 3.054, 3.037 and 3.057 mA and tail_wake 99.58, 99.62 and 99.87% (tree of 79e1f3a), matrix_q_drawn 36.6, 31.2 and 34.3, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.3 against 31.2 at ss_cold), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.9 at ss_hot, see below), and `signoff/vco.toml` passes with the stretch row pushing unmet at ff_hot (`doc/failures/pushing-filtered-tail.md`). The CI run of e9fe2e9 (a fresh clone, empty HOME) took 29 minutes 5 seconds of wall time on 8 cores and 11065 s of user CPU, within the aim of 30 minutes with little to spare (`doc/failures/ci-time.md`). In that run the operating modes' benches took, in ngspice analysis time a corner, 0.2 to 0.4 s (standby), 228 to 258 s (wake) and 302 to 324 s (calshift), the trim bench 26 to 30 s, and the tuning bench, which settles every code from its own operating point, 297 to 345 s a run. Every configuration but `signoff/crossings.toml` ended in SIGNOFF PASS.
 
 Code frequencies from the tuning bench (GHz, core extracted), also drawn in `doc/tuning.png` by `tools/plot_tuning.py` (`make plots` after a sign-off run):
 
@@ -135,7 +135,7 @@ Each block is one SPICE subcircuit in `ip/`. A hierarchy file holds only its own
 | coil_2n | p n | 2 nH with 3.02 ohm in series and 40 fF from each end to substrate, the only ideal element |
 | vco_pair | vdd tankp tankn tail nbias vss | lvt nfet pair (96 um) in deep n-well with AC-coupled gates, pfet pair (240 um), drawn |
 | vco_bias | vdd nbias en vss | gate bias of the nfet pair, a replica finger fed from vdd through poly, cut by an hvt switch in standby |
-| vco_tail | iref tail en vdd vss | nfet_01v8 mirror 1:32 at l = 1.5 um with a filtered gate, its start-up bypass with a charge sensor, and enable, drawn |
+| vco_tail | iref tail en vdd vss | nfet_01v8 mirror 1:32 at l = 1.5 um with a filtered gate, its start-up bypass timed by a delay that integrates iref, and enable, drawn |
 | vco_matrix | tankp tankn b0 b1 b2 en vdd vss | MIM branches, nfet_01v8 switches, bias network, gate drivers and their rail, drawn |
 | vco_buffer | in out en vdd vss | AC-coupled self-biased inverter with an hvt header, second inverter and CLK driver |
 | vco_prescaler | inp inn div en run vdd vss | self-biased input stage with a dummy on inn, four TSPC divide-by-2 stages, running while en and run are high |
@@ -169,11 +169,11 @@ The figures of this table come from the CI run of e9fe2e9.
 | supply current with en low | 4.84 nA | 0.27 nA | 1.01 uA | standby bench, core extracted |
 | highest of clkp, clkn and div with en low | 74 uV (worst corner) | | | standby bench, core extracted |
 | 90% of the final swing after en rises, worse of codes 0 and 7 | 71.2 ns | 103.0 ns | 51.0 ns | wake bench, core extracted |
-| tail current 200 ns after en rises, share of its settled value | 99.83% | 100.53% | 99.66% | tail_wake bench, tail extracted |
+| tail current 200 ns after en rises and 1 us after the bypass opens, least share of its settled value | 99.58% | 99.62% | 99.87% | tail_wake bench, tail extracted, tree of 79e1f3a |
 
 The standby current is leakage. At ff_hot it comes mostly from the off standard pfets that hold the prescaler's and buffers' outputs low and from the matrix's gate drivers, and the row standby_current_corners holds it to 3 uA, about 2.5 times the sum of each block's own standby transient (1.13 uA, written beside the row in `signoff/vco.toml`; the run of those block transients was not recorded). The standby bench starts from the operating point with en low, because a cold start would read the tank nodes creeping up to vdd through the pfet pair for tens of microseconds, and its post step fails if that operating point fell back to a transient one.
 
-The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail (a poly delay into a MIM) shorts the filter with an lvt switch, and a dummy switch driven in antiphase takes back its charge as it opens. A charge sensor compares the tail's gate with the diode's voltage and holds the one-shot's delay empty while the gate lags by more than 40 to 55 mV, and while en is low. The bypass therefore stays on until the gate is charged and about 240 ns (tt), 290 ns (ss_cold) or 190 ns (ff_hot) more, and fires again after any en glitch or whenever the gate falls behind. en may rise before, with or after the supply and iref: the tail reaches at least 99.60% of its current 200 ns after a 1 us supply ramp with en tied to the supply or after iref rises 1 us after en, and at least 99.91% 200 ns after an en glitch of 2 to 10 ns (rows tail_ramp and tail_glitch of `signoff/vco_tail.toml`, extracted tail, tree of b0cab8a). The sensor draws about 1.2 uA in operation, and while it holds the delay, en feeds 6 to 9 uA into the delay resistor (`doc/failures/vco_tail-wake-up.md`).
+The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail shorts the filter with an lvt switch, and a dummy switch driven in antiphase takes back its charge as it opens. The one-shot's delay is a 1.5 pF MIM charged by about 0.1 uA mirrored from the tail's diode, so the pulse ends once a set charge of iref has arrived, 10.2 us (tt), 11.9 us (ss_cold) or 9.2 us (ff_hot) after a wake, and the filter is shorted for that time. A reference that rises slowly lengthens the pulse by itself, and the delay stands still until the supply passes about 1 V. en may rise before, with or after the supply and iref. Supply ramps of up to 10 us with en tied to the supply, with the reference's supply up or ramping beside, and iref ramps of up to 10 us after en are covered: the tail reads at least 99.93% of its current 200 ns after each, at least 99.58% 1 us after the bypass opens, and at least 99.98% 200 ns after an en glitch of 0.3 to 10 ns (rows tail_ramp, tail_wake and tail_glitch of `signoff/vco_tail.toml`, extracted tail, tree of 79e1f3a). With the delay charged the tail draws 0.29 uA (ss_cold), 0.36 uA (tt) and 0.58 uA (ff_hot) from vdd, leakage included, and nothing beyond leakage in standby (`doc/failures/vco_tail-wake-up.md`).
 
 ## Prescaler enable
 
@@ -192,10 +192,10 @@ From the calshift bench of the CI run of e9fe2e9, core extracted:
 | Block | Script | Size | Wiring (Magic, fF) | Picture |
 |---|---|---|---|---|
 | vco_pair | layout/vco_pair.tcl | 3752 um2 | 650 | doc/vco_pair.png |
-| vco_tail | layout/vco_tail.tcl | 8118 um2 | 461 | doc/vco_tail.png |
+| vco_tail | layout/vco_tail.tcl | 8118 um2 | 454 | doc/vco_tail.png |
 | vco_matrix | layout/vco_matrix.tcl | 49322 um2 | 3062 | doc/vco_matrix.png |
 
-Each script places the kit's device generators, draws each wire at coordinates written in the script, labels the ports on metal and writes `build/layout/CELL.gds`. The pair rows are in A B B A order with mirrored halves and end dummies, the lvt pair sits in deep n-well with its p-well ringed on tail, and tankp and tankn run as mirror images. The tail has its diode in the middle of one row of 64 output fingers with a dummy at each end, the 24 poly bars of its gate filter and one-shot delay beside the row, and the enable, bypass, charge sensor and one-shot logic with the delay MIM below it. Its gate track runs between the bypass and its inverse, whose edges cancel. The matrix halves mirror each other about the differential axis, the antiparallel series groups put equal bottom plates on xp and xn, each switch sits beside its branch, and the gate drive sits below a bus away from the tank spines. Each block has its own analog configuration (`signoff/vco_pair.toml`, `vco_tail.toml`, `vco_matrix.toml`) with DRC, LVS and one row on the extracted block.
+Each script places the kit's device generators, draws each wire at coordinates written in the script, labels the ports on metal and writes `build/layout/CELL.gds`. The pair rows are in A B B A order with mirrored halves and end dummies, the lvt pair sits in deep n-well with its p-well ringed on tail, and tankp and tankn run as mirror images. The tail has its diode in the middle of one row of 64 output fingers with a dummy at each end, the 22 poly bars of its gate filter beside the row, and the enable, bypass, delay current and one-shot logic with the delay MIM below it. Its gate track runs between the bypass and its inverse, whose edges cancel. The matrix halves mirror each other about the differential axis, the antiparallel series groups put equal bottom plates on xp and xn, each switch sits beside its branch, and the gate drive sits below a bus away from the tank spines. Each block has its own analog configuration (`signoff/vco_pair.toml`, `vco_tail.toml`, `vco_matrix.toml`) with DRC, LVS and one row on the extracted block.
 
 Magic extracts every finger as its own device, and the oscillator benches took about 25 minutes of CPU a tuning run with 770 devices. `tools/merge_fingers.py` folds fingers that share all four nets and w and l into one instance with m, and `signoff/parts/oscillator.toml` gives that netlist as each drawn block's `extracted` view. On the tuning bench at tt, ss_cold and ff_hot the two netlists gave the same code frequencies within 0.002% (runs of the first drawn pass, outside CI), in about a sixth of the time. On matrix_ac their capacitance agrees within 1 fF at every code, and their Q within 7%, the folded netlist being the lower.
 
@@ -365,7 +365,9 @@ A cold start ramps vdd and iref from zero over 10 ns. A seeded trrandom current 
 | Fault | Patch | Caught by |
 |---|---|---|
 | the tail diode's drain left unconnected in the layout | tests/faults/tail_diode_open.patch | LVS of signoff/vco_tail.toml |
-| the pfet that holds vco_tail's charge sensor high with en low left out, so a short en glitch does not re-arm the one-shot | tests/faults/tail_hold_missing.patch | tail_glitch in signoff/vco_tail.toml |
+| the pfet that pulls vco_tail's clear high with en low left out, so a short en glitch does not re-arm the one-shot | tests/faults/tail_hold_missing.patch | tail_glitch in signoff/vco_tail.toml |
+| vco_tail's re-arm device drawn at 0.42 um instead of 4 um, so a short en glitch leaves the delay charged | tests/faults/tail_rearm_narrow.patch | tail_glitch in signoff/vco_tail.toml |
+| vco_tail's delay current mirrored 1:1 instead of about 1:3, so the bypass opens before a slow iref ramp ends | tests/faults/tail_timer_equal.patch | tail_ramp in signoff/vco_tail.toml |
 | vco_bias's feed resistor returned to vss | tests/faults/bias_feed_rail.patch | rest_current in signoff/vco.toml |
 | the tank-to-tank wire load entered as 1p for 10f, which moves every code of the model below 2.25 GHz | tests/faults/tank_wire_unit.patch | trim and trim_error in signoff/vco.toml (two entries) |
 | vco_cal keeps the higher code on a tie | tests/faults/cal_tie_rule.patch | logic_bench in signoff/vco.toml |

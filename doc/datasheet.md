@@ -60,7 +60,7 @@ The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, MIM and 
 | calibrating | high | high | 4.11 mA | clocks and div running |
 | running | high | low | 3.77 mA | clocks running, div low |
 
-With en low every bias path is open and the self-biased inverters have their headers open, so the IP draws only leakage: 4.84 nA at tt, 0.27 nA at ss_cold and 1.01 uA at ff_hot (standby bench of the CI run of e9fe2e9, core extracted). The code pins are only read while en is high, and vco_cal is not powered down by en, so the calibrated code survives a power-down. With the supply and iref up, the oscillator reaches 90% of its final swing within 103 ns of en rising at every corner, at the codes of lowest and highest frequency (wake bench). A one-shot shorts the tail's gate filter until a charge sensor finds the gate charged and for about 190 to 290 ns more, so the tail is at its current within 200 ns of en rising even after a standby of only 60 ns. You may raise en before, with or after the supply and iref. The tail is at 99.60% of its current or more 200 ns after a 1 us supply ramp with en tied to the supply or after iref rises 1 us after en, and at 99.91% or more 200 ns after en glitches low for 2 to 10 ns (extracted tail, tree of b0cab8a). While the tail's gate lags, en feeds 6 to 9 uA into the one-shot's delay resistor.
+With en low every bias path is open and the self-biased inverters have their headers open, so the IP draws only leakage: 4.84 nA at tt, 0.27 nA at ss_cold and 1.01 uA at ff_hot (standby bench of the CI run of e9fe2e9, core extracted). The code pins are only read while en is high, and vco_cal is not powered down by en, so the calibrated code survives a power-down. With the supply and iref up, the oscillator reaches 90% of its final swing within 103 ns of en rising at every corner, at the codes of lowest and highest frequency (wake bench). A one-shot shorts the tail's gate filter after every rising edge of en, so the tail is at its current within 200 ns of en rising even after a standby of only 60 ns. Its delay integrates iref, and the filter stays shorted for 10.2 us (tt), 11.9 us (ss_cold) or 9.2 us (ff_hot) after a wake with iref present, during which the tail carries the reference's noise unfiltered. You may raise en before, with or after the supply and iref. The tail is covered for supply ramps of up to 10 us with en tied to the supply, whether your reference's supply is up or ramps beside it, and for iref ramps of up to 10 us after en: it reads 99.93% of its current or more 200 ns after each ramp ends, 99.58% or more 1 us after the bypass opens, and 99.98% or more 200 ns after en glitches low for 0.3 to 10 ns (extracted tail, tree of 79e1f3a). Slower ramps were not simulated. With the delay charged the tail draws 0.29 to 0.58 uA from vdd, leakage included.
 
 ## Electrical characteristics
 
@@ -193,7 +193,7 @@ The pair, the tail and the matrix are drawn by Magic scripts from the kit's devi
 | Block | Area | Picture |
 |---|---|---|
 | vco_pair | 3752 um2 | ![vco_pair](vco_pair.png) |
-| vco_tail | 7984 um2 | ![vco_tail](vco_tail.png) |
+| vco_tail | 8118 um2 | ![vco_tail](vco_tail.png) |
 | vco_matrix | 49322 um2 | ![vco_matrix](vco_matrix.png) |
 
 ## Integration notes

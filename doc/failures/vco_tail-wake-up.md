@@ -13,6 +13,11 @@ The drawn one-shot then failed two cases of the review of the power-down landing
 4. With en tied to a supply that ramped from 0 over 1 us, the tail carried 0.05% (tt), 0.00% (ss_cold) and 0.27% (ff_hot) of its settled current 200 ns after the ramp. With iref rising 1 us after en it carried 0.00% at every corner.
 5. A low glitch of 2 ns on en, with the tail settled and the supply up, left the tail at 20.4% (tt), 26.6% (ss_cold) and 15.4% (ff_hot) of its current 200 ns later.
 
+The charge sensor of fix 4 then failed two cases of a later review on the extracted tail (design review P1 and P2).
+
+6. With en tied to a supply that ramped over several microseconds, the tail read 78.4% of its current 200 ns after a 5 us ramp at ff_hot and reached 99% only 51 us after the ramp began. It read 74.1% after a 10 us ramp at tt and 96.0% after a 10 us ramp at ss_cold. Ramps of up to 1 us met 99.6%.
+7. With the supply up, en rising at 5 ns and iref ramping from 0 to 100 uA from 100 ns, the tail read 66.1% 200 ns after a 2 us ramp at tt, 66.9% after a 7 us ramp at ss_cold and 65.3% after a 4 us ramp at ff_hot. Ramps of only 0.5 to 0.7 us read between 64 and 98.8% at the three corners, scattered by where the ramp ended against the sensor's last re-fire.
+
 ## Cause
 
 1. A series switch in the reference path shares the diode's gate voltage, so the switch loses its overdrive exactly where the diode needs the most.
@@ -20,6 +25,8 @@ The drawn one-shot then failed two cases of the review of the power-down landing
 3. The delay capacitor kept its charge through a short standby, so the NOR saw no rising edge.
 4. The one-shot was a timer started by en alone. In a ramp its pulse came while the supply was too low for the lvt bypass to conduct, and with a late reference it came while there was nothing to charge the gate to. Either way the gate was left to charge through 2.5 Mohm.
 5. The 1/0.15 gate pull-down emptied the 5.4 pF gate faster than the 0.42 um re-arm device pulled the 0.9 pF delay node below the NOR's threshold, so a short glitch ended in no pulse or a runt.
+6. The sensor let the pulse end once the gate was within 40 to 55 mV of the diode, and fired it again only when the gate fell further behind. At this bias 1 mV of gate is about 0.67% of the tail current, so a gate left up to 40 mV short was never corrected, and the filter then took tens of microseconds. In a slow ramp the pulse ended with the supply near 1.2 V, where the lvt bypass drives the gate weakly, and it left the gate 39 mV short.
+7. While iref rises, the gate follows it through the bypass, the sensor sees no lag, and the pulse ends part way up the ramp. The rest of the ramp then reaches the gate through 2.5 Mohm. A comparator with about 1 mV of accuracy is not realistic against the sensor's 2 mV offset.
 
 ## Fix
 
@@ -29,18 +36,20 @@ The drawn one-shot then failed two cases of the review of the power-down landing
 4. A charge sensor ends the pulse only once the gate has been charged. Two equal nfets (0.84/8) compare the gate with the diode's voltage, and a pfet mirror that gives the gate's side half the reference side's current pulls its output, lagging, high until the gate is within 40 to 55 mV of the diode. While lagging is high the re-arm device holds the delay empty, so the pulse lasts as long as the gate lags and then about 240 ns (tt), 290 ns (ss_cold) or 190 ns (ff_hot) more, from 230 kohm into a 1.5 pF delay capacitor. The pulse also lasts, or starts again, whenever the gate falls behind with en high, as when the reference arrives late. The sensor draws 1.1 to 1.3 uA from vdd in operation (operating point, schematic) and nothing in standby, because its sources sit on the diode's switched source. While it holds the delay, en feeds 6 to 9 uA into the delay resistor.
 5. A pfet gated by en holds lagging high while en is low, so an en glitch empties the delay through the re-arm device, now 4 um, within 2 ns and is followed by a full pulse. The gate pull-down is now 0.42/2. It turns the tail off within 80 ns of en falling, and it takes so little from the gate in a glitch too short to fire the one-shot that the tail keeps at least 99.3% of its current after glitches of 0.2 to 1 ns (schematic). With the 1/0.15 pull-down a glitch of 0.3 ns left 90.6% at ss_cold.
 
+6. and 7. The sensor is gone, and the pulse now ends by time after the inputs are settled. A current mirrored from the diode charges the 1.5 pF delay capacitor (xtimerref 0.42/8 into a pfet mirror of 0.42/1.5 to 0.42/4, a ratio of about 1:3 by length). The delay therefore integrates iref, and a slowly rising reference lengthens it by itself. The mirror needs a pfet's VSG and the reference nfet's VDS, so the delay stands still until the supply passes 0.96 V (ff_hot), 1.05 V (tt) or 1.16 V (ss_cold) in a 10 us ramp, and the pulse outlasts every supply ramp of up to 10 us. The bypass stays on for 10.2 us (tt), 11.9 us (ss_cold) and 9.2 us (ff_hot) after a wake (tail_wake bench, extracted), during which the filter is shorted. With the delay charged the tail draws 0.29 uA (ss_cold), 0.36 uA (tt) and 0.58 uA (ff_hot) from vdd, leakage included (operating point, schematic), the timer 0.1 to 0.16 uA more until the delay is charged, and the branch nothing in standby, because the reference nfet's source sits on the diode's switched source. That replaces the sensor's 1.1 to 1.3 uA and the 6 to 9 uA that en fed into the old delay resistor. The re-arm keeps the sensor's en-gated pfet, now with a 0.84/8 nfet below it as an inverter of en on clear. A separate supply detector was not built, because the delay cannot advance without supply headroom and lasts 9 to 12 us once it can.
+
+A glitch on en too short for the 4 um re-arm device to empty the 1.5 pF below the NOR's threshold fires no pulse, and the tail then keeps what the gate pull-down took from its gate. With the delay charged to the supply this window lies at 0.4 to 0.7 ns, where the extracted tail read 99.03% (tt, 0.5 ns), 98.74% (ss_cold, 0.7 ns) and 99.65% (ff_hot, 0.3 ns). The enable inverter's pfet is now 1/1 instead of 1/0.15, so enb rises slowly enough that such a glitch barely turns the pull-down on, and glitches of 0.1 to 20 ns read at least 99.98% (extracted, a copy of the glitch part of tail_events, not committed).
+
 The rows of `signoff/vco_tail.toml` hold the fix on the extracted tail at every corner, each at least 99% of the settled current.
 
 | Row | Case | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| tail_wake | 200 ns after en rises, from standby and after 60 ns of standby | 100.01% | 99.99% | 100.05% |
-| tail_ramp | 200 ns after a 1 us supply ramp with en tied to the supply, with the reference mirror's supply up and with it ramping beside, and 200 ns after iref rises 1 us after en, the lowest | 99.84% | 99.90% | 99.60% |
-| tail_glitch | 200 ns after en falls for 2, 4, 6, 8 and 10 ns, the least | 99.91% | 100.03% | 100.03% |
+| tail_wake | 200 ns after en rises, from standby and after 60 ns of standby, and 1 us after the bypass opens, the least | 99.58% | 99.62% | 99.87% |
+| tail_ramp | 200 ns after a supply ramp of 1, 2, 5 or 10 us with en tied to the supply, with the reference mirror's supply up and with it ramping beside, and 200 ns after iref ramps in over 0.2 to 10 us from 100 ns or over 10 ns from 1 us, the lowest of 16 cases | 99.997% | 99.93% | 100.05% |
+| tail_glitch | 200 ns after en falls for 0.3, 0.5, 0.7, 1, 2, 4, 6, 8 and 10 ns, the least | 99.98% | 99.995% | 99.993% |
 
-The figures come from `signoff run signoff/vco_tail.toml` on the tree of b0cab8a (extracted tail). On the schematic the same rows read 99.998%, 99.94% and 99.53% (tail_ramp) and at least 99.91% (tail_glitch) and 100.0% (tail_wake). tail_current read 3.054, 3.038 and 3.058 mA there, against 3.054, 3.037 and 3.057 mA before the sensor, and the tail's supply current with en low 0.47 nA, 0.011 nA and 75.4 nA (tail_wake bench) against 0.46 nA, 0.009 nA and 75.4 nA before. The whole oscillator with the new tail started within 62.9 ns and woke within 103.1 ns (startup and wake benches of `signoff/vco.toml` by `signoff sim`, core extracted, tree of b0cab8a) and drew 1.01 uA in standby at ff_hot (standby bench, tree of 71d3921, whose tail differs only in its delay capacitor). The tail_events bench takes 2.5, 2.5 and 2.6 s of analysis time at tt, ss_cold and ff_hot on the extracted tail, against 0.9, 0.8 and 0.8 s for tail_wake.
+The figures come from `signoff run signoff/vco_tail.toml` on the tree of 79e1f3a (extracted tail), which ended in SIGNOFF PASS. Every supply and iref ramp reads 99.99 to 100.05%, because the bypass is still on 200 ns after each of them. The lowest tail_ramp case is iref arriving in 10 ns at 1 us (99.93% at ss_cold), and the lowest tail_wake reading at every corner is the one 1 us after the bypass opens, which the row did not read before. tail_current read 3.054, 3.037 and 3.057 mA, and the tail's supply current with en low 0.47 nA, 0.013 nA and 75.4 nA (tail_wake bench), as before. The tail_events bench takes 10.2, 10.3 and 8.9 s of analysis time at tt, ss_cold and ff_hot on the extracted tail, against 2.5, 2.5 and 2.6 s before, and tail_wake 2.6, 2.6 and 3.0 s against 0.9, 0.8 and 0.8 s, because both now run for the length of the pulse.
 
-The reference mirror's supply ramping beside the supply is the lowest start-up case at ff_hot. With a 0.9 pF delay capacitor the pulse there ended at 818 ns of the 1 us ramp, the bench's pfet mirror then still raised iref by 1.7% as its own supply rose, and the filtered gate followed only over microseconds, so tail_ramp read 99.27% (extracted) and 98.99% (schematic). With 1.5 pF the pulse ends at 909 ns, and the gate is left 0.7 mV short instead of 1.1 mV.
+The planted fault tail_hold_missing leaves out the pfet that pulls clear high while en is low, and tail_glitch catches it at 75.2 to 77.2%. tail_rearm_narrow draws the re-arm device at 0.42 um again. Against the sensor tail it was not caught (99.91% at worst). Against the integrating delay a narrow device leaves the delay above the NOR's threshold after a 2 ns glitch, so no pulse follows and the gate keeps what the pull-down took, and tail_glitch catches it at 77.4 to 91.6%. It is now a listed fault. tail_timer_equal draws the delay current's pfet diode at l = 4 like the timer pfet, so the delay runs about three times faster, and tail_ramp catches it at 77.2 to 93.9% (10 us iref ramp).
 
-The planted fault tail_hold_missing leaves out the standby hold, and tail_glitch catches it at 67.5 to 69.0%. The patch `tests/faults/tail_rearm_narrow.patch`, which draws the re-arm device at 0.42 um again, is not caught and is not listed as a fault. With it tail_glitch still reads 99.91%, 100.00% and 100.00% (extracted), because the standby hold and the slower gate pull-down leave a short glitch little to undo, and the narrow device only shortens the pulse that follows (88 to 238 ns against 315 ns at ss_cold, schematic).
-
-The pulse still ends with the gate at the diode's voltage, as before, so it does not shorten the few microseconds in which the gate settles after a start of the whole oscillator at ss_cold. In a run of the tail alone at ss_cold with 0.1 V at 4.9 GHz on the tail pin (schematic, not committed), the gate sat at the diode's voltage until the pulse ended and then rose 4.7 mV above it over 1.4 us, while with no ripple it stayed within 0.1 mV. The drift comes from the tail pin's swing, not from the length of the pulse.
+The pulse still ends with the gate at the diode's voltage, so it does not shorten the few microseconds in which the gate settles after a start of the whole oscillator at ss_cold. In a run of the sensor tail alone at ss_cold with 0.1 V at 4.9 GHz on the tail pin (schematic, not committed), the gate sat at the diode's voltage until the pulse ended and then rose 4.7 mV above it over 1.4 us, while with no ripple it stayed within 0.1 mV. The drift comes from the tail pin's swing, not from the length of the pulse.
