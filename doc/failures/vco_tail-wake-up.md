@@ -48,7 +48,7 @@ The rows of `signoff/vco_tail.toml` hold the fix on the extracted tail at every 
 | tail_ramp | 200 ns after a supply ramp of 1, 2, 5 or 10 us with en tied to the supply, with the reference mirror's supply up and with it ramping beside, and 200 ns after iref ramps in over 0.2 to 10 us from 100 ns or over 10 ns from 1 us, the lowest of 16 cases | 99.997% | 99.93% | 100.05% |
 | tail_glitch | 200 ns after en falls for 0.3, 0.5, 0.7, 1, 2, 4, 6, 8 and 10 ns, the least | 99.98% | 99.995% | 99.993% |
 
-The figures come from `signoff run signoff/vco_tail.toml` on the tree of 79e1f3a (extracted tail), which ended in SIGNOFF PASS. Every supply and iref ramp reads 99.99 to 100.05%, because the bypass is still on 200 ns after each of them. The lowest tail_ramp case is iref arriving in 10 ns at 1 us (99.93% at ss_cold), and the lowest tail_wake reading at every corner is the one 1 us after the bypass opens, which the row did not read before. tail_current read 3.054, 3.037 and 3.057 mA, and the tail's supply current with en low 0.47 nA, 0.013 nA and 75.4 nA (tail_wake bench), as before. The tail_events bench takes 10.2, 10.3 and 8.9 s of analysis time at tt, ss_cold and ff_hot on the extracted tail, against 2.5, 2.5 and 2.6 s before, and tail_wake 2.6, 2.6 and 3.0 s against 0.9, 0.8 and 0.8 s, because both now run for the length of the pulse.
+The figures come from `signoff run signoff/vco_tail.toml` on the tree of 79e1f3a (extracted tail), which ended in SIGNOFF PASS. Every supply and iref ramp reads 99.99 to 100.05%, because the bypass is still on 200 ns after each of them. The lowest tail_ramp case is iref arriving in 10 ns at 1 us (99.93% at ss_cold), and the lowest tail_wake reading at every corner is the one 1 us after the bypass opens, which the row did not read before. tail_current read 3.054, 3.037 and 3.057 mA, and the tail's supply current with en low 0.47 nA, 0.013 nA and 75.4 nA (tail_wake bench), as before. The tail_events bench takes 10.2, 10.3 and 8.9 s of analysis time at tt, ss_cold and ff_hot on the extracted tail, against 2.5, 2.5 and 2.6 s before, and tail_wake 2.6, 2.6 and 3.0 s against 0.9, 0.8 and 0.8 s, because both now run for the length of the pulse. The whole oscillator with this tail woke within 103.2 ns and started within 61.8 ns at ss_cold (wake and startup benches of `signoff/vco.toml` by `signoff sim`, core extracted, tree of 79e1f3a, 235 and 213 s of analysis time). Those two benches were not run at the other corners with this tail.
 
 The planted fault tail_hold_missing leaves out the pfet that pulls clear high while en is low, and tail_glitch catches it at 75.2 to 77.2%. tail_rearm_narrow draws the re-arm device at 0.42 um again. Against the sensor tail it was not caught (99.91% at worst). Against the integrating delay a narrow device leaves the delay above the NOR's threshold after a 2 ns glitch, so no pulse follows and the gate keeps what the pull-down took, and tail_glitch catches it at 77.4 to 91.6%. It is now a listed fault. tail_timer_equal draws the delay current's pfet diode at l = 4 like the timer pfet, so the delay runs about three times faster, and tail_ramp catches it at 77.2 to 93.9% (10 us iref ramp).
 
