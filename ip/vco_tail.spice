@@ -22,7 +22,7 @@ xenable source en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 * Output gates held off in standby. At l = 2 the pull-down turns the tail off
 * within 80 ns of en falling, and an en glitch too short to fire the one-shot
-* (under about 0.4 ns) lowers the gate by less than a millivolt.
+* lowers the gate by less than a millivolt.
 xgateoff gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
