@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E3 is answered by the leakage run, E5 by the FM-sideband run and M3 by vco_cal's en input, which was reviewed before it was built by working its cases in simulation (N1 to N3), and all are listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
+The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E2 is answered by shorter bench runs, E3 by the leakage run, E5 by the FM-sideband run, E6 by reading the matrix's Q with both signs of drain voltage, M1 and M2 by vco_tail's start-up pulse and M3 by vco_cal's en input. The changes that answer M1 to M3 were reviewed before they were built by working their cases in simulation. The review of vco_cal's en input found N1 to N3, and the review of a first tail with a charge sensor found slow supply and reference ramps that it did not cover (P1 and P2), answered by a delay that integrates the reference. All are listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,16 @@ The plan was reviewed before design work by reading the specification, the plan 
      - minor
      - The bench sets the sign. An ideal 0.1 mA current source around each on switch, through the matrix's internal nodes, gives every on switch a known drain voltage (0.04 to 3 mV), and each code is read with the drains above and then below the sources. matrix_q keeps the lower Q, 30.30 at ss_cold (33.03 the other way), 34.99 at tt and 33.60 at ff_hot, and 21.8 at ss_hot, which stays open in ``signoff/pending`` (extracted matrix, tree of b676142, outside CI). With the series switches and the rest in opposite signs code 7 read 30.36 and 32.97, so one sign for all is the worst of the four.
      - matrix_q, read the new way (``doc/failures/measurements.md``)
+   * - M1
+     - A cold start with en tied to the supply failed when the supply ramped over about 300 ns or more, and so did iref arriving after en. The one-shot fired during the ramp, or before there was a reference, and the gate then charged through 2.5 Mohm. The tail alone carried 0.00 to 0.27% of its current 200 ns after a 1 us ramp, and 0.00% 200 ns after iref rose 1 us after en (schematic).
+     - serious
+     - The one-shot's delay is charged by a small current mirrored from the diode, so the bypass stays on until the supply has risen far enough for that mirror to run and enough reference current has arrived, about 10 us after a wake (P1 and P2 below). A first cut with a charge sensor on the gate covered the 1 us ramp and the late step of iref but not slower ramps, which a review of it showed. The tail reads 99.93% or more 200 ns after every case of tail_ramp at every corner (extracted, ``doc/failures/vco_tail-wake-up.md``).
+     - row tail_ramp of ``signoff/vco_tail.toml`` (tail_events bench, extracted tail)
+   * - M2
+     - A low glitch of 3 to 7 ns on en starved the tail for tens of microseconds, because the gate pull-down emptied the gate faster than the 0.42 um re-arm device emptied the delay. The tail alone kept 15 to 27% of its current 200 ns after a 2 ns glitch (schematic).
+     - serious
+     - en drives a 4 um re-arm device through an inverter, which empties the delay within a glitch of 2 ns, so every glitch that drains the gate gets a full pulse, and the gate pull-down is 0.42/2 so that a shorter glitch takes little from the gate. The tail keeps at least 99.98% of its current 200 ns after glitches of 0.3 to 10 ns (extracted).
+     - row tail_glitch of ``signoff/vco_tail.toml``; planted faults tail_rearm_narrow (the re-arm device narrowed back to 0.42 um) and tail_hold_missing (the re-arm inverter's pull-up left out)
    * - M3
      - en low during one code's count window ended in a wrong code with no error. A 100 ns dip in the window of code 2 at tt counted 613 instead of 628 and loaded code 2 (4.84% above 2.44 GHz) with error low.
      - minor
@@ -262,3 +272,13 @@ The plan was reviewed before design work by reading the specification, the plan 
      - minor
      - The README and datasheet say that en is read until the reference edge that captures the last count, two reference cycles before done, and that a later fall lets the calibration end as usual. The RTL is unchanged here.
      - logic bench (logic_bench): en falls 10 ns before that edge (reset code and error) and 10 ns after it (code 5 at ff_hot without error), both on the RTL before and after N1 and N2
+   * - P1
+     - With en tied to a supply that ramped slowly, the charge sensor ended the pulse with the supply near 1.2 V and the weakly driven bypass left the gate 39 mV short, which the sensor never corrects. 200 ns after the ramp the extracted tail read 78.4% (ff_hot, 5 us ramp), 74.1% (tt, 10 us) and 96.0% (ss_cold, 10 us), and at ff_hot it reached 99% only 51 us after the ramp began.
+     - serious
+     - The sensor is replaced by a delay current mirrored from the diode (0.42/8 nfet, pfet mirror 0.42/1.5 to 0.42/4) into the 1.5 pF delay capacitor. It needs a pfet's VSG and the nfet's VDS, so the delay stands still until the supply passes 0.96 to 1.16 V, and the pulse then lasts 9.2 to 11.9 us, longer than any ramp of up to 10 us. The tail reads 99.99 to 100.05% 200 ns after supply ramps of 1 to 10 us (extracted, ``doc/failures/vco_tail-wake-up.md``).
+     - row tail_ramp of ``signoff/vco_tail.toml`` with supply ramps of 1, 2, 5 and 10 us, the reference mirror's supply up and ramping beside; planted fault tail_timer_equal, caught at 77.2%
+   * - P2
+     - With iref ramping in after en, the gate followed iref through the bypass, the sensor saw no lag and the pulse ended part way up the ramp. 200 ns after the ramp the extracted tail read 66.1% (tt, 2 us), 66.9% (ss_cold, 7 us) and 65.3% (ff_hot, 4 us), and ramps of 0.5 to 0.7 us read 64 to 98.8%.
+     - serious
+     - The same delay integrates iref, so a reference that rises slowly lengthens the pulse by itself. A 10 us ramp ends 3.3 us or more before the pulse at every corner (schematic), and the tail reads 99.99 to 100.05% 200 ns after ramps of 0.2 to 10 us (extracted). The tail draws 0.29 to 0.58 uA from vdd in operation (operating point, schematic, leakage included), against the sensor's 1.1 to 1.3 uA, and nothing beyond leakage in standby. The enable inverter's pfet is 1/1, so that an en glitch of 0.4 to 0.7 ns, too short to empty the larger charge on the delay, no longer leaves the tail 1 to 1.3% low.
+     - row tail_ramp with iref ramps of 0.2, 0.5, 0.7, 1, 2, 5 and 10 us from 100 ns; row tail_glitch with glitches of 0.3 to 10 ns; row tail_wake read also 1 us after the bypass opens

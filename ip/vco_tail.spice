@@ -20,9 +20,11 @@ xdummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1.5 nf=1
 * tail by about 1%. A switch in iref would have no overdrive at ss_cold.
 xenable source en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
-* output gates held off in standby
-xgateoff gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Output gates held off in standby. At l = 2 the pull-down turns the tail off
+* within 80 ns of en falling, and an en glitch too short to fire the one-shot
+* lowers the gate by less than a millivolt.
+xgateoff gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Gate filter, 22 bars of 120 um (2.5 Mohm), with the output's gate a corner
 * near 12 kHz. The resistor's noise into 5.4 pF sets most of the tail noise
@@ -65,20 +67,43 @@ xbypass iref bypass gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 xbypassdummy gate bypassb gate vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* invert the enable
-xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+* Invert the enable. The pfet at l = 1 slows the rise of enb, so an en
+* glitch too short for xrearm to empty the delay barely turns xgateoff on.
+* At l = 0.15 a glitch of 0.4 to 0.7 ns left the tail up to 2% low, with no
+* pulse to restore it.
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* One-shot delay, 2 bars of 120 um (230 kohm) into 0.9 pF, a pulse of 150 ns
-* at tt, 184 ns at ss_cold and 115 ns at ff_hot
-xdelay0 en delay1 vss sky130_fd_pr__res_high_po_0p35 l=120
-xdelay1 delay1 delayed vss sky130_fd_pr__res_high_po_0p35 l=120
-xdelaycap delayed vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-* Empty the delay in standby, so that the pulse re-arms after a short one
-xrearm delayed enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+* One-shot delay. A current mirrored from the diode charges 1.5 pF, so the
+* pulse lasts until a set charge of iref has arrived, 9 to 12 us after a
+* wake, and a reference that rises slowly lengthens it by itself. The mirror
+* needs a pfet's VSG and the reference nfet's VDS, so the delay stands still
+* until the supply passes 0.96 V (ff_hot) to 1.16 V (ss_cold), and a supply
+* ramp of up to 10 us ends well before the pulse does.
+xdelaycap delayed vss sky130_fd_pr__cap_mim_m3_1 w=30 l=24
+
+* Delay current, 0.1 to 0.16 uA, from a branch of 0.3 to 0.5 uA that flows
+* while en is high. Its source on the diode's switched source.
+xtimerref timerbias iref source vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Ratio by length, about 1:3. At 0.42 um a pfet's threshold moves with its
+* width, and a ratio of widths of 1:4 gave about 1:1.6.
+xtimerdiode timerbias timerbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtimer delayed timerbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Re-arm. clear is en inverted, and the 4 um xrearm empties the 1.5 pF
+* within a 2 ns en glitch, so a full pulse follows every glitch.
+xclearp clear en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak, only lets clear fall once en is up
+xclearn clear en source vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrearm delayed clear vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bypass = NOR(enb, delayed), minimum gates
 xnorpa normid enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
