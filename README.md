@@ -61,7 +61,7 @@ Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extrac
 | wake_startup (own) | at most 200 ns | 103.0 ns | ss_cold (worst) | core extracted | wake bench |
 | calibration_shift (own) | at most 0.25% | 0.024% | tt (worst) | core extracted | calshift bench |
 
-The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 3.054, 3.037 and 3.057 mA and tail_wake 99.58, 99.62 and 99.87% (tree of 79e1f3a), matrix_q_drawn 36.6, 31.2 and 34.3, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.3 against 31.2 at ss_cold), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.9 at ss_hot, see below), and `signoff/vco.toml` passes with the stretch row pushing unmet at ff_hot (`doc/failures/pushing-filtered-tail.md`). The CI run of e9fe2e9 (a fresh clone, empty HOME) took 29 minutes 5 seconds of wall time on 8 cores and 11065 s of user CPU, within the aim of 30 minutes with little to spare (`doc/failures/ci-time.md`). In that run the operating modes' benches took, in ngspice analysis time a corner, 0.2 to 0.4 s (standby), 228 to 258 s (wake) and 302 to 324 s (calshift), the trim bench 26 to 30 s, and the tuning bench, which settles every code from its own operating point, 297 to 345 s a run. Every configuration but `signoff/crossings.toml` ended in SIGNOFF PASS.
+The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 3.054, 3.037 and 3.057 mA and tail_wake 99.58, 99.62 and 99.87% (tree of 79e1f3a), matrix_q_drawn 36.6, 31.2 and 34.3, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.3 against 31.2 at ss_cold), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.8 at ss_hot, see below), and `signoff/vco.toml` passes with the stretch row pushing unmet at ff_hot (`doc/failures/pushing-filtered-tail.md`). The CI run of e9fe2e9 (a fresh clone, empty HOME) took 29 minutes 5 seconds of wall time on 8 cores and 11065 s of user CPU, within the aim of 30 minutes with little to spare (`doc/failures/ci-time.md`). In that run the operating modes' benches took, in ngspice analysis time a corner, 0.2 to 0.4 s (standby), 228 to 258 s (wake) and 302 to 324 s (calshift), the trim bench 26 to 30 s, and the tuning bench, which settles every code from its own operating point, 297 to 345 s a run. Every configuration but `signoff/crossings.toml` ended in SIGNOFF PASS.
 
 Code frequencies from the tuning bench (GHz, core extracted), also drawn in `doc/tuning.png` by `tools/plot_tuning.py` (`make plots` after a sign-off run):
 
@@ -98,7 +98,7 @@ The other main benches (rest, whole, startup, trim) ran at all twelve crossings 
 
 The standby bench, the shortest of the whole IP, ran at all twelve crossings on the tree of 4ca033a (core extracted): the supply current with en low was at most 1.01 uA (ff_hot_phigh), 0.51 uA at ff_hot_lv and under 0.11 uA elsewhere, with clkp, clkn and div under 74 uV.
 
-The shortest benches of the drawn and changed blocks ran at ss_cold with 1.98 V (ss_cold_hv) and with low passives (ss_cold_plow), and at ff_hot with 1.62 V (ff_hot_lv) and with high passives (ff_hot_phigh): tail_dc read 3.02 to 3.07 mA and tail_wake at least 99.35% (extracted tail), the nbias noise at 1 MHz 7.0 to 10.4 nV/rtHz, the tail noise 0.066 to 0.076 nA/rtHz, the buffer's swing at least 103.2% and the prescaler's ratio 16 (schematic). pair_dc, on the unchanged pair, read 1.73, 3.21, 8.55 and 7.62 mA at ss_cold with 1.98 V and with 85 C and at ff_hot with 1.62 V and with -40 C. The rows that once missed at a crossing are kept in `signoff/crossings.toml`, which CI runs: f_high at ss_hot and ff_hot_phigh, f_low at ss_cold_plow and ff_cold_plow, switch stress at ss_cold_hv and ff_cold_plow, the step at all five, start-up and matrix Q at ss_hot. The matrix Q at the hot crossings (21.8 at ss_hot, 26.7 to 28.4 at ff_hot_lv, ss_hot_plow, ff_hot_phigh and tt_hot_phigh, matrix_ac read with both drain signs on the tree of b676142) is below the project's own 30; the row at ss_hot stays open in `signoff/pending`.
+The shortest benches of the drawn and changed blocks ran at ss_cold with 1.98 V (ss_cold_hv) and with low passives (ss_cold_plow), and at ff_hot with 1.62 V (ff_hot_lv) and with high passives (ff_hot_phigh): tail_dc read 3.02 to 3.07 mA and tail_wake at least 99.35% (extracted tail), the nbias noise at 1 MHz 7.0 to 10.4 nV/rtHz, the tail noise 0.066 to 0.076 nA/rtHz, the buffer's swing at least 103.2% and the prescaler's ratio 16 (schematic). pair_dc, on the unchanged pair, read 1.73, 3.21, 8.55 and 7.62 mA at ss_cold with 1.98 V and with 85 C and at ff_hot with 1.62 V and with -40 C. The tail with its delay that integrates iref ran all four of its benches at the twelve crossings of `benches/crossings.toml` (extracted, tree of a4ee1bd, outside CI): tail_current 3.009 to 3.069 mA, tail_wake at least 99.37% (ss_cold_hv), tail_ramp at least 99.93% and tail_glitch at least 99.93%. The rows that once missed at a crossing are kept in `signoff/crossings.toml`, which CI runs: f_high at ss_hot and ff_hot_phigh, f_low at ss_cold_plow and ff_cold_plow, switch stress at ss_cold_hv and ff_cold_plow, the step at all five, start-up and matrix Q at ss_hot. The matrix Q at the hot crossings (21.8 at ss_hot, 26.7 to 28.4 at ff_hot_lv, ss_hot_plow, ff_hot_phigh and tt_hot_phigh, matrix_ac read with both drain signs on the tree of b676142) is below the project's own 30; the row at ss_hot stays open in `signoff/pending`.
 
 ## Getting started
 
