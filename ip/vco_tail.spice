@@ -78,7 +78,8 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 
 * One-shot delay. A current mirrored from the diode charges 1.5 pF, so the
 * pulse lasts until a set charge of iref has arrived, 9 to 12 us after a
-* wake, and a reference that rises slowly lengthens it by itself. The mirror
+* wake at tt, ss_cold and ff_hot and down to 4.9 us with fast pfets cold,
+* and a reference that rises slowly lengthens it by itself. The mirror
 * needs a pfet's VSG and the reference nfet's VDS, so the delay stands still
 * until the supply passes 0.96 V (ff_hot) to 1.16 V (ss_cold), and a supply
 * ramp of up to 10 us ends well before the pulse does.

@@ -52,4 +52,6 @@ The figures come from `signoff run signoff/vco_tail.toml` on the tree of 79e1f3a
 
 The planted fault tail_hold_missing leaves out the pfet that pulls clear high while en is low, and tail_glitch catches it at 75.2 to 77.2%. tail_rearm_narrow draws the re-arm device at 0.42 um again. Against the sensor tail it was not caught (99.91% at worst). Against the integrating delay a narrow device leaves the delay above the NOR's threshold after a 2 ns glitch, so no pulse follows and the gate keeps what the pull-down took, and tail_glitch catches it at 77.4 to 91.6%. It is now a listed fault. tail_timer_equal draws the delay current's pfet diode at l = 4 like the timer pfet, so the delay runs about three times faster, and tail_ramp catches it at 77.2 to 93.9% (10 us iref ramp).
 
-The pulse still ends with the gate at the diode's voltage, so it does not shorten the few microseconds in which the gate settles after a start of the whole oscillator at ss_cold. In a run of the sensor tail alone at ss_cold with 0.1 V at 4.9 GHz on the tail pin (schematic, not committed), the gate sat at the diode's voltage until the pulse ended and then rose 4.7 mV above it over 1.4 us, while with no ripple it stayed within 0.1 mV. The drift comes from the tail pin's swing, not from the length of the pulse.
+The pulse ends with the gate at the diode's voltage. A run of the tail alone at ss_cold with 0.1 V at 4.9 GHz on the tail pin seemed to show the gate rising a few mV above the diode after the bypass opened, but the rise fell from 6.2 to 3.4 and 1.3 mV in 3 us as the time step went from 12 to 6 and 3 ps, so it is the integration's error, not the circuit's. Ripple runs need a step of 3 ps or less. Whether the same error lies behind the slow settling of the whole oscillator's frequency at ss_cold (`doc/failures/closed-loop.md`), which was run with steps of up to 5 ps, was not checked.
+
+The pulse is shortest cold with fast pfets. At sf with 1.98 V and -40 C (low passives) it lasted 4.9 to 7.2 us over 30 mismatch samples on the schematic, and on the extracted tail a 10 us iref ramp left 2 of 30 samples below 99% (97.05% at worst) while ramps of up to 8 us read 100.01% in every sample (runs outside CI). The mismatch of the 0.42 um timer devices spreads the pulse by about 9% (one sigma). Not mended: a longer delay and timer devices that match better (wider, the ratio made from equal-length units) would cover 10 us ramps there, and the datasheet asks for a linear reference rise of at most 8 us.
