@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E2 is answered by shorter bench runs, E3 by the leakage run, E5 by the FM-sideband run, E6 by reading the matrix's Q with both signs of drain voltage, M1 and M2 by vco_tail's start-up pulse and M3 by vco_cal's en input. The changes that answer M1 to M3 were reviewed before they were built by working their cases in simulation. The review of vco_cal's en input found N1 to N3, and the review of a first tail with a charge sensor found slow supply and reference ramps that it did not cover (P1 and P2), answered by a delay that integrates the reference. All are listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
+The plan was reviewed before design work by reading the specification, the plan and the kit's model and Liberty files, and its findings R1 to R11 were fixed in the plan. The first transistor circuit then showed further cases (R12 to R16) in simulation, and a second reading of the plan gave S1. The first circuit was then reviewed netlist by netlist with its benches run at the crossings of the corners (C1 to C6), and the change of the pair that answers C2 was reviewed before it was built by working its cases at the worst corner in simulation (V1 to V6). The signed-off IP was reviewed for what a duty-cycled radio needs (D1 to D9), and the change that answers D1, D2 and D7 (the tail filter, the power-down pin and the prescaler enable) was reviewed before it was built by working its cases at the worst corner in simulation on the kit's models (W1 to W5). Of the findings of the review of the power-down landing, E2 is answered by shorter bench runs, E3 by the leakage run, E5 by the FM-sideband run, E6 by reading the matrix's Q with both signs of drain voltage, M1 and M2 by vco_tail's start-up pulse and M3 by vco_cal's en input. The changes that answer M1 to M3 were reviewed before they were built by working their cases in simulation. The review of vco_cal's en input found N1 to N3, and the review of a first tail with a charge sensor found slow supply and reference ramps that it did not cover (P1 and P2), answered by a delay that integrates the reference, and a review of that delay found Q1 to Q3. All are listed here. Each row names the failing case, its severity, the fix and the run that covers it. Runs named here are benches of ``signoff/vco.toml`` on the schematic, at tt, ss_cold and ff_hot unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,18 @@ The plan was reviewed before design work by reading the specification, the plan 
      - serious
      - The same delay integrates iref, so a reference that rises slowly lengthens the pulse by itself. A 10 us ramp ends 3.3 us or more before the pulse at every corner (schematic), and the tail reads 99.99 to 100.05% 200 ns after ramps of 0.2 to 10 us (extracted). The tail draws 0.29 to 0.58 uA from vdd in operation (operating point, schematic, leakage included), against the sensor's 1.1 to 1.3 uA, and nothing beyond leakage in standby. The enable inverter's pfet is 1/1, so that an en glitch of 0.4 to 0.7 ns, too short to empty the larger charge on the delay, no longer leaves the tail 1 to 1.3% low.
      - row tail_ramp with iref ramps of 0.2, 0.5, 0.7, 1, 2, 5 and 10 us from 100 ns; row tail_glitch with glitches of 0.3 to 10 ns; row tail_wake read also 1 us after the bypass opens
+   * - Q1
+     - The integrating delay runs faster cold with fast pfets, and the mismatch of its 0.42 um devices spreads it by about 9%. At sf with 1.98 V and -40 C the pulse lasted 4.9 to 7.2 us over 30 samples (schematic), and a 10 us iref ramp left the tail at 89.2% at worst, 13 of 30 samples below 99%. On the extracted tail 2 of 30 samples read below 99% (97.05%), and ff at -40 C read at least 99.57%.
+     - serious
+     - Not mended. On the extracted tail, iref ramps of up to 8 us read 100.01% in every sample at sf and ff with 1.98 V and -40 C, and the datasheet asks for a linear reference rise of at most 8 us. The fix asked for is a longer delay and timer devices that match better (wider, the ratio made from equal-length units), with the cold fast-pfet crossing and mismatch in tail_ramp.
+     - runs outside CI (30 samples at sf and ff, 1.98 V, -40 C, low passives, tree of a4ee1bd); ``doc/failures/vco_tail-wake-up.md``
+   * - Q2
+     - A reference slower than the pulse is left short. A linear iref ramp of 20 us read 90.5% (ff_hot) and 94.2% (tt) 200 ns after its end, and a reference settling with a time constant of 3 us opened the bypass at 97.8 to 98.5% of its current, so the tail reached 99% only about 13 us after the reference did.
+     - minor
+     - The datasheet states the reference's allowed rise (linear, at most 8 us) and the time-constant case.
+     - datasheet, power-down section
+   * - Q3
+     - The failure note credited a gate drift under 4.9 GHz ripple to the tail pin's swing, but it fell from 6.2 to 3.4 and 1.3 mV as the time step went from 12 to 6 and 3 ps. The current drawn at ff_hot read 0.527 uA against the 0.58 uA written, and the stated pulse of 9 to 12 us does not hold over the temperature range.
+     - minor
+     - The texts now give the runs' figures, and ripple runs need a step of 3 ps or less.
+     - README, datasheet and ``doc/failures/vco_tail-wake-up.md``
