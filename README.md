@@ -427,7 +427,7 @@ ngspice restarts its time step small after every step of the noise source, so th
 
 ## Open items
 
-`signoff/pending` lists every figure not met and every part not built yet, and CI prints it before the sign-off. It holds the matrix Q at the hot crossings (21.8 at ss_hot against the project's own 30, read with the drains of the on switches in both signs) and the stretch row pushing, which the filtered tail raised above 30 MHz/V at ff_hot (`doc/failures/pushing-filtered-tail.md`). Beyond the specification, the calibration has run on the transistors only with a shortened window and outside CI (design review D3, `make closed-loop`), and vco_bias, the buffers, the prescaler and the wires between blocks are not drawn (D4). At ss_cold the tail's filtered gate keeps settling for microseconds after the tuning bench reads each code, which lowered the frequency by up to 0.83% during the closed-loop search (`doc/failures/closed-loop.md`).
+`signoff/pending` lists every figure not met and every part not built yet, and CI prints it before the sign-off. It holds the matrix Q at the hot crossings (21.8 at ss_hot against the project's own 30, read with the drains of the on switches in both signs) and the stretch row pushing, which the filtered tail raised above 30 MHz/V at ff_hot (`doc/failures/pushing-filtered-tail.md`). Beyond the specification, the calibration has run on the transistors only with a shortened window and outside CI (design review D3, `make closed-loop`), and vco_bias, the buffers, the prescaler and the wires between blocks are not drawn (D4). At ss_cold the tail's filtered gate keeps settling for microseconds after the tuning bench reads each code, which lowered the frequency by up to 0.83% during the closed-loop search (`doc/failures/closed-loop.md`). The tail's start-up pulse covers linear iref ramps of up to 8 us at the cold crossings with fast pfets and mismatch, against 10 us at the sign-off corners (design review Q1, `doc/failures/vco_tail-wake-up.md`).
 
 ## Planted faults
 
