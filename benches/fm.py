@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """FM bench: sidebands of tones on iref and on vco_bias's supply against the model"""
 
-import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,9 +10,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure  # noqa: E402
+from benches import command, measure  # noqa: E402
 from benches.model import OFFSET, model_codes, nearest  # noqa: E402
-from model import characterize, spice  # noqa: E402
+from model import spice  # noqa: E402
 from model.oscillator import ModelError  # noqa: E402
 
 DECK = ROOT / "benches" / "fm.sp"
@@ -156,17 +154,8 @@ def fm(corner, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("workdir", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    if not args.workdir:
-        parser.error("no work folder: give one or set SIGNOFF_DIR")
-    try:
-        fm(characterize.Corner.from_environment(), Path(args.workdir).resolve())
-    except (ModelError, spice.SpiceError, measure.MeasureError) as error:
-        print(f"fm: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    errors = (ModelError, spice.SpiceError, measure.MeasureError)
+    return command.run("fm", fm, errors, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Trim bench: the model's code frequencies through vco_cal in Icarus"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.calibration import run_calibration  # noqa: E402
+from benches import command  # noqa: E402
 from model import characterize, spice  # noqa: E402
 from model.oscillator import CODES, ModelError  # noqa: E402
 
@@ -53,17 +52,8 @@ def error_pct(frequencies, code, done):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("workdir", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    if not args.workdir:
-        parser.error("no work folder: give one or set SIGNOFF_DIR")
-    try:
-        trim(characterize.Corner.from_environment(), Path(args.workdir).resolve())
-    except (ModelError, spice.SpiceError, RuntimeError, OSError) as error:
-        print(f"trim: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    errors = (ModelError, spice.SpiceError, RuntimeError, OSError)
+    return command.run("trim", trim, errors, __doc__, argv)
 
 
 if __name__ == "__main__":
