@@ -55,7 +55,7 @@ echo "reference_na = $&reference_na"
 * Run on until the bypass has opened, and read 1 us later with the filter
 * alone holding the gate
 save i(vtail) v(xdut.bypass)
-tran 5n 16u
+tran 5n 26u
 let tail_current = -i(vtail)
 meas tran opened when v(xdut.bypass)=$half fall=last
 let bypass_us = (opened - 465e-9) * 1e6
@@ -63,6 +63,12 @@ echo "bypass_us = $&bypass_us"
 let reading_time = opened + 1e-6
 set reading_time = $&reading_time
 meas tran open find tail_current at=$reading_time
+
+* a bypass still on at the end fails the row
+meas tran closing find v(xdut.bypass) at=25.9u
+if closing > $half
+  let open = 0
+end
 
 * current 200 ns after each rising edge and 1 us after the bypass opens,
 * against the settled current

@@ -77,24 +77,27 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * One-shot delay. A current mirrored from the diode charges 1.5 pF, so the
-* pulse lasts until a set charge of iref has arrived, 9 to 12 us after a
-* wake at tt, ss_cold and ff_hot and down to 4.9 us with fast pfets cold,
-* and a reference that rises slowly lengthens it by itself. The mirror
-* needs a pfet's VSG and the reference nfet's VDS, so the delay stands still
-* until the supply passes 0.96 V (ff_hot) to 1.16 V (ss_cold), and a supply
-* ramp of up to 10 us ends well before the pulse does.
+* pulse lasts until a set charge of iref has arrived, 12.2 us (tt),
+* 16.8 us (ss_cold) and 9.6 us (ff_hot) after a wake and no less than
+* 8.1 us with fast pfets cold over mismatch. A reference that rises
+* slowly lengthens it by itself. The mirror needs a pfet's VSG and the
+* reference nfet's VDS, so the delay stands still until the supply gives
+* that headroom, and a supply ramp of up to 10 us ends before the pulse does.
 xdelaycap delayed vss sky130_fd_pr__cap_mim_m3_1 w=30 l=24
 
-* Delay current, 0.1 to 0.16 uA, from a branch of 0.3 to 0.5 uA that flows
-* while en is high. Its source on the diode's switched source.
+* Delay current, from a branch of 0.3 to 0.5 uA that flows while en is
+* high. Its source on the diode's switched source.
 xtimerref timerbias iref source vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Ratio by length, about 1:3. At 0.42 um a pfet's threshold moves with its
-* width, and a ratio of widths of 1:4 gave about 1:1.6.
-xtimerdiode timerbias timerbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtimer delayed timerbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Ratio by length, 1:3 at equal width. At 0.42 um a pfet's threshold moves
+* with its width, and a ratio of widths of 1:4 gave about 1:1.6. Both are
+* 1 um wide and the diode 2 um long, because the mismatch of a 0.42/1.5
+* diode spread the pulse most.
+xtimerdiode timerbias timerbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 6 um long, so the shortest pulse cold outlasts a 10 us iref ramp
+xtimer delayed timerbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Re-arm. clear is en inverted, and the 4 um xrearm empties the 1.5 pF
 * within a 2 ns en glitch, so a full pulse follows every glitch.

@@ -427,12 +427,12 @@ puts "vco_tail: placing the delay current and re-arm"
 # their source between them and take their gates from above.
 set timer_p -28.9
 set timer_n -32.7
-foreach {name w l x} {
-    xtimerdiode 0.42 1.5  32.25
-    xtimer      0.42 4    37.0
-    xclearp     0.42 0.15 40.5
+foreach {name w l x shift} {
+    xtimerdiode 1    2    30.0  -0.385
+    xtimer      1    6    36.0  -0.385
+    xclearp     0.42 0.15 40.5  -0.095
 } {
-    put_device $name sky130_fd_pr__pfet_01v8 $x $timer_p -0.095 w $w l $l nf 1 guard 0 topc 0 botc 1
+    put_device $name sky130_fd_pr__pfet_01v8 $x $timer_p $shift w $w l $l nf 1 guard 0 topc 0 botc 1
 }
 foreach {name w x} {xtimerref 0.42 37.29 xclearn 0.84 46.31} {
     put_device $name sky130_fd_pr__nfet_01v8 $x $timer_n 0.155 w $w l 8 nf 1 guard 0 topc 1 botc 0
@@ -447,18 +447,18 @@ rect mcon 42.215 -29.2 42.385 -28.6
 
 # vdd bar over the pfet row, up to the vdd track on the left
 rect metal1 28.0 -27.65 42.6 -27.35
-foreach {x0 x1 y0} {31.24 31.47 -28.69 34.74 34.97 -28.69 40.165 40.395 -28.69 42.1 42.5 -29.4} {
+foreach {x0 x1 y0} {28.74 28.97 -28.69 32.74 32.97 -28.69 40.165 40.395 -28.69 42.1 42.5 -29.4} {
     rect metal1 $x0 $y0 $x1 -27.35
 }
 strip_via 28.2 -27.5
 to_net vdd 28.2 -27.5
 
 # timerbias joins the diode's drain, both pfet gates and the nfet below
-rect metal1 32.9 -29.755 33.285 -28.69
-rect metal1 31.7 -29.755 35.1 -29.4
-strip_via 33.145 -29.1
+rect metal1 30.9 -30.335 31.285 -28.69
+rect metal1 29.2 -30.335 35.1 -29.975
+strip_via 33.145 -30.155
 strip_via 33.145 -32.7
-rect metal2 33.005 -32.88 33.285 -28.92
+rect metal2 33.005 -32.88 33.285 -29.975
 
 # delayed from the timer's drain down on metal3 to the capacitor's line
 rect metal1 39.03 -29.11 39.8 -28.69
