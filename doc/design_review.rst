@@ -285,12 +285,12 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - Q1
      - The integrating delay runs faster cold with fast pfets, and the mismatch of its 0.42 um devices spreads it by about 9%. At sf with 1.98 V and -40 C the pulse lasted 4.9 to 7.2 us over 30 samples (schematic), and a 10 us iref ramp left the tail at 89.2% at worst, 13 of 30 samples below 99%. On the extracted tail 2 of 30 samples read below 99% (97.05%), and ff at -40 C read at least 99.57%.
      - serious
-     - Not mended. On the extracted tail, iref ramps of up to 8 us read 100.01% in every sample at sf and ff with 1.98 V and -40 C, and the datasheet asks for a linear reference rise of at most 8 us. The fix asked for is a longer delay and timer devices that match better (wider, the ratio made from equal-length units), with the cold fast-pfet crossing and mismatch in tail_ramp.
-     - runs outside CI (30 samples at sf and ff, 1.98 V, -40 C, low passives, tree of a4ee1bd); ``doc/failures/vco_tail-wake-up.md``
+     - The timer pair is now 1/2 for the diode and 1/6 for the timer, both 1 um wide with the ratio kept at 1:3 by length, in place of 0.42/1.5 and 0.42/4. The pulse lasts 12.2 us (tt), 16.8 us (ss_cold) and 9.6 us (ff_hot) after a wake, and 8.1 to 10.9 us at sf and 8.9 to 12.0 us at ff with 1.98 V and -40 C over 30 samples (extracted), with a spread of 7.8%. Iref ramps of 3 to 10 us read 100.01% in every sample there, with the bypass on for at least 2.6 us after a 10 us ramp, and the datasheet allows a linear reference rise of up to 10 us. tail_wake runs to 26 us so that it reads after the longer pulse at ss_cold. The cold crossings with mismatch are not rows of the sign-off.
+     - runs outside CI (30 samples at sf and ff, 1.98 V, -40 C, low passives, extracted, tree of 4fdf46a); rows tail_wake, tail_ramp and tail_glitch of ``signoff/vco_tail.toml`` (SIGNOFF PASS, tree of 4fdf46a); planted fault tail_timer_equal, caught at 77.8%; ``doc/failures/vco_tail-wake-up.md``
    * - Q2
      - A reference slower than the pulse is left short. A linear iref ramp of 20 us read 90.5% (ff_hot) and 94.2% (tt) 200 ns after its end, and a reference settling with a time constant of 3 us opened the bypass at 97.8 to 98.5% of its current, so the tail reached 99% only about 13 us after the reference did.
      - minor
-     - The datasheet states the reference's allowed rise (linear, at most 8 us) and the time-constant case.
+     - The datasheet states the reference's allowed rise (linear, at most 8 us, 10 us since Q1) and the time-constant case.
      - datasheet, power-down section
    * - Q3
      - The failure note credited a gate drift under 4.9 GHz ripple to the tail pin's swing, but it fell from 6.2 to 3.4 and 1.3 mV as the time step went from 12 to 6 and 3 ps. The current drawn at ff_hot read 0.527 uA against the 0.58 uA written, and the stated pulse of 9 to 12 us does not hold over the temperature range.

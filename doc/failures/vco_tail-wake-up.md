@@ -54,4 +54,8 @@ The planted fault tail_hold_missing leaves out the pfet that pulls clear high wh
 
 The pulse ends with the gate at the diode's voltage. A run of the tail alone at ss_cold with 0.1 V at 4.9 GHz on the tail pin seemed to show the gate rising a few mV above the diode after the bypass opened, but the rise fell from 6.2 to 3.4 and 1.3 mV in 3 us as the time step went from 12 to 6 and 3 ps, so it is the integration's error, not the circuit's. Ripple runs need a step of 3 ps or less. Whether the same error lies behind the slow settling of the whole oscillator's frequency at ss_cold (`doc/failures/closed-loop.md`), which was run with steps of up to 5 ps, was not checked.
 
-The pulse is shortest cold with fast pfets. At sf with 1.98 V and -40 C (low passives) it lasted 4.9 to 7.2 us over 30 mismatch samples on the schematic, and on the extracted tail a 10 us iref ramp left 2 of 30 samples below 99% (97.05% at worst) while ramps of up to 8 us read 100.01% in every sample (runs outside CI). The mismatch of the 0.42 um timer devices spreads the pulse by about 9% (one sigma). Not mended: a longer delay and timer devices that match better (wider, the ratio made from equal-length units) would cover 10 us ramps there, and the datasheet asks for a linear reference rise of at most 8 us.
+The pulse is shortest cold with fast pfets. At sf with 1.98 V and -40 C (low passives) it lasted 4.9 to 7.2 us over 30 mismatch samples on the schematic, and on the extracted tail a 10 us iref ramp left 2 of 30 samples below 99% (97.05% at worst) while ramps of up to 8 us read 100.01% in every sample (runs outside CI). The mismatch of the 0.42 um timer devices spreads the pulse by about 9% (one sigma). This spread came mostly from the 0.42/1.5 diode. On the schematic at sf with 1.98 V and -40 C, a 4/4 diode beside the 0.42/4 timer brought the spread from 9.2% to 5.2%, a 4/16 timer beside the 0.42/1.5 diode raised it to 14.9%, and a 0.84/16 reference nfet changed it little.
+
+The timer pair is now 1/2 for the diode and 1/6 for the timer, both 1 um wide with the ratio kept at 1:3 by length. The diode takes the free end of the n-well row, and only its source strap, the timerbias straps and one via move. After a wake the bypass stays on for 12.2 us (tt), 16.8 us (ss_cold) and 9.6 us (ff_hot), against 10.2, 11.9 and 9.2 us before (tail_wake bench, extracted). On the schematic at sf with 1.98 V and -40 C its mean over 30 samples grew from 6.2 to 9.2 us, about 1.5 times, while the pulse after a wake at ff_hot grew by only 4%. Over 30 mismatch samples on the extracted tail at 1.98 V and -40 C it lasted 8.1 to 10.9 us at sf and 8.9 to 12.0 us at ff after iref arrived, with a spread of 7.8% (one sigma), against 8.3% for the new pair and 9.2% for the old on the schematic. Over tt, ss_cold, ff_hot and the fs, sf and ff crossings at 1.98 V and -40 C it lasted 8.1 to 19.5 us. Iref ramps of 3, 5, 7, 8 and 10 us read 100.01% 200 ns and 2 us after their end in every sample at sf and ff, and after a 10 us ramp the bypass stayed on for at least 2.6 us (sf) and 3.5 us (ff) more (runs outside CI on the tree of 4fdf46a). The datasheet now asks for a linear reference rise of at most 10 us.
+
+The tail_wake bench runs for 26 us instead of 16 us, because the pulse at ss_cold now outlasted the old run and the reading 1 us after the bypass opens fell while the bypass was still on. The bench now fails the row if the bypass is still on at the end. The rows read tail_wake 99.57% (tt), 99.58% (ss_cold) and 99.82% (ff_hot), tail_ramp 99.997%, 99.93% and 100.05%, and tail_glitch 99.98%, 99.995% and 99.993% (`signoff run signoff/vco_tail.toml` on the tree of 4fdf46a, extracted tail, SIGNOFF PASS). tail_timer_equal now draws the diode at l = 6 like the timer, and tail_ramp catches it at 77.8 to 94.7%. The tail's current with the delay charged and the supply at which the delay starts were not measured again with the new pair.
