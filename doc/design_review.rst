@@ -275,7 +275,7 @@ The plan was reviewed before design work by reading the specification, the plan 
    * - P1
      - With en tied to a supply that ramped slowly, the charge sensor ended the pulse with the supply near 1.2 V and the weakly driven bypass left the gate 39 mV short, which the sensor never corrects. 200 ns after the ramp the extracted tail read 78.4% (ff_hot, 5 us ramp), 74.1% (tt, 10 us) and 96.0% (ss_cold, 10 us), and at ff_hot it reached 99% only 51 us after the ramp began.
      - serious
-     - The sensor is replaced by a delay current mirrored from the diode (0.42/8 nfet, pfet mirror 0.42/1.5 to 0.42/4) into the 1.5 pF delay capacitor. It needs a pfet's VSG and the nfet's VDS, so the delay stands still until the supply passes 0.96 to 1.16 V, and the pulse then lasts 9.2 to 11.9 us, longer than any ramp of up to 10 us. The tail reads 99.99 to 100.05% 200 ns after supply ramps of 1 to 10 us (extracted, ``doc/failures/vco_tail-wake-up.md``).
+     - The sensor is replaced by a delay current mirrored from the diode (0.42/8 nfet, pfet mirror 0.42/1.5 to 0.42/4) into the 1.5 pF delay capacitor. It needs a pfet's VSG and the nfet's VDS, so the delay stands still until the supply passes 0.96 to 1.16 V, and the pulse then lasts 9.2 to 11.9 us, longer than any ramp of up to 10 us. These are the first sizes. Q1 gives the sizes built. The tail reads 99.99 to 100.05% 200 ns after supply ramps of 1 to 10 us (extracted, ``doc/failures/vco_tail-wake-up.md``).
      - row tail_ramp of ``signoff/vco_tail.toml`` with supply ramps of 1, 2, 5 and 10 us, the reference mirror's supply up and ramping beside; planted fault tail_timer_equal, caught at 77.2%
    * - P2
      - With iref ramping in after en, the gate followed iref through the bypass, the sensor saw no lag and the pulse ended part way up the ramp. 200 ns after the ramp the extracted tail read 66.1% (tt, 2 us), 66.9% (ss_cold, 7 us) and 65.3% (ff_hot, 4 us), and ramps of 0.5 to 0.7 us read 64 to 98.8%.

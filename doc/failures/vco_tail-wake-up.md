@@ -36,7 +36,7 @@ The charge sensor of fix 4 then failed two cases of a later review on the extrac
 4. A charge sensor ends the pulse only once the gate has been charged. Two equal nfets (0.84/8) compare the gate with the diode's voltage, and a pfet mirror that gives the gate's side half the reference side's current pulls its output, lagging, high until the gate is within 40 to 55 mV of the diode. While lagging is high the re-arm device holds the delay empty, so the pulse lasts as long as the gate lags and then about 240 ns (tt), 290 ns (ss_cold) or 190 ns (ff_hot) more, from 230 kohm into a 1.5 pF delay capacitor. The pulse also lasts, or starts again, whenever the gate falls behind with en high, as when the reference arrives late. The sensor draws 1.1 to 1.3 uA from vdd in operation (operating point, schematic) and nothing in standby, because its sources sit on the diode's switched source. While it holds the delay, en feeds 6 to 9 uA into the delay resistor.
 5. A pfet gated by en holds lagging high while en is low, so an en glitch empties the delay through the re-arm device, now 4 um, within 2 ns and is followed by a full pulse. The gate pull-down is now 0.42/2. It turns the tail off within 80 ns of en falling, and it takes so little from the gate in a glitch too short to fire the one-shot that the tail keeps at least 99.3% of its current after glitches of 0.2 to 1 ns (schematic). With the 1/0.15 pull-down a glitch of 0.3 ns left 90.6% at ss_cold.
 
-6. and 7. The sensor is gone, and the pulse now ends by time after the inputs are settled. A current mirrored from the diode charges the 1.5 pF delay capacitor (xtimerref 0.42/8 into a pfet mirror of 0.42/1.5 to 0.42/4, a ratio of about 1:3 by length). The delay therefore integrates iref, and a slowly rising reference lengthens it by itself. The mirror needs a pfet's VSG and the reference nfet's VDS, so the delay stands still until the supply passes 0.96 V (ff_hot), 1.05 V (tt) or 1.16 V (ss_cold) in a 10 us ramp, and the pulse outlasts every supply ramp of up to 10 us. The bypass stays on for 10.2 us (tt), 11.9 us (ss_cold) and 9.2 us (ff_hot) after a wake (tail_wake bench, extracted), during which the filter is shorted. With the delay charged the tail draws 0.29 uA (ss_cold), 0.36 uA (tt) and 0.58 uA (ff_hot) from vdd, leakage included (operating point, schematic), the timer 0.1 to 0.16 uA more until the delay is charged, and the branch nothing in standby, because the reference nfet's source sits on the diode's switched source. That replaces the sensor's 1.1 to 1.3 uA and the 6 to 9 uA that en fed into the old delay resistor. The re-arm keeps the sensor's en-gated pfet, now with a 0.84/8 nfet below it as an inverter of en on clear. A separate supply detector was not built, because the delay cannot advance without supply headroom and lasts 9 to 12 us once it can.
+6. and 7. The sensor is gone, and the pulse now ends by time after the inputs are settled. A current mirrored from the diode charges the 1.5 pF delay capacitor (xtimerref 0.42/8 into a pfet mirror of 0.42/1.5 to 0.42/4, a ratio of about 1:3 by length). The delay therefore integrates iref, and a slowly rising reference lengthens it by itself. The mirror needs a pfet's VSG and the reference nfet's VDS, so the delay stands still until the supply passes 0.96 V (ff_hot), 1.05 V (tt) or 1.16 V (ss_cold) in a 10 us ramp, and the pulse outlasts every supply ramp of up to 10 us. The bypass stays on for 10.2 us (tt), 11.9 us (ss_cold) and 9.2 us (ff_hot) after a wake (tail_wake bench, extracted), during which the filter is shorted. With the delay charged the tail draws 0.29 uA (ss_cold), 0.36 uA (tt) and 0.53 uA (ff_hot) from vdd, leakage included (operating point, schematic), the timer 0.1 to 0.16 uA more until the delay is charged, and the branch nothing in standby, because the reference nfet's source sits on the diode's switched source. That replaces the sensor's 1.1 to 1.3 uA and the 6 to 9 uA that en fed into the old delay resistor. The re-arm keeps the sensor's en-gated pfet, now with a 0.84/8 nfet below it as an inverter of en on clear. A separate supply detector was not built, because the delay cannot advance without supply headroom and lasts 9 to 12 us once it can. These figures are those of the first sizes, with 0.42 um timer devices. The sizes built and their pulse are given below.
 
 A glitch on en too short for the 4 um re-arm device to empty the 1.5 pF below the NOR's threshold fires no pulse, and the tail then keeps what the gate pull-down took from its gate. With the delay charged to the supply this window lies at 0.4 to 0.7 ns, where the extracted tail read 99.03% (tt, 0.5 ns), 98.74% (ss_cold, 0.7 ns) and 99.65% (ff_hot, 0.3 ns). The enable inverter's pfet is now 1/1 instead of 1/0.15, so enb rises slowly enough that such a glitch barely turns the pull-down on, and glitches of 0.1 to 20 ns read at least 99.98% (extracted, a copy of the glitch part of tail_events, not committed).
 
