@@ -227,6 +227,11 @@ The plan was reviewed before design work by reading the specification, the plan 
      - minor
      - The tuning bench runs 50 ns a code (400 ns against 310 ns), also for the mismatch samples and inside the model bench, because step_mismatch is held on the same bench and the model is compared with like. The wake bench runs two wakes of 185 ns, and calshift runs codes 1 to 5 for 45 ns in each state, because a bench cannot take the model's choice of code. CI took 17096 s of user CPU and 44 minutes on 8 cores on the tree of 873e563, and three attempts to shorten it failed (``doc/failures/ci-time.md``). The CI run of e9fe2e9, with nothing else running on the machine, took 11065 s of user CPU and 29 minutes 5 seconds, within the aim of 30 minutes.
      - CI time in the README
+   * - E2
+     - The same tree's sign-off took 29 minutes in one CI run and 47 on another machine of the same kind, every oscillator bench 1.7 times slower there, so a machine with 2 cores would take 95 to 160 minutes against the 120 that a run is given.
+     - serious
+     - The oscillator benches simulate fewer time points. The tank noise steps every 40 ps instead of 10 ps at the same density, because ngspice restarts its time step small at every step of the source, and a breakpoint grid of 10 ps from the read window on keeps the frequency readings' step near 2 ps. The benches that read only the tank load the clocks with the flip-flop's CLK capacitance, and the windows shrank about their old centres. Summed over every bench of ``signoff/vco.toml`` at tt, mismatch samples included, ngspice's analysis time went from 5343 s (CI run of 83c522a) to 2472 s (CI run of 5d1d694), on the same machine. CI took 16 minutes 32 seconds and 5531 s of user CPU, against 28 minutes 18 seconds and 11064 s. The code frequencies at tt read within 0.005% of the earlier run, and within 0.0075% over the 8 samples before the tail's new devices changed the samples' mismatch draws (``doc/failures/ci-time.md``).
+     - ``.ci/run``, which prints each configuration's wall time
    * - E3
      - The leakage estimate behind the limit of standby_current_corners (1.13 uA at ff_hot, per block) had no recorded run.
      - minor

@@ -22,7 +22,7 @@ The matrix is the part that sets this IP apart. A two-bit bank Y = Ca + b0 c0 + 
 
 ## Results
 
-The figures below come from `signoff run` on every configuration in a fresh clone of bf42672 (a CI run), on the extracted layouts of vco_pair, vco_tail and vco_matrix (Magic, capacitance only, fingers folded) with the remaining blocks as schematics with junction areas and the estimated wire loads of vco_wires. That run changed only the model's gain from nbias, and every row reads as in the CI run of e9fe2e9 but the phase noise, so the figures below that name e9fe2e9 hold for both.
+The figures below come from `signoff run` on every configuration in a fresh clone of 5d1d694 (a CI run), on the extracted layouts of vco_pair, vco_tail and vco_matrix (Magic, capacitance only, fingers folded) with the remaining blocks as schematics with junction areas and the estimated wire loads of vco_wires. Its benches simulate fewer time points than those of the CI runs of bf42672 and e9fe2e9, which the figures below that name them come from, and at tt its code frequencies read within 0.005% of theirs.
 
 Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extracted and the buffers, prescaler, vco_bias, coil and wire loads are schematics. signoff labels such a bench "schematic" in its values, because it holds schematic blocks. The matrix and rest rows simulate the matrix or the pair, bias and tail alone. The model rows come from the model's block simulations of the same cells, and the logic rows from the RTL. `doc/datasheet.md` gives every row with its minimum, typical and maximum.
 
@@ -30,26 +30,26 @@ Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extrac
 |---|---|---|---|---|---|
 | function_typical | at least 90% | 100% | tt | core extracted | whole bench |
 | function | at least 90% | 100% | every corner | core extracted | whole bench |
-| supply_current | at most 6 mA | 3.99 mA (3.77 mA with the prescaler stopped, calshift bench) | tt | core extracted | whole bench |
-| startup | at most 200 ns | 61.6 ns | ss_cold (worst) | core extracted | startup bench |
+| supply_current | at most 6 mA | 3.96 mA (3.78 mA with the prescaler stopped, calshift bench) | tt | core extracted | whole bench |
+| startup | at most 200 ns | 59.4 ns | ss_cold (worst) | core extracted | startup bench |
 | f_low | at most 2.30 GHz | 2.292 GHz | ff_hot (worst) | core extracted | tuning bench |
 | f_high | at least 2.60 GHz | 2.631 GHz | ss_cold (worst) | core extracted | tuning bench |
-| step | at most 4% | 3.62% | ss_cold (worst) | core extracted | tuning bench |
+| step | at most 4% | 3.61% | ss_cold (worst) | core extracted | tuning bench |
 | step_mismatch | at most 4% | 3.40% | tt, 8 samples | core extracted | tuning bench |
-| pushing (stretch) | at most 30 MHz/V | 50.4 MHz/V, unmet (17.7 at ss_cold, 18.8 at tt) | ff_hot (worst) | core extracted | pushing bench |
-| model_agreement | at most 1.5% | 0.385% | ss_cold (worst) | model against core extracted | model bench |
+| pushing (stretch) | at most 30 MHz/V | 53.8 MHz/V, unmet (18.2 at ss_cold, 19.2 at tt) | ff_hot (worst) | core extracted | pushing bench |
+| model_agreement | at most 1.5% | 0.397% | ss_cold (worst) | model against core extracted | model bench |
 | phase_noise | at most -108 dBc/Hz | -115.8 dBc/Hz (estimate) | tt | model | model bench |
 | phase_noise_stretch (stretch) | at most -114 dBc/Hz | -115.8 dBc/Hz (estimate) | tt | model | model bench |
 | trim | at most 2.5% | 1.61% | tt (worst) | model and RTL | trim bench |
 | logic_bench | 0 failures | 0 | no corner | RTL | logic bench |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL | logic bench |
 | flow_violations | 0 | 0 | no corner | routed vco_cal | flow bench |
-| flow_setup_slack | at least 0 | 0.657 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed vco_cal | flow bench |
-| flow_hold_slack | at least 0 | 0.137 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed vco_cal | flow bench |
+| flow_setup_slack | at least 0 | 0.837 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed vco_cal | flow bench |
+| flow_hold_slack | at least 0 | 0.147 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed vco_cal | flow bench |
 | prescaler_ratio (own) | exactly 16 | 16 | every corner | core extracted | whole bench |
 | clock_ratio (own) | exactly 1 | 1 | every corner | core extracted | whole bench |
 | clock_swing_mismatch (own) | at least 90% | 100% | tt, 8 samples | core extracted | whole bench |
-| rest_current (own) | 2.88 to 3.52 mA | 3.096 to 3.205 mA | ss_cold, ff_hot | pair and tail extracted | rest bench |
+| rest_current (own) | 2.88 to 3.52 mA | 3.096 to 3.206 mA | ss_cold, ff_hot | pair and tail extracted | rest bench |
 | switch_stress_v (own) | at most 1.95 V | 1.900 V | ff_hot (worst) | core extracted | tuning bench |
 | matrix_on_vgs (own) | at least 1.45 V | 1.499 V | ss_cold (worst) | extracted | matrix_op bench |
 | matrix_shared_v (own) | at most 0.05 V | 0.09 mV | ff_hot (worst) | extracted | matrix_op bench |
@@ -58,10 +58,10 @@ Netlist "core extracted" means that vco_pair, vco_tail and vco_matrix are extrac
 | standby_current (own) | at most 1 uA | 4.84 nA | tt | core extracted | standby bench |
 | standby_current_corners (own) | at most 3 uA | 1.01 uA | ff_hot (worst) | core extracted | standby bench |
 | standby_outputs (own) | at most 0.18 V | 74 uV | ff_hot (worst) | core extracted | standby bench |
-| wake_startup (own) | at most 200 ns | 103.0 ns | ss_cold (worst) | core extracted | wake bench |
-| calibration_shift (own) | at most 0.25% | 0.024% | tt (worst) | core extracted | calshift bench |
+| wake_startup (own) | at most 200 ns | 104.3 ns | ss_cold (worst) | core extracted | wake bench |
+| calibration_shift (own) | at most 0.25% | 0.026% | ff_hot (worst) | core extracted | calshift bench |
 
-The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 3.054, 3.037 and 3.057 mA and tail_wake 99.58, 99.62 and 99.87% (tree of 79e1f3a), matrix_q_drawn 36.6, 31.2 and 34.3, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.3 against 31.2 at ss_cold), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.8 at ss_hot, see below), and `signoff/vco.toml` passes with the stretch row pushing unmet at ff_hot (`doc/failures/pushing-filtered-tail.md`). The CI run of e9fe2e9 (a fresh clone, empty HOME) took 29 minutes 5 seconds of wall time on 8 cores and 11065 s of user CPU, within the aim of 30 minutes with little to spare (`doc/failures/ci-time.md`). In that run the operating modes' benches took, in ngspice analysis time a corner, 0.2 to 0.4 s (standby), 228 to 258 s (wake) and 302 to 324 s (calshift), the trim bench 26 to 30 s, and the tuning bench, which settles every code from its own operating point, 297 to 345 s a run. Every configuration but `signoff/crossings.toml` ended in SIGNOFF PASS.
+The drawn blocks' own configurations pass with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match: pair_current 4.91, 1.20 and 10.66 mA (tt, ss_cold, ff_hot), tail_current 3.054, 3.037 and 3.057 mA and tail_wake 99.57, 99.58 and 99.82%, tail_ramp 99.997, 99.93 and 100.05% and tail_glitch 99.98, 99.995 and 99.99% (CI run of 5d1d694), matrix_q_drawn 36.6, 31.2 and 34.3, each on Magic's own netlist. The folded netlist that the oscillator benches use gives the same capacitance at every code within 1 fF but a lower Q at the codes with b2 on (30.3 against 31.2 at ss_cold), so the matrix_q row of signoff/vco.toml is the stricter of the two. `signoff/crossings.toml` is open on its matrix_q row alone (21.8 at ss_hot, see below), and `signoff/vco.toml` passes with the stretch row pushing unmet at ff_hot (`doc/failures/pushing-filtered-tail.md`). The CI run of 5d1d694 (a fresh clone, empty HOME, nothing else running) took 16 minutes 32 seconds of wall time on 8 cores and 5531 s of user CPU, against 28 minutes 18 seconds and 11064 s for the tree of 83c522a (`doc/failures/ci-time.md`). `.ci/run` prints each configuration's wall time: 762 s for `signoff/vco.toml`, 132 s for `signoff/crossings.toml`, 54 s for `signoff/vco_tail.toml` and 7 to 13 s for the pair and the matrix. In that run a tuning run took 120 to 132 s of ngspice analysis time, the whole bench 49 to 58 s, the wake bench 71 to 84 s, the calshift bench 141 to 145 s and the model bench 322 to 367 s a corner. Every configuration but `signoff/crossings.toml` ended in SIGNOFF PASS.
 
 Code frequencies from the tuning bench (GHz, core extracted), also drawn in `doc/tuning.png` by `tools/plot_tuning.py` (`make plots` after a sign-off run):
 
@@ -168,8 +168,8 @@ The figures of this table come from the CI run of e9fe2e9.
 |---|---|---|---|---|
 | supply current with en low | 4.84 nA | 0.27 nA | 1.01 uA | standby bench, core extracted |
 | highest of clkp, clkn and div with en low | 74 uV (worst corner) | | | standby bench, core extracted |
-| 90% of the final swing after en rises, worse of codes 0 and 7 | 71.2 ns | 103.0 ns | 51.0 ns | wake bench, core extracted |
-| tail current 200 ns after en rises and 1 us after the bypass opens, least share of its settled value | 99.58% | 99.62% | 99.87% | tail_wake bench, tail extracted, tree of 79e1f3a |
+| 90% of the final swing after en rises, worse of codes 0 and 7 | 71.2 ns | 104.3 ns | 50.1 ns | wake bench, core extracted, CI run of 5d1d694 |
+| tail current 200 ns after en rises and 1 us after the bypass opens, least share of its settled value | 99.57% | 99.58% | 99.82% | tail_wake bench, tail extracted, CI run of 5d1d694 |
 
 The standby current is leakage. At ff_hot it comes mostly from the off standard pfets that hold the prescaler's and buffers' outputs low and from the matrix's gate drivers, and the row standby_current_corners holds it to 3 uA, about 2.5 times an estimate of 1.13 uA made from each block's own standby transient. `make leakage` records that split (`benches/leakage.toml`, at ff_hot unless you give CORNER). Its deck holds the whole oscillator in standby as the standby bench does and, in the same transient, each block of vco_top alone on its own supply, with every pin held at the level that the whole oscillator gives it. Each lone block then draws what it draws inside the whole, and the lone supplies add up to the whole's. vco_wires holds only capacitors and is left out. The table gives the runs on the tree of d86c7fc (core extracted, 0.35 to 0.49 s of analysis time a corner), and `signoff/vco.toml` repeats the ff_hot column beside the row.
 

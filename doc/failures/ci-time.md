@@ -37,3 +37,7 @@ The tuning bench's run was about 25,000 time points for 50 ns, one every 2 ps, a
 3. Kept: the tank noise on a 40 ps grid at the same density, the 5 ps maximum step, and a zero-amplitude trrandom source on a 10 ps grid from the read window on, which only sets breakpoints (tuning, calshift and pushing). The whole, startup and wake benches read no frequency and keep the coarse grid throughout. The benches that read only the tank load the clocks with the flip-flop's CLK capacitance (1.8 fF). The windows shrank about their old centres (tuning 36 to 46 ns, calshift 31 to 41 ns), which moved no code by more than 0.007% in the runs of 83c522a, and whole, startup and wake end 20 to 40 ns earlier. At tt the codes then read within 0.0075% of 83c522a over the nominal run and the 8 samples.
 
 The first calshift run at ss_cold stopped at 31.04 ns with "Timestep too small": the breakpoint grid started exactly on the noise's 40 ps grid, and two breakpoints a rounding step apart stopped the run. The grid now starts 5 ps off it.
+
+### Status
+
+The CI run of 5d1d694 (a fresh clone, empty HOME, nothing else running) took 16 minutes 32 seconds of wall time and 5531 s of user CPU, against 28 minutes 18 seconds and 11064 s for 83c522a on the same machine. Summed over every bench of `signoff/vco.toml` at tt, mismatch samples included, ngspice's analysis time fell from 5343 s to 2472 s (tuning 2744 to 1199 s over its 9 runs, whole 1139 to 570 s, model 487 to 326 s, calshift 337 to 141 s, wake 262 to 72 s, startup 213 to 60 s, pushing 134 to 72 s). At tt the nominal code frequencies read within 0.005% of the run of 83c522a. The samples read within 0.0075% before the tail gained its timer devices, which changed every sample's mismatch draws, and within 0.055% after. pushing and calibration_shift are differences of two readings a few tenths of a percent apart, so they move by a few percent with the noise's draw (pushing at tt read 18.0 to 18.6 MHz/V over three noise grids, against 18.8 before).
