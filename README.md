@@ -98,7 +98,7 @@ The other main benches (rest, whole, startup, trim) ran at all twelve crossings 
 
 The standby bench, the shortest of the whole IP, ran at all twelve crossings on the tree of 4ca033a (core extracted): the supply current with en low was at most 1.01 uA (ff_hot_phigh), 0.51 uA at ff_hot_lv and under 0.11 uA elsewhere, with clkp, clkn and div under 74 uV.
 
-The shortest benches of the drawn and changed blocks ran at ss_cold with 1.98 V (ss_cold_hv) and with low passives (ss_cold_plow), and at ff_hot with 1.62 V (ff_hot_lv) and with high passives (ff_hot_phigh): tail_dc read 3.02 to 3.07 mA and tail_wake at least 99.35% (extracted tail), the nbias noise at 1 MHz 7.0 to 10.4 nV/rtHz, the tail noise 0.066 to 0.076 nA/rtHz, the buffer's swing at least 103.2% and the prescaler's ratio 16 (schematic). pair_dc, on the unchanged pair, read 1.73, 3.21, 8.55 and 7.62 mA at ss_cold with 1.98 V and with 85 C and at ff_hot with 1.62 V and with -40 C. The tail with its delay that integrates iref ran its three benches at the twelve crossings of `benches/crossings.toml` (extracted, tree of a4ee1bd, outside CI): tail_current 3.009 to 3.069 mA, tail_wake at least 99.37% (ss_cold_hv), tail_ramp at least 99.93% and tail_glitch at least 99.93%. The rows that once missed at a crossing are kept in `signoff/crossings.toml`, which CI runs: f_high at ss_hot and ff_hot_phigh, f_low at ss_cold_plow and ff_cold_plow, switch stress at ss_cold_hv and ff_cold_plow, the step at all five, start-up and matrix Q at ss_hot. The matrix Q at the hot crossings (21.8 at ss_hot, 26.7 to 28.4 at ff_hot_lv, ss_hot_plow, ff_hot_phigh and tt_hot_phigh, matrix_ac read with both drain signs on the tree of b676142) is below the project's own 30; the row at ss_hot stays open in `signoff/pending`.
+The shortest benches of the drawn and changed blocks ran at ss_cold with 1.98 V (ss_cold_hv) and with low passives (ss_cold_plow), and at ff_hot with 1.62 V (ff_hot_lv) and with high passives (ff_hot_phigh): tail_dc read 3.02 to 3.07 mA and tail_wake at least 99.35% (extracted tail), the nbias noise at 1 MHz 7.0 to 10.4 nV/rtHz, the tail noise 0.066 to 0.076 nA/rtHz, the buffer's swing at least 103.2% and the prescaler's ratio 16 (schematic). pair_dc, on the unchanged pair, read 1.73, 3.21, 8.55 and 7.62 mA at ss_cold with 1.98 V and with 85 C and at ff_hot with 1.62 V and with -40 C. The tail with its delay that integrates iref ran its three benches at the twelve crossings of `benches/crossings.toml` (extracted, tree of 6829787, outside CI): tail_current 3.009 to 3.069 mA, tail_wake at least 99.40% (ss_cold_hv), tail_ramp at least 99.93% (ss_cold) and tail_glitch at least 99.85% (ff_cold_phigh). At sf and ff with 1.98 V and -40 C it also ran 30 mismatch samples of iref ramps of 3 to 10 us, each at least 99% (see Power-down and wake-up). The rows that once missed at a crossing are kept in `signoff/crossings.toml`, which CI runs: f_high at ss_hot and ff_hot_phigh, f_low at ss_cold_plow and ff_cold_plow, switch stress at ss_cold_hv and ff_cold_plow, the step at all five, start-up and matrix Q at ss_hot. The matrix Q at the hot crossings (21.8 at ss_hot, 26.7 to 28.4 at ff_hot_lv, ss_hot_plow, ff_hot_phigh and tt_hot_phigh, matrix_ac read with both drain signs on the tree of b676142) is below the project's own 30; the row at ss_hot stays open in `signoff/pending`.
 
 ## Getting started
 
