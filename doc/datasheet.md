@@ -61,7 +61,7 @@ The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, MIM and 
 | calibrating | high | high | 4.11 mA | clocks and div running |
 | running | high | low | 3.77 mA | clocks running, div low |
 
-With en low every bias path is open and the self-biased inverters have their headers open, so the IP draws only leakage: 4.84 nA at tt, 0.27 nA at ss_cold and 1.01 uA at ff_hot (standby bench of the CI run of e9fe2e9, core extracted). At ff_hot the prescaler draws 0.584 uA of it (58%), both buffers 0.192 uA (19%), the matrix 0.159 uA (16%) and the tail 0.075 uA (7.5%), and the pair and vco_bias together less than 0.003 uA (`make leakage` on the tree of d86c7fc, core extracted, each block alone with its pins held at the levels of the whole oscillator in standby, summing to the same 1.012 uA). The code pins are only read while en is high, and vco_cal is not powered down by en, so the calibrated code survives a power-down. With the supply and iref up, the oscillator reaches 90% of its final swing within 103 ns of en rising at every corner, at the codes of lowest and highest frequency (wake bench). A one-shot shorts the tail's gate filter after every rising edge of en, so the tail is at its current within 200 ns of en rising even after a standby of only 60 ns. Its delay integrates iref, and the filter stays shorted for 12.2 us (tt), 16.8 us (ss_cold) or 9.6 us (ff_hot) after a wake with iref present, and for 8.1 to 19.5 us over the cold crossings and mismatch, during which the tail carries the reference's noise unfiltered. You may raise en before, with or after the supply and iref. The tail is covered for supply ramps of up to 10 us with en tied to the supply, whether your reference's supply is up or ramps beside it, and for linear iref ramps of up to 10 us after en: it reads 99.93% of its current or more 200 ns after each ramp ends, 99.57% or more 1 us after the bypass opens, and 99.98% or more 200 ns after en glitches low for 0.3 to 10 ns (extracted tail, tree of 4fdf46a). At sf and ff with 1.98 V and -40 C a 10 us iref ramp read 100.01% in each of 30 mismatch samples, and a reference that settles exponentially with a time constant of 3 us left the tail below 99% for about 13 us after the bypass opened. Give your reference a linear rise of at most 10 us. Slower supply ramps than 10 us were not simulated. With the delay charged the tail draws 0.29 to 0.53 uA from vdd, leakage included.
+With en low every bias path is open and the self-biased inverters have their headers open, so the IP draws only leakage: 4.84 nA at tt, 0.27 nA at ss_cold and 1.01 uA at ff_hot (standby bench of the CI run of e9fe2e9, core extracted). At ff_hot the prescaler draws 0.584 uA of it (58%), both buffers 0.192 uA (19%), the matrix 0.159 uA (16%) and the tail 0.075 uA (7.5%), and the pair and vco_bias together less than 0.003 uA (`make leakage` on the tree of d86c7fc, core extracted, each block alone with its pins held at the levels of the whole oscillator in standby, summing to the same 1.012 uA). The code pins are only read while en is high, and vco_cal is not powered down by en, so the calibrated code survives a power-down. With the supply and iref up, the oscillator reaches 90% of its final swing within 103 ns of en rising at every corner, at the codes of lowest and highest frequency (wake bench). A one-shot shorts the tail's gate filter after every rising edge of en, so the tail is at its current within 200 ns of en rising even after a standby of only 60 ns. Its delay integrates iref, and the filter stays shorted for 12.2 us (tt), 16.8 us (ss_cold) or 9.6 us (ff_hot) after a wake with iref present, and for 8.1 to 19.5 us over the cold crossings and mismatch, during which the tail carries the reference's noise unfiltered. You may raise en before, with or after the supply and iref. The tail is covered for supply ramps of up to 10 us with en tied to the supply, whether your reference's supply is up or ramps beside it, and for linear iref ramps of up to 10 us after en: it reads 99.93% of its current or more 200 ns after each ramp ends, 99.57% or more 1 us after the bypass opens, and 99.98% or more 200 ns after en glitches low for 0.3 to 10 ns (extracted tail, tree of 4fdf46a). At sf and ff with 1.98 V and -40 C a 10 us iref ramp read 100.01% in each of 30 mismatch samples, and with the first, shorter timer a reference that settled exponentially with a time constant of 3 us left the tail below 99% for about 13 us after the bypass opened (not run again with the timer built). Give your reference a linear rise of at most 10 us. Slower supply ramps than 10 us were not simulated. With the delay charged the tail drew 0.29 to 0.53 uA from vdd, leakage included, with the first timer sizes.
 
 ## Electrical characteristics
 
