@@ -186,7 +186,7 @@ The standby current is leakage. At ff_hot it comes mostly from the off standard 
 
 The estimate behind the limit put the matrix at 0.28 uA, and the run reads 0.159 uA, so the sum is 1.012 uA against 1.13. The whole oscillator reads as in the standby bench (1.012 uA at ff_hot). The standby bench starts from the operating point with en low, because a cold start would read the tank nodes creeping up to vdd through the pfet pair for tens of microseconds, and its post step fails if that operating point fell back to a transient one.
 
-The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail shorts the filter with an lvt switch, and a dummy switch driven in antiphase takes back its charge as it opens. The one-shot's delay is a 1.5 pF MIM charged by a current mirrored from the tail's diode, so the pulse ends once a set charge of iref has arrived, 12.2 us (tt), 16.8 us (ss_cold) or 9.6 us (ff_hot) after a wake, and the filter is shorted for that time. Cold with fast pfets the delay runs faster, and with mismatch the pulse lasted 8.1 to 19.5 us over the corners and cold crossings. A reference that rises slowly lengthens the pulse by itself, and the delay stands still until the supply gives its mirror headroom (about 1 V with the first sizes). en may rise before, with or after the supply and iref. Supply ramps of up to 10 us with en tied to the supply, with the reference's supply up or ramping beside, and iref ramps of up to 10 us after en are covered at the sign-off corners: the tail reads at least 99.93% of its current 200 ns after each, at least 99.57% 1 us after the bypass opens, and at least 99.98% 200 ns after an en glitch of 0.3 to 10 ns (rows tail_ramp, tail_wake and tail_glitch of `signoff/vco_tail.toml`, extracted tail, tree of 4fdf46a). At sf and ff with 1.98 V and -40 C (low passives, extracted tail, 30 mismatch samples, outside CI) iref ramps of 3 to 10 us read 100.01% in every sample, and after a 10 us ramp the bypass stayed on for at least 2.6 us more. With the first timer sizes (0.42 um devices, a pulse about two thirds as long), a reference that settled exponentially with a time constant of 3 us opened the bypass at 97.8 to 98.5% of its current and left the tail below 99% for about 13 us more, and with the delay charged the tail drew 0.29 uA (ss_cold), 0.36 uA (tt) and 0.53 uA (ff_hot) from vdd, leakage included. Neither was run again with the sizes built. The tail draws nothing beyond leakage in standby (`doc/failures/vco_tail-wake-up.md`).
+The tail's gate filter (2.5 Mohm into 5.4 pF) would hold the tail off for tens of microseconds after en rises. A one-shot in vco_tail shorts the filter with an lvt switch, and a dummy switch driven in antiphase takes back its charge as it opens. The one-shot's delay is a 1.5 pF MIM charged by a current mirrored from the tail's diode, so the pulse ends once a set charge of iref has arrived, 12.2 us (tt), 16.8 us (ss_cold) or 9.6 us (ff_hot) after a wake, and the filter is shorted for that time. Cold with fast pfets the delay runs faster, and with mismatch the pulse lasted 8.1 to 19.5 us over the corners and cold crossings. A reference that rises slowly lengthens the pulse by itself, and the delay stands still until the supply gives its mirror headroom (about 1 V with the first sizes). Raise en with or after iref. If en was high while iref was absent, take en low and high again once iref has settled, because without iref leakage fills the one-shot's delay, and the tail then comes up through its gate filter over tens of microseconds. Supply ramps of up to 10 us with en tied to the supply, with the reference's supply up or ramping beside, and iref ramps of up to 10 us after en are covered at the sign-off corners: the tail reads at least 99.93% of its current 200 ns after each, at least 99.57% 1 us after the bypass opens, and at least 99.98% 200 ns after an en glitch of 0.3 to 10 ns (rows tail_ramp, tail_wake and tail_glitch of `signoff/vco_tail.toml`, extracted tail, tree of 4fdf46a). At sf and ff with 1.98 V and -40 C (low passives, extracted tail, 30 mismatch samples, outside CI) iref ramps of 3 to 10 us read 100.01% in every sample, and after a 10 us ramp the bypass stayed on for at least 2.6 us more. With the first timer sizes (0.42 um devices, a pulse about two thirds as long), a reference that settled exponentially with a time constant of 3 us opened the bypass at 97.8 to 98.5% of its current and left the tail below 99% for about 13 us more, and with the delay charged the tail drew 0.29 uA (ss_cold), 0.36 uA (tt) and 0.53 uA (ff_hot) from vdd, leakage included. Neither was run again with the sizes built. The tail draws nothing beyond leakage in standby (`doc/failures/vco_tail-wake-up.md`).
 
 ## Prescaler enable
 
@@ -374,7 +374,7 @@ Counts of the runs on the tree of 319d76b (core extracted), with the model's and
 | analysis time, closed loop | 6553 s | 6361 s | 6600 s |
 | analysis time, tuning bench and model blocks | 391 s | 362 s | 380 s |
 
-Every count lies within 0.88 of the model's count and equals the number of div edges in its window in the waveform, so the prescaler divided by 16 and the RTL took every edge. At tt the model puts code 4 0.14% nearer 2.44 GHz than code 3, so the trim bench chooses code 4, while the tuning bench puts code 3 0.15% nearer, and the closed loop chose code 3. The tank's own frequency in each window was within 0.15% of the tuning bench at tt and ff_hot. At ss_cold it was 0.11% above for code 0 and then fell to between 0.27 and 0.83% below for codes 1 to 7. The tail's filtered gate causes this: a run of code 2 alone at ss_cold for 1.5 us (a copy of the tuning deck, not committed) fell from 2.4637 to 2.4584 GHz between 200 ns and 1.5 us while the tail's gate rose from 0.836 to 0.843 V and the tail from 0.303 to 0.285 V, with the prescaler running from the operating point or started at 70 ns alike. The gate charges through its 2.5 Mohm filter for microseconds after the oscillation starts and after each code change, so at ss_cold the band and calibration figures, which are read tens of nanoseconds after an operating point, lie a few tenths of a percent from the settled frequency (`doc/failures/closed-loop.md`). The first runs, with a 64 MHz reference, stopped at 3.84 us at every corner after counting codes 0 to 3 (`doc/failures/closed-loop.md`).
+Every count lies within 0.88 of the model's count and equals the number of div edges in its window in the waveform, so the prescaler divided by 16 and the RTL took every edge. At tt the model puts code 4 0.14% nearer 2.44 GHz than code 3, so the trim bench chooses code 4, while the tuning bench puts code 3 0.15% nearer, and the closed loop chose code 3. The tank's own frequency in each window was within 0.15% of the tuning bench at tt and ff_hot. At ss_cold it was 0.11% above for code 0 and then fell to between 0.27 and 0.83% below for codes 1 to 7. The tail's filtered gate causes this: a run of code 2 alone at ss_cold for 1.5 us (a copy of the tuning deck, not committed) fell from 2.4637 to 2.4584 GHz between 200 ns and 1.5 us while the tail's gate rose from 0.836 to 0.843 V and the tail from 0.303 to 0.285 V, with the prescaler running from the operating point or started at 70 ns alike. The gate charges through its 2.5 Mohm filter for microseconds after the oscillation starts and after each code change, so at ss_cold the band and calibration figures, which are read tens of nanoseconds after an operating point, lay up to 0.83% above the tank's frequency during the search, and the tank's frequency was still falling. The settled frequency was not run (`doc/failures/closed-loop.md`). The first runs, with a 64 MHz reference, stopped at 3.84 us at every corner after counting codes 0 to 3 (`doc/failures/closed-loop.md`).
 
 ## Flow
 

@@ -61,7 +61,7 @@ The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, MIM and 
 | calibrating | high | high | 4.11 mA | clocks and div running |
 | running | high | low | 3.77 mA | clocks running, div low |
 
-With en low every bias path is open and the self-biased inverters have their headers open, so the IP draws only leakage: 4.84 nA at tt, 0.27 nA at ss_cold and 1.01 uA at ff_hot (standby bench of the CI run of e9fe2e9, core extracted). At ff_hot the prescaler draws 0.584 uA of it (58%), both buffers 0.192 uA (19%), the matrix 0.159 uA (16%) and the tail 0.075 uA (7.5%), and the pair and vco_bias together less than 0.003 uA (`make leakage` on the tree of d86c7fc, core extracted, each block alone with its pins held at the levels of the whole oscillator in standby, summing to the same 1.012 uA). The code pins are only read while en is high, and vco_cal is not powered down by en, so the calibrated code survives a power-down. With the supply and iref up, the oscillator reaches 90% of its final swing within 103 ns of en rising at every corner, at the codes of lowest and highest frequency (wake bench). A one-shot shorts the tail's gate filter after every rising edge of en, so the tail is at its current within 200 ns of en rising even after a standby of only 60 ns. Its delay integrates iref, and the filter stays shorted for 12.2 us (tt), 16.8 us (ss_cold) or 9.6 us (ff_hot) after a wake with iref present, and for 8.1 to 19.5 us over the cold crossings and mismatch, during which the tail carries the reference's noise unfiltered. You may raise en before, with or after the supply and iref. The tail is covered for supply ramps of up to 10 us with en tied to the supply, whether your reference's supply is up or ramps beside it, and for linear iref ramps of up to 10 us after en: it reads 99.93% of its current or more 200 ns after each ramp ends, 99.57% or more 1 us after the bypass opens, and 99.98% or more 200 ns after en glitches low for 0.3 to 10 ns (extracted tail, tree of 4fdf46a). At sf and ff with 1.98 V and -40 C a 10 us iref ramp read 100.01% in each of 30 mismatch samples, and with the first, shorter timer a reference that settled exponentially with a time constant of 3 us left the tail below 99% for about 13 us after the bypass opened (not run again with the timer built). Give your reference a linear rise of at most 10 us. Slower supply ramps than 10 us were not simulated. With the delay charged the tail drew 0.29 to 0.53 uA from vdd, leakage included, with the first timer sizes.
+With en low every bias path is open and the self-biased inverters have their headers open, so the IP draws only leakage: 4.84 nA at tt, 0.27 nA at ss_cold and 1.01 uA at ff_hot (standby bench of the CI run of e9fe2e9, core extracted). At ff_hot the prescaler draws 0.584 uA of it (58%), both buffers 0.192 uA (19%), the matrix 0.159 uA (16%) and the tail 0.075 uA (7.5%), and the pair and vco_bias together less than 0.003 uA (`make leakage` on the tree of d86c7fc, core extracted, each block alone with its pins held at the levels of the whole oscillator in standby, summing to the same 1.012 uA). The code pins are only read while en is high, and vco_cal is not powered down by en, so the calibrated code survives a power-down. With the supply and iref up, the oscillator reaches 90% of its final swing within 103 ns of en rising at every corner, at the codes of lowest and highest frequency (wake bench). A one-shot shorts the tail's gate filter after every rising edge of en, so the tail is at its current within 200 ns of en rising even after a standby of only 60 ns. Its delay integrates iref, and the filter stays shorted for 12.2 us (tt), 16.8 us (ss_cold) or 9.6 us (ff_hot) after a wake with iref present, and for 8.1 to 19.5 us over the cold crossings and mismatch, during which the tail carries the reference's noise unfiltered. Raise en with or after iref. If en was high while iref was absent, take en low and high again once iref has settled, because without iref leakage fills the one-shot's delay, and the tail then comes up through its gate filter over tens of microseconds. The tail is covered for supply ramps of up to 10 us with en tied to the supply, whether your reference's supply is up or ramps beside it, and for linear iref ramps of up to 10 us after en: it reads 99.93% of its current or more 200 ns after each ramp ends, 99.57% or more 1 us after the bypass opens, and 99.98% or more 200 ns after en glitches low for 0.3 to 10 ns (extracted tail, tree of 4fdf46a). At sf and ff with 1.98 V and -40 C a 10 us iref ramp read 100.01% in each of 30 mismatch samples, and with the first, shorter timer a reference that settled exponentially with a time constant of 3 us left the tail below 99% for about 13 us after the bypass opened (not run again with the timer built). Give your reference a linear rise of at most 10 us. Slower supply ramps than 10 us were not simulated. With the delay charged the tail drew 0.29 to 0.53 uA from vdd, leakage included, with the first timer sizes.
 
 ## Electrical characteristics
 
@@ -189,7 +189,7 @@ The figure shows one calibration in Icarus on the model's code frequencies at tt
 
 On the model's code frequencies of the CI run of e9fe2e9 the calibration chose code 4 at tt (1.61% from 2.44 GHz), code 2 at ss_cold (0.95%) and code 5 at ff_hot (0.23%), with no error (trim bench). At the twelve crossings (tree of 6b6d71f) it chose code 2 with MIM high and code 5 with MIM low (code 3 at ff_cold_phigh), within 1.64% of 2.44 GHz, with no error. The logic went through the stock OpenROAD flow on sky130hd with no routing, DRC or antenna violation, and with 0.84 ns of setup slack and 0.15 ns of hold slack at the worse of ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate (flow bench, tree of da8896e).
 
-vco_cal was also run closed around the whole oscillator in ngspice (`make closed-loop`, core extracted), with its settle time, window, target and count range set by parameters to 8 and 40 cycles of a 67.1 MHz reference, 91 counts, 2 counts and 72 to 113 counts, so that a search takes 6.6 us. The RTL drove the code pins and prescaler_en and counted the transistor prescaler. It chose code 3 at tt (1.60% from 2.44 GHz by the tuning bench), code 2 at ss_cold (0.64%) and code 5 at ff_hot (0.24%), with done raised and no error, and every count lay within 0.88 of the count that the model's frequency gives (runs on the tree of 319d76b). At tt the model puts code 4 nearer 2.44 GHz and the tuning bench code 3, 0.15% apart. At ss_cold the frequency fell by up to 0.83% against the tuning bench during the search, because the tail's filtered gate settles over microseconds after the oscillation starts and after each code change, so allow a few tenths of a percent between a code's frequency at ss_cold and the band figures of this datasheet.
+vco_cal was also run closed around the whole oscillator in ngspice (`make closed-loop`, core extracted), with its settle time, window, target and count range set by parameters to 8 and 40 cycles of a 67.1 MHz reference, 91 counts, 2 counts and 72 to 113 counts, so that a search takes 6.6 us. The RTL drove the code pins and prescaler_en and counted the transistor prescaler. It chose code 3 at tt (1.60% from 2.44 GHz by the tuning bench), code 2 at ss_cold (0.64%) and code 5 at ff_hot (0.24%), with done raised and no error, and every count lay within 0.88 of the count that the model's frequency gives (runs on the tree of 319d76b). At tt the model puts code 4 nearer 2.44 GHz and the tuning bench code 3, 0.15% apart. The tail's filtered gate settles over microseconds after the oscillation starts and after each code change, so at ss_cold a code's frequency lay up to 0.83% below the band figures of this datasheet during the search, and it was still falling when the longest run ended.
 
 ## Layout
 
@@ -214,6 +214,7 @@ The pair, the tail and the matrix are drawn by Magic scripts from the kit's devi
 - The phase noise is an estimate from Leeson's equation, with the pair's noise at rest, plus the FM of the noise on nbias and of the tail's noise current through gains from drive runs. The upconversion of flicker noise, the tail's thermal noise near twice the carrier and the noise of the buffers and prescaler are not in it. The tail's term near twice the carrier was measured apart at tt only, with the tail's noise taken at rest (`make tail-2f0`, -130.2 dBc/Hz at 1 MHz). The model's gains from iref and from vco_bias's supply were compared with the transistors at tt and 1 MHz only.
 - Only the pair, the tail and the matrix are drawn and extracted, with capacitance only. The buffers, prescaler, vco_bias, coil and the wires between blocks are schematics with estimated loads. Magic extracts no inductance, and no coil was drawn.
 - Mismatch was run only at tt, with 8 fixed-seed samples.
+- The band figures are read tens of nanoseconds after an operating point. The frequency after the tail's gate filter has settled, tens of microseconds later, was not run.
 - The standby current is the leakage of the operating point with en low. Wake-up was simulated from that operating point with the supply already up, at codes 0 and 7.
 - matrix_q is the matrix's small-signal Q, read with every on switch's drain held 0.04 to 3 mV above its source and then below it, and the lower of the two is kept. At zero drain voltage the kit's model gives a Q that depends on the sign that ngspice's rounding picks, and in operation the switches carry the swing both ways.
 - The matrix Q at the hot crossings is 21.8 at ss_hot and 26.7 to 28.4 at ff_hot_lv, ss_hot_plow, ff_hot_phigh and tt_hot_phigh (both drain signs read, the lower kept, tree of b676142), against the project's own 30. The band holds there (tuning bench at the twelve crossings, tree of 4ca033a), and start-up (within 66.9 ns), clock swing, the prescaler's ratio and the rest current hold at every crossing (tree of 6b6d71f).
